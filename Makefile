@@ -1,0 +1,40 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIGS := signoff/primitives.toml signoff/amplifier.toml
+
+.PHONY: all check netlists clean
+
+# BUILD: every netlist, layout and report from source, then the netlists against the committed ones
+all: $(VENV)/.installed
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	mkdir -p build/reference
+	REFERENCE_DIR=build/reference magic -dnull -noconsole -rcfile $(MAGICRC) scripts/kit_reference.tcl \
+		> build/reference/magic.log 2>&1 || { tail -20 build/reference/magic.log; exit 1; }
+	$(PY) -m saktile.build --out build --reference build/reference --check-netlists netlists
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check --no-cache-dir -e .
+	touch $@
+
+# regenerates the committed netlists after a change of the generators
+netlists: $(VENV)/.installed
+	$(PY) -m saktile.build --out build --update-netlists netlists
+
+# TESTS AND SIGN-OFF; the last line of each signoff run is its verdict
+check: all
+	@status=0; start=$$(date +%s); \
+	$(PY) -m pytest -q -p no:cacheprovider || status=1; \
+	echo "time: pytest $$(( $$(date +%s) - start )) s"; \
+	for config in $(CONFIGS); do \
+		start=$$(date +%s); \
+		signoff run $$config || status=1; \
+		echo "time: signoff run $$config $$(( $$(date +%s) - start )) s"; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,142 @@
+import argparse
+import difflib
+import json
+import pathlib
+import sys
+
+from saktile import export
+from saktile.measure import gds_area_um2
+from saktile.primitives.row import row, row_name
+
+GENERATOR = "saktile.build (make)"
+
+AREA_AIM = 0.9     # our row, ring and dummies included, against the kit generator's cell
+
+# SIGNED-OFF CELLS: the two unit rows, then sizes at the kit's limits and odd grid points
+ROWS = [
+    ("n", 4, 1, 4, 1), ("p", 4, 1, 4, 1),
+    ("n", 0.42, 0.5, 1, 1), ("n", 0.42, 0.505, 2, 0), ("n", 2.005, 0.505, 8, 2), ("n", 1.5, 0.6, 5, 2),
+    ("n", 20, 8, 3, 1), ("n", 1, 20, 2, 1),
+    ("p", 0.42, 0.505, 1, 2), ("p", 0.5, 2, 8, 0), ("p", 7, 0.8, 1, 1), ("p", 20, 0.8, 8, 2),
+    ("p", 2.5, 4, 3, 1),
+]
+CELLS = {row_name(*spec): (lambda spec: lambda name: row(*spec[:4], dummies=spec[4], name=name))(spec)
+         for spec in ROWS}
+
+
+def build(out, names=None):
+    out = pathlib.Path(out)
+    reports = []
+    circuits = {}
+    for name in names or CELLS:
+        design, circuit, report = CELLS[name](name)
+        export.write_gds(design, out / "gds" / f"{name}.gds", name)
+        (out / "netlists").mkdir(parents=True, exist_ok=True)
+        (out / "netlists" / f"{name}.spice").write_text(export.spice_file(circuit, GENERATOR))
+        export.write_report(report, out / "report")
+        reports.append(report)
+        circuits[name] = circuit
+    write_area_table(reports, out / "report" / "areas.md")
+    export.write_fallbacks(out / "report" / "fallbacks.md")
+    (out / "report" / "circuits.json").write_text(json.dumps(
+        {name: {"ports": c.ports, "ring": c.ring,
+                "rows": [{"cell": r.cell, "devices": [vars(d) for d in r.devices]} for r in c.rows]}
+         for name, c in circuits.items()}, indent=2) + "\n")
+    return reports
+
+
+def write_area_table(reports, path):
+    lines = ["| cell | width (um) | height (um) | area (um2) | gate area (um2) | device share |",
+             "|---|---|---|---|---|---|"]
+    for r in reports:
+        lines.append(f"| {r['cell']} | {r['width_um']} | {r['height_um']} | {r['area_um2']} | "
+                     f"{r['gate_area_um2']} | {r['device_share']} |")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+# each of our cells beside the kit's Magic generator drawing of the same device
+REFERENCE = {
+    "nmos_row_w4_l1_nf4": "kit_nfet_g5v0d10v5_w4_l1_nf4",
+    "pmos_row_w4_l1_nf4": "kit_pfet_g5v0d10v5_w4_l1_nf4",
+}
+
+
+def compare_reference(out, reference):
+    """Area of each cell against the kit generator's cell, both measured by gdstk on their GDS."""
+    out, reference = pathlib.Path(out), pathlib.Path(reference)
+    magic_bbox = {}
+    for line in (reference / "kit_reference.txt").read_text().splitlines():
+        cell, _, *numbers = line.split()
+        x0, y0, x1, y1 = map(float, numbers)
+        magic_bbox[cell] = (x1 - x0) * (y1 - y0)
+    lines = ["| cell | area (um2) | kit cell | kit area (um2) | kit area by Magic (um2) | ratio | aim |",
+             "|---|---|---|---|---|---|---|"]
+    for ours, kit in REFERENCE.items():
+        area = gds_area_um2(out / "gds" / f"{ours}.gds", ours)
+        kit_area = gds_area_um2(reference / f"{kit}.gds", kit)
+        ratio = area / kit_area
+        verdict = "met" if ratio <= AREA_AIM else "missed"
+        lines.append(f"| {ours} | {area:.2f} | {kit} | {kit_area:.2f} | {magic_bbox[kit]:.2f} | "
+                     f"{ratio:.3f} | {verdict} (at most {AREA_AIM}) |")
+    (out / "report" / "kit_reference.md").write_text("\n".join(lines) + "\n")
+    return lines
+
+
+def update_netlists(built, committed):
+    built, committed = pathlib.Path(built), pathlib.Path(committed)
+    committed.mkdir(parents=True, exist_ok=True)
+    for stale in committed.glob("*.spice"):
+        if stale.stem not in CELLS:
+            stale.unlink()
+    for name in CELLS:
+        (committed / f"{name}.spice").write_text((built / f"{name}.spice").read_text())
+
+
+def compare_netlists(built, committed):
+    """Fails when a committed netlist differs from the one just generated, or either is missing."""
+    built, committed = pathlib.Path(built), pathlib.Path(committed)
+    faults = []
+    for name in CELLS:
+        new, old = built / f"{name}.spice", committed / f"{name}.spice"
+        if not old.is_file():
+            faults.append(f"{old} is missing; run `make netlists` and commit it")
+        elif not new.is_file():
+            faults.append(f"{new} was not built")
+        elif new.read_text() != old.read_text():
+            diff = difflib.unified_diff(old.read_text().splitlines(), new.read_text().splitlines(),
+                                        str(old), str(new), lineterm="")
+            faults.append("\n".join(diff))
+    return faults
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m saktile.build")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("--check-netlists", metavar="FOLDER",
+                        help="compare the generated netlists with the committed ones in FOLDER")
+    parser.add_argument("--update-netlists", metavar="FOLDER",
+                        help="copy the generated netlists into FOLDER, removing netlists of cells no longer built")
+    parser.add_argument("--reference", metavar="FOLDER",
+                        help="compare areas with the kit generator's cells drawn into FOLDER")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    args = parser.parse_args(argv)
+    unknown = [c for c in args.cells if c not in CELLS]
+    if unknown:
+        parser.error(f"unknown cell(s): {' '.join(unknown)}")
+    for report in build(args.out, args.cells or None):
+        print(f"{report['cell']}: {report['width_um']} x {report['height_um']} um, {report['area_um2']} um2")
+    if args.update_netlists:
+        update_netlists(pathlib.Path(args.out) / "netlists", args.update_netlists)
+    if args.reference:
+        print("\n".join(compare_reference(args.out, args.reference)))
+    if args.check_netlists:
+        faults = compare_netlists(pathlib.Path(args.out) / "netlists", args.check_netlists)
+        for fault in faults:
+            print(fault, file=sys.stderr)
+        if faults:
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,36 @@
+from dataclasses import dataclass, field
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float            # um, per finger
+    l: float            # um
+    dummy: bool = False
+
+
+@dataclass
+class Row:
+    """A row of fingers in diffusion order, dummies included, as drawn in one cell."""
+    cell: str
+    devices: list
+
+
+@dataclass
+class Circuit:
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+    rows: list = field(default_factory=list)
+    ring: str = ""      # "p" for a substrate tap ring, "n" for a well tap ring
+
+    def gate_area_um2(self, dummies=False):
+        return sum(d.w * d.l for d in self.devices if dummies or not d.dummy)
+
+    def nets(self):
+        return sorted({net for d in self.devices for net in (d.d, d.g, d.s, d.b)})

@@ -1,0 +1,79 @@
+from laygo2.object.physical import Pin, Rect
+
+from saktile.circuit import Circuit
+from saktile.export import layer_bboxes
+from saktile.tech import rules as R
+from saktile.tech.grids import placement_grid
+from saktile.tech.templates import SD_LICON_GAP, TAP_BAR_WIDTH, ParameterError, tap_template
+
+# Ring contacts stay clear of the crossing bar's contacts at each corner
+CORNER_KEEPOUT = SD_LICON_GAP + R.LICON.value + R.MCON_SPACE.value - R.TAP_LICON_ENCL_END.value
+
+
+def clearances(kind):
+    """Space from each layer of the enclosed group to the inner edge of a ring of this tap kind."""
+    return {
+        "diff": R.MV_NDIFF_PTAP_SPACE.value if kind == "p" else R.MV_DIFF_TAP_SPACE.value,
+        "poly": R.POLY_TAP_SPACE.value,
+        "licon": R.PC_PDIFF_SPACE.value if kind == "p" else R.PC_DIFF_SPACE.value,
+        "npc": R.LICON_NPC_SPACE.value - SD_LICON_GAP,
+        "li": R.LI_SPACE.value,
+        "met1": R.M1_SPACE.value,
+        "nsdm" if kind == "p" else "psdm": R.IMPLANT_ENCL.value,
+    }
+
+
+def ring(design, kind, net="b"):
+    """Draws a closed contacted tap ring around everything already in the design.
+
+    kind 'p' is a p-tap ring in the substrate, kind 'n' an n-tap ring in its own n-well.
+    Returns the design, the ring's part of the circuit description and the ring's area report.
+    """
+    if kind not in ("n", "p"):
+        raise ParameterError(f"ring kind = {kind!r} must be 'p' (substrate) or 'n' (n-well)")
+    boxes = layer_bboxes(design)
+    if not boxes:
+        raise ParameterError("ring around an empty design")
+
+    # INNER EDGE of the tap, from the group's own layers
+    edges = []
+    for layer, space in clearances(kind).items():
+        if layer in boxes:
+            x0, y0, x1, y1 = boxes[layer]
+            edges.append((x0 - space, y0 - space, x1 + space, y1 + space))
+    ix0 = R.snap_down(min(e[0] for e in edges))
+    iy0 = R.snap_down(min(e[1] for e in edges))
+    ix1 = R.snap_up(max(e[2] for e in edges))
+    iy1 = R.snap_up(max(e[3] for e in edges))
+
+    # FOUR BARS, the vertical ones running over the corners
+    bar = TAP_BAR_WIDTH
+    ox0, oy0, ox1, oy1 = ix0 - bar, iy0 - bar, ix1 + bar, iy1 + bar
+    template = tap_template(kind)
+    grid = placement_grid()
+    step = R.GRID.value
+    horizontal = dict(length=ox1 - ox0)
+    vertical = dict(length=oy1 - oy0, vertical=True, keepout=(CORNER_KEEPOUT, CORNER_KEEPOUT))
+    for name, params, x, y in (("ring_bottom", horizontal, ox0, oy0), ("ring_top", horizontal, ox0, iy1),
+                               ("ring_left", vertical, ox0, oy0), ("ring_right", vertical, ix1, oy0)):
+        design.place(template.generate(name=name, params=params), grid, [x // step, y // step])
+
+    # WELL AND THICK OXIDE over the whole ring
+    if kind == "n":
+        e = R.NWELL_NTAP_ENCL.value
+        marker = (ox0 - e, oy0 - e, ox1 + e, oy1 + e)
+        design.append(Rect(xy=[marker[:2], marker[2:]], layer=["nwell", "drawing"], name="ring_nwell"))
+    else:
+        e = R.HVI_ENCL.value
+        marker = (ox0 - e, oy0 - e, ox1 + e, oy1 + e)
+    design.append(Rect(xy=[marker[:2], marker[2:]], layer=["hvi", "drawing"], name="ring_hvi"))
+
+    design.append(Pin(xy=[[ox0, oy0], [ox1, oy0 + bar]], layer=["met1", "pin"], netname=net, name=net))
+
+    part = Circuit(name=f"{design.cellname}_ring", ports=[net], ring=kind)
+    width, height = (marker[2] - marker[0]) / 1000, (marker[3] - marker[1]) / 1000
+    inner = (ix1 - ix0) * (iy1 - iy0) / 1e6
+    report = {"cell": part.name, "width_um": round(width, 3), "height_um": round(height, 3),
+              "area_um2": round(width * height, 4), "gate_area_um2": 0.0, "dummy_gate_area_um2": 0.0,
+              "device_share": 0.0, "inner_area_um2": round(inner, 4)}
+    return design, part, report

@@ -1,0 +1,105 @@
+import math
+from typing import NamedTuple
+
+
+class Rule(NamedTuple):
+    value: int      # nm, or nm2 for an area
+    name: str       # the kit's rule, as its own rule file spells it
+    source: str     # magic: DRC section of sky130A.tech; klayout: sky130A_mr.drc;
+                    # cifoutput: layer generation in Magic's GDS output style; model: the ngspice bins
+
+
+# GRID AND DEVICE RANGE
+GRID = Rule(5, "x.1b", "klayout")
+GATE_LENGTH_MIN = Rule(500, "poly.13", "magic")
+GATE_LENGTH_MAX = Rule(20000, "sky130_fd_pr__nfet_g5v0d10v5 lmax", "model")     # last bin ends at 20.2 um
+GATE_WIDTH_MIN = Rule(420, "sky130_fd_pr__nfet_g5v0d10v5 wmin", "model")
+GATE_WIDTH_MAX = Rule(1000000, "sky130_fd_pr__nfet_g5v0d10v5 wmax", "model")    # last bin ends at 1010 um
+
+# DIFFUSION AND POLY
+MV_DIFF_WIDTH = Rule(290, "diff/tap.14", "magic")
+TAP_WIDTH = Rule(150, "diff/tap.1", "magic")
+MV_DIFF_TAP_SPACE = Rule(270, "diff/tap.3", "magic")
+MV_NDIFF_PTAP_SPACE = Rule(370, "diff/tap.15b", "magic")
+POLY_SPACE = Rule(210, "poly.2", "magic")
+DIFF_GATE_OVERHANG = Rule(250, "poly.7", "magic")
+POLY_ENDCAP = Rule(130, "poly.8", "magic")
+POLY_TAP_SPACE = Rule(55, "poly.5", "magic")
+
+# LICON AND NPC
+LICON = Rule(170, "licon.1", "magic")
+LICON_SPACE = Rule(170, "licon.2", "magic")
+DIFF_LICON_ENCL = Rule(40, "licon.5a", "magic")
+DIFF_LICON_ENCL_END = Rule(60, "licon.5c", "magic")
+TAP_LICON_ENCL_END = Rule(120, "licon.7", "magic")
+POLY_LICON_ENCL = Rule(50, "licon.8", "magic")
+POLY_LICON_ENCL_END = Rule(80, "licon.8a", "magic")
+LICON_GATE_SPACE = Rule(55, "licon.11", "magic")
+PC_DIFF_SPACE = Rule(190, "licon.14", "magic")
+PC_PDIFF_SPACE = Rule(235, "licon.9 + psdm.5a", "magic")
+LICON_NPC_SPACE = Rule(90, "licon.4", "klayout")
+NPC_PC_ENCL = Rule(100, "NPC", "cifoutput")
+NPC_WIDTH = Rule(270, "npc.1", "klayout")
+
+# LOCAL INTERCONNECT AND METALS
+LI_WIDTH = Rule(170, "li.1", "magic")
+LI_SPACE = Rule(170, "li.3", "magic")
+LI_LICON_ENCL_END = Rule(80, "li.5", "magic")
+LI_AREA = Rule(56100, "li.6", "magic")
+MCON = Rule(170, "mcon.1", "magic")
+MCON_SPACE = Rule(190, "mcon.2", "magic")
+M1_MCON_ENCL = Rule(30, "met1.4", "magic")
+M1_MCON_ENCL_END = Rule(60, "met1.5", "magic")
+M1_WIDTH = Rule(140, "met1.1", "magic")
+M1_SPACE = Rule(140, "met1.2", "magic")
+M1_AREA = Rule(83000, "met1.6", "magic")
+VIA = Rule(150, "via.1a_a", "klayout")
+VIA_SPACE = Rule(170, "via.2", "klayout")
+M1_VIA_ENCL = Rule(55, "via.4a", "klayout")
+M1_VIA_ENCL_END = Rule(85, "via.5a", "klayout")
+M2_VIA_ENCL = Rule(55, "m2.4", "klayout")
+M2_VIA_ENCL_END = Rule(85, "m2.5", "klayout")
+M2_WIDTH = Rule(140, "met2.1", "magic")
+M2_SPACE = Rule(140, "met2.2", "magic")
+M2_AREA = Rule(67600, "met2.6", "magic")
+VIA2 = Rule(200, "via2.1a_a", "klayout")
+VIA2_SPACE = Rule(200, "via2.2", "klayout")
+M2_VIA2_ENCL = Rule(40, "via2.4", "klayout")
+M2_VIA2_ENCL_END = Rule(85, "via2.5", "klayout")
+M3_VIA2_ENCL = Rule(65, "m3.4", "klayout")
+M3_WIDTH = Rule(300, "met3.1", "magic")
+M3_SPACE = Rule(300, "met3.2", "magic")
+VIA3 = Rule(200, "via3.1_a", "klayout")
+VIA3_SPACE = Rule(200, "via3.2", "klayout")
+M3_VIA3_ENCL = Rule(60, "via3.4", "klayout")
+M3_VIA3_ENCL_END = Rule(90, "via3.5", "klayout")
+M4_VIA3_ENCL = Rule(65, "m4.3", "klayout")
+M4_WIDTH = Rule(300, "met4.1", "magic")
+M4_SPACE = Rule(300, "met4.2", "magic")
+
+# WELLS, IMPLANTS AND THICK OXIDE
+NWELL_WIDTH = Rule(840, "nwell.1", "magic")
+HV_NWELL_SPACE = Rule(2000, "nwell.8", "magic")
+NWELL_PDIFF_ENCL = Rule(330, "diff/tap.17", "magic")
+NWELL_NTAP_ENCL = Rule(330, "diff/tap.19", "magic")
+IMPLANT_ENCL = Rule(125, "basePSDM", "cifoutput")
+IMPLANT_WIDTH = Rule(380, "nsdm.2", "klayout")
+IMPLANT_SPACE = Rule(380, "nsdm.1", "klayout")
+HVI_ENCL = Rule(185, "thkox_area", "cifoutput")
+HVI_WIDTH = Rule(600, "hvi.1", "klayout")
+HVI_SPACE = Rule(700, "hvi.2a", "klayout")
+HVNTM_ENCL = Rule(185, "HVNTM", "cifoutput")
+HVNTM_WIDTH = Rule(700, "hvntm.1", "magic")
+HVNTM_SPACE = Rule(700, "hvntm.2", "magic")
+
+
+def all_rules():
+    return {name: value for name, value in globals().items() if isinstance(value, Rule)}
+
+
+def snap_up(value):
+    return math.ceil(value / GRID.value) * GRID.value
+
+
+def snap_down(value):
+    return math.floor(value / GRID.value) * GRID.value

@@ -1,0 +1,350 @@
+import math
+
+import numpy as np
+from laygo2.object.physical import Pin, Rect, VirtualInstance
+from laygo2.object.template import UserDefinedTemplate
+
+from saktile.tech import rules as R
+
+KIT = "sky130"
+MODELS = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}
+LIBNAME = "saktile"
+
+# Contacted source/drain column, with 60 nm from licon to gate
+SD_WIDTH = R.snap_up(max(R.LICON.value + 2 * R.LICON_GATE_SPACE.value, R.MV_DIFF_WIDTH.value))
+SD_LICON_GAP = (SD_WIDTH - R.LICON.value) // 2
+TRACK_WIDTH = R.VIA.value + 2 * R.M2_VIA_ENCL.value               # met2 strap over via1
+TRACK_PITCH = TRACK_WIDTH + R.M2_SPACE.value
+COLUMN_WIDTH = R.VIA.value + 2 * R.M1_VIA_ENCL.value               # met1 column that takes via1
+LI_END = R.snap_up(R.LI_LICON_ENCL_END.value + R.GRID.value)       # keeps li pads above li.6
+TAP_BAR_WIDTH = R.LICON.value + 2 * SD_LICON_GAP
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def check_kit(kit):
+    if kit != KIT:
+        raise ParameterError(f"kit {kit!r} is not supported: saktile draws for {KIT} only")
+
+
+def to_nm(value_um, name):
+    try:
+        nm = float(value_um) * 1000.0
+    except (TypeError, ValueError):
+        raise ParameterError(f"{name} = {value_um!r} is not a number of um") from None
+    if not math.isfinite(nm):
+        raise ParameterError(f"{name} = {value_um!r} is not a finite number of um")
+    rounded = round(nm)
+    if abs(nm - rounded) > 1e-6 or rounded % R.GRID.value:
+        raise ParameterError(f"{name} = {value_um} um is off the {R.GRID.value} nm grid")
+    return int(rounded)
+
+
+def check_mos(kind, w, l, nf, dummies=1):
+    if kind not in MODELS:
+        raise ParameterError(f"kind = {kind!r} must be 'n' or 'p'")
+    w_nm = to_nm(w, "w")
+    l_nm = to_nm(l, "l")
+    if not R.GATE_WIDTH_MIN.value <= w_nm <= R.GATE_WIDTH_MAX.value:
+        raise ParameterError(
+            f"w = {w} um is outside the kit's range {R.GATE_WIDTH_MIN.value / 1000} to "
+            f"{R.GATE_WIDTH_MAX.value / 1000} um")
+    if not R.GATE_LENGTH_MIN.value <= l_nm <= R.GATE_LENGTH_MAX.value:
+        raise ParameterError(
+            f"l = {l} um is outside the kit's range {R.GATE_LENGTH_MIN.value / 1000} to "
+            f"{R.GATE_LENGTH_MAX.value / 1000} um")
+    if isinstance(nf, bool) or not isinstance(nf, (int, np.integer)) or nf < 1:
+        raise ParameterError(f"nf = {nf!r} must be a whole number of fingers, at least 1")
+    if isinstance(dummies, bool) or not isinstance(dummies, (int, np.integer)) or dummies < 0:
+        raise ParameterError(f"dummies = {dummies!r} must be a whole number, at least 0")
+    return w_nm, l_nm
+
+
+class Shapes:
+    def __init__(self):
+        self.elements = {}
+
+    def add(self, layer, x0, y0, x1, y1, purpose="drawing"):
+        x0, x1 = sorted((int(x0), int(x1)))
+        y0, y1 = sorted((int(y0), int(y1)))
+        name = f"{layer}_{len(self.elements)}"
+        self.elements[name] = Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, purpose])
+        return self.elements[name]
+
+
+def cut_array(span0, span1, size, space, encl):
+    """Centres of the cuts that fit in [span0, span1] with the given end enclosure."""
+    room = span1 - span0 - 2 * encl
+    if room < size:
+        return []
+    count = (room - size) // (size + space) + 1
+    used = count * size + (count - 1) * space
+    start = R.snap_down(span0 + encl + (room - used) // 2)
+    return [start + i * (size + space) + size // 2 for i in range(count)]
+
+
+def mos_plan(kind, w, l, nf, dummies=1, tracks=2):
+    """Coordinates of a thick-oxide row, diffusion's lower left corner at the origin."""
+    w_nm, l_nm = check_mos(kind, w, l, nf, dummies)
+    pitch = l_nm + SD_WIDTH
+    columns = nf + 2 * dummies + 1
+    column_x = [SD_WIDTH // 2 + i * pitch for i in range(columns)]
+    gate_x = [(SD_WIDTH + i * pitch, SD_WIDTH + i * pitch + l_nm) for i in range(columns - 1)]
+    diff_x1 = columns * SD_WIDTH + (columns - 1) * l_nm
+
+    # NETS OF COLUMNS AND GATES
+    first, last = dummies, dummies + nf
+    column_net = []
+    for i in range(columns):
+        if first <= i <= last:
+            column_net.append("s" if (i - first) % 2 == 0 else "d")
+        else:
+            column_net.append("s")
+    gate_net = ["g" if first <= i < last else "s" for i in range(columns - 1)]
+
+    # CONTACT COLUMNS
+    licon_y = cut_array(0, w_nm, R.LICON.value, R.LICON_SPACE.value, SD_LICON_GAP)
+    li_y0 = licon_y[0] - R.LICON.value // 2 - LI_END
+    li_y1 = licon_y[-1] + R.LICON.value // 2 + LI_END
+
+    # STRAP TRACKS, centred on the diffusion, and the met1 columns that reach them
+    centre = R.snap_down(w_nm // 2)
+    track_y = [R.snap_down(centre + (i - (tracks - 1) / 2) * TRACK_PITCH) for i in range(tracks)]
+    reach = R.VIA.value // 2 + R.M1_VIA_ENCL_END.value
+    m1_y0 = min(li_y0, track_y[0] - reach)
+    m1_y1 = max(li_y1, track_y[-1] + reach)
+    mcon_y = cut_array(li_y0, li_y1, R.MCON.value, R.MCON_SPACE.value, R.M1_MCON_ENCL_END.value)
+
+    # GATE CONTACTS above the diffusion
+    pc_space = R.PC_DIFF_SPACE.value if kind == "n" else R.PC_PDIFF_SPACE.value
+    pc_y0 = max(w_nm + pc_space,
+                li_y1 + R.LI_SPACE.value,
+                m1_y1 + R.M1_SPACE.value + R.M1_MCON_ENCL.value)
+    pc_y0 = R.snap_up(pc_y0)
+    pc_y1 = pc_y0 + R.LICON.value
+    poly_y1 = pc_y1 + R.POLY_LICON_ENCL.value
+
+    return dict(
+        kind=kind, w=w_nm, l=l_nm, nf=nf, dummies=dummies, tracks=tracks, pitch=pitch,
+        columns=columns, column_x=column_x, gate_x=gate_x, diff_x1=diff_x1,
+        column_net=column_net, gate_net=gate_net, licon_y=licon_y, li_y=(li_y0, li_y1),
+        m1_y=(m1_y0, m1_y1), mcon_y=mcon_y, track_y=track_y, pc_y=(pc_y0, pc_y1),
+        poly_y=(-R.POLY_ENDCAP.value, poly_y1),
+    )
+
+
+def _mos_shapes(plan):
+    s = Shapes()
+    w, kind = plan["w"], plan["kind"]
+    half_licon = R.LICON.value // 2
+    half_mcon = R.MCON.value // 2
+
+    # DIFFUSION, IMPLANT AND THICK OXIDE
+    s.add("diff", 0, 0, plan["diff_x1"], w)
+    implant = "nsdm" if kind == "n" else "psdm"
+    e = R.IMPLANT_ENCL.value
+    s.add(implant, -e, -e, plan["diff_x1"] + e, w + e)
+    e = R.HVI_ENCL.value
+    s.add("hvi", -e, -e, plan["diff_x1"] + e, w + e)
+    if kind == "n":
+        e = R.HVNTM_ENCL.value
+        s.add("hvntm", -e, -e, plan["diff_x1"] + e, w + e)
+
+    # SOURCE AND DRAIN COLUMNS
+    li_y0, li_y1 = plan["li_y"]
+    m1_y0, m1_y1 = plan["m1_y"]
+    for x in plan["column_x"]:
+        for y in plan["licon_y"]:
+            s.add("licon", x - half_licon, y - half_licon, x + half_licon, y + half_licon)
+        s.add("li", x - R.LI_WIDTH.value // 2, li_y0, x + R.LI_WIDTH.value // 2, li_y1)
+        for y in plan["mcon_y"]:
+            s.add("mcon", x - half_mcon, y - half_mcon, x + half_mcon, y + half_mcon)
+        s.add("met1", x - COLUMN_WIDTH // 2, m1_y0, x + COLUMN_WIDTH // 2, m1_y1)
+
+    # GATES, with one contact each above the diffusion
+    pc_y0, pc_y1 = plan["pc_y"]
+    poly_y0, poly_y1 = plan["poly_y"]
+    centres = []
+    for x0, x1 in plan["gate_x"]:
+        s.add("poly", x0, poly_y0, x1, poly_y1)
+        xc = R.snap_down((x0 + x1) / 2)
+        centres.append(xc)
+        s.add("licon", xc - half_licon, pc_y0, xc + half_licon, pc_y1)
+    e = R.NPC_PC_ENCL.value
+    s.add("npc", centres[0] - half_licon - e, pc_y0 - e, centres[-1] + half_licon + e, pc_y1 + e)
+
+    # GATE STRAP on li and met1
+    active = [xc for xc, net in zip(centres, plan["gate_net"]) if net == "g"]
+    li_x0, li_x1 = active[0] - half_licon - LI_END, active[-1] + half_licon + LI_END
+    s.add("li", li_x0, pc_y0, li_x1, pc_y1)
+    for xc in active:
+        s.add("mcon", xc - half_mcon, pc_y0, xc + half_mcon, pc_y1)
+    m1_x0 = active[0] - half_mcon - R.M1_MCON_ENCL_END.value
+    m1_x1 = active[-1] + half_mcon + R.M1_MCON_ENCL_END.value
+    m1_h = R.MCON.value + 2 * R.M1_MCON_ENCL.value
+    short = R.snap_up(max(0, math.ceil(R.M1_AREA.value / m1_h) - (m1_x1 - m1_x0)) / 2)
+    gate_bar = (m1_x0 - short, pc_y0 - R.M1_MCON_ENCL.value, m1_x1 + short, pc_y1 + R.M1_MCON_ENCL.value)
+    s.add("met1", *gate_bar)
+
+    # DUMMY GATES of each end on one li strip, tied to the outermost column
+    dummies = plan["dummies"]
+    half_li = R.LI_WIDTH.value // 2
+    for gates, outer in ((range(dummies), 0), (range(len(centres) - dummies, len(centres)), plan["columns"] - 1)):
+        if not gates:
+            continue
+        xo = plan["column_x"][outer]
+        pads = [centres[i] for i in gates]
+        s.add("li", xo - half_li, li_y1 - R.LI_WIDTH.value, xo + half_li, pc_y1)
+        s.add("li", min(xo - half_li, min(pads) - half_licon - LI_END), pc_y0,
+              max(xo + half_li, max(pads) + half_licon + LI_END), pc_y1)
+    return s, gate_bar
+
+
+def _mos_bbox(params):
+    plan = mos_plan(**params)
+    e = R.HVI_ENCL.value
+    top = max(plan["w"] + e, plan["pc_y"][1] + R.NPC_PC_ENCL.value)
+    return np.array([[-e, min(-e, plan["m1_y"][0])], [plan["diff_x1"] + e, top]])
+
+
+def _mos_pins(params):
+    plan = mos_plan(**params)
+    _, gate_bar = _mos_shapes(plan)
+    x0, y0, x1, y1 = gate_bar
+    pins = {"g": Pin(xy=[[x0, y0], [x1, y1]], layer=["met1", "pin"], netname="g")}
+    for i, (x, net) in enumerate(zip(plan["column_x"], plan["column_net"])):
+        half = COLUMN_WIDTH // 2
+        pins[f"sd{i}"] = Pin(xy=[[x - half, plan["m1_y"][0]], [x + half, plan["m1_y"][1]]],
+                             layer=["met1", "pin"], netname=net)
+    return pins
+
+
+def _mos_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+    plan = mos_plan(**params)
+    shapes, _ = _mos_shapes(plan)
+    bbox = _mos_bbox(params)
+    return VirtualInstance(
+        name=name, libname=LIBNAME, cellname=f"{plan['kind']}mos",
+        xy=np.array([0, 0]), native_elements=shapes.elements,
+        shape=shape, pitch=pitch, transform=transform,
+        unit_size=bbox[1] - bbox[0], pins=_mos_pins(params), params=dict(params, plan=plan))
+
+
+def mos_template(kind):
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        return _mos_generate(name, shape, pitch, transform, dict(params, kind=kind))
+
+    return UserDefinedTemplate(
+        bbox_func=lambda params: _mos_bbox(dict(params, kind=kind)),
+        pins_func=lambda params: _mos_pins(dict(params, kind=kind)),
+        generate_func=generate,
+        name=f"{kind}mos_g5v0d10v5")
+
+
+# TAP BARS
+
+def tap_plan(kind, length, vertical=False, keepout=(0, 0)):
+    """A straight contacted tap bar, lower left corner at the origin.
+
+    keepout holds back the contacts from each end, where a crossing bar has its own.
+    """
+    if kind not in MODELS:
+        raise ParameterError(f"kind = {kind!r} must be 'n' or 'p'")
+    length = int(length)
+    if length < TAP_BAR_WIDTH:
+        raise ParameterError(f"tap bar length {length} nm is under its width {TAP_BAR_WIDTH} nm")
+    encl = max(R.TAP_LICON_ENCL_END.value, SD_LICON_GAP)
+    licon = cut_array(keepout[0], length - keepout[1], R.LICON.value, R.LICON_SPACE.value, encl)
+    mcon = cut_array(keepout[0], length - keepout[1], R.MCON.value, R.MCON_SPACE.value,
+                     max(R.M1_MCON_ENCL_END.value, encl))
+    return dict(kind=kind, length=length, vertical=vertical, licon=licon, mcon=mcon)
+
+
+def _tap_shapes(plan):
+    s = Shapes()
+    length, width = plan["length"], TAP_BAR_WIDTH
+
+    def add(layer, a0, b0, a1, b1):
+        # a runs along the bar, b across it
+        if plan["vertical"]:
+            s.add(layer, b0, a0, b1, a1)
+        else:
+            s.add(layer, a0, b0, a1, b1)
+
+    add("tap", 0, 0, length, width)
+    e = R.IMPLANT_ENCL.value
+    add("psdm" if plan["kind"] == "p" else "nsdm", -e, -e, length + e, width + e)
+    half = R.LICON.value // 2
+    for a in plan["licon"]:
+        add("licon", a - half, SD_LICON_GAP, a + half, SD_LICON_GAP + R.LICON.value)
+    half = R.MCON.value // 2
+    for a in plan["mcon"]:
+        add("mcon", a - half, SD_LICON_GAP, a + half, SD_LICON_GAP + R.MCON.value)
+    add("li", 0, 0, length, width)
+    add("met1", 0, 0, length, width)
+    return s
+
+
+def _tap_size(plan):
+    return (TAP_BAR_WIDTH, plan["length"]) if plan["vertical"] else (plan["length"], TAP_BAR_WIDTH)
+
+
+def tap_template(kind):
+    """kind is the tap's implant: 'p' for a substrate tap, 'n' for a well tap."""
+    def bbox(params):
+        width, height = _tap_size(tap_plan(kind, **params))
+        return np.array([[0, 0], [width, height]])
+
+    def pins(params):
+        width, height = _tap_size(tap_plan(kind, **params))
+        return {"b": Pin(xy=[[0, 0], [width, height]], layer=["met1", "pin"], netname="b")}
+
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        plan = tap_plan(kind, **params)
+        return VirtualInstance(
+            name=name, libname=LIBNAME, cellname=f"{kind}tap", xy=np.array([0, 0]),
+            native_elements=_tap_shapes(plan).elements, shape=shape, pitch=pitch,
+            transform=transform, unit_size=np.array(_tap_size(plan)), pins=pins(params),
+            params=dict(params, plan=plan))
+
+    return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate,
+                               name=f"{kind}tap")
+
+
+# VIAS
+
+VIA_STACK = {
+    # name: (cut, size, bottom metal, bottom enclosure, bottom end enclosure, top metal, top enclosure, top end)
+    "mcon": ("mcon", R.MCON.value, "li", 0, 0, "met1", R.M1_MCON_ENCL.value, R.M1_MCON_ENCL_END.value),
+    "via1": ("via", R.VIA.value, "met1", R.M1_VIA_ENCL.value, R.M1_VIA_ENCL_END.value,
+             "met2", R.M2_VIA_ENCL.value, R.M2_VIA_ENCL_END.value),
+    "via2": ("via2", R.VIA2.value, "met2", R.M2_VIA2_ENCL.value, R.M2_VIA2_ENCL_END.value,
+             "met3", R.M3_VIA2_ENCL.value, R.M3_VIA2_ENCL.value),
+    "via3": ("via3", R.VIA3.value, "met3", R.M3_VIA3_ENCL.value, R.M3_VIA3_ENCL_END.value,
+             "met4", R.M4_VIA3_ENCL.value, R.M4_VIA3_ENCL.value),
+}
+
+
+def via_template(via):
+    cut, size, bottom, b_encl, b_end, top, t_encl, t_end = VIA_STACK[via]
+    half = size // 2
+
+    def bbox(params=None):
+        reach = half + max(b_encl, b_end, t_encl, t_end)
+        return np.array([[-reach, -reach], [reach, reach]])
+
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        s = Shapes()
+        s.add(cut, -half, -half, half, half)
+        # bottom metal long in y, top metal long in x
+        s.add(bottom, -half - b_encl, -half - b_end, half + b_encl, half + b_end)
+        s.add(top, -half - t_end, -half - t_encl, half + t_end, half + t_encl)
+        return VirtualInstance(
+            name=name, libname=LIBNAME, cellname=via, xy=np.array([0, 0]),
+            native_elements=s.elements, shape=shape, pitch=pitch, transform=transform,
+            unit_size=bbox()[1] - bbox()[0], pins={}, params=params)
+
+    return UserDefinedTemplate(bbox_func=bbox, pins_func=lambda params: {},
+                               generate_func=generate, name=via)

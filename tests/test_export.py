@@ -1,0 +1,40 @@
+import numpy as np
+from laygo2.object.database import Design
+from laygo2.object.physical import Rect, VirtualInstance
+
+from saktile.export import shapes, spice_subckt
+from saktile.circuit import Circuit, Device
+
+
+def instance(transform):
+    native = {"r": Rect(xy=[[10, 20], [30, 60]], layer=["met1", "drawing"])}
+    return VirtualInstance(name="i", libname="t", cellname="c", xy=np.array([1000, 2000]),
+                           native_elements=native, transform=transform, unit_size=[30, 60], pins={})
+
+
+def test_instance_transforms_are_applied():
+    expected = {
+        "R0": (1010, 2020, 1030, 2060),
+        "MY": (970, 2020, 990, 2060),     # mirrored about the instance's own y axis
+        "MX": (1010, 1940, 1030, 1980),
+        "R180": (970, 1940, 990, 1980),
+    }
+    for transform, box in expected.items():
+        design = Design(name="d", libname="t")
+        design.append(instance(transform))
+        assert shapes(design) == [("met1", "drawing") + box], transform
+
+
+def test_routing_extensions_widen_the_wire():
+    design = Design(name="d", libname="t")
+    design.append(Rect(xy=[[0, 100], [500, 100]], layer=["met2", "drawing"], hextension=80, vextension=130))
+    assert shapes(design) == [("met2", "drawing", -80, -30, 580, 230)]
+
+
+def test_spice_keeps_terminal_order_and_sizes():
+    circuit = Circuit(name="cell", ports=["d", "g", "s", "b"], devices=[
+        Device("M1", "sky130_fd_pr__nfet_g5v0d10v5", "d", "g", "s", "b", 4.0, 1.0)])
+    assert spice_subckt(circuit).splitlines() == [
+        ".subckt cell d g s b",
+        "XM1 d g s b sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1",
+        ".ends cell"]

@@ -1,0 +1,59 @@
+# saktile
+
+saktile is a Python library of laygo2 templates, grids and generators for the SKY130 thick-oxide devices nfet_g5v0d10v5 and pfet_g5v0d10v5, the MiM capacitor cap_mim_m3_1 and the poly resistor res_high_po. It will be proved by a fully differential two-stage amplifier at 3.3 V, signed off over corners and mismatch after extraction.
+
+The first landing holds the technology (layers, rules, grids and templates that we draw ourselves, because the kit's KLayout PCells do not load), the unit-row and guard-ring generators, and thirteen signed-off rows. Everything not built yet is listed in signoff/pending.
+
+## Set-up
+
+On a fresh machine two commands do all set-up and checking:
+
+```
+make
+make check
+```
+
+`make` creates .venv, installs the package and its dependencies, and builds every layout, netlist and report from source into build/. It also draws the kit's own device with Magic's generator for an area comparison, and fails if a committed netlist in netlists/ differs from a fresh generation (`make netlists` regenerates them).
+
+`make check` is the test command. It runs the pytest suite in tests/, then `signoff run` on each configuration in signoff/, then prints signoff/pending.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC (KLayout and Magic), LVS (Magic and netgen), extraction and the specification table |
+| Magic, netgen, KLayout, ngspice | called by `signoff`; Magic also draws the kit reference device |
+| Python 3.11 | the package and its tests |
+| the SKY130 kit under `$PDK_ROOT` | sky130A, with its Magic and KLayout set-up |
+
+The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending.
+
+The Python dependencies are laygo2 0.6.9, gdstk, numpy, klayout, pytest, pyyaml and matplotlib (laygo2 0.6.9 imports the last two without declaring them). Every one of them is served by PyPI here, so none was replaced.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| saktile/tech | layers, rules (each with the kit's rule name), grids and templates |
+| saktile/primitives | generators: row, ring |
+| saktile/circuit.py, export.py | the circuit description, GDS and SPICE writing, area reports |
+| netlists/ | schematic netlists of the signed-off cells, generated and committed |
+| signoff/ | configurations, the copies of the locked limits, pending |
+| scripts/ | the Magic Tcl script that draws the kit reference device |
+| doc/ | design notes, design review, library guide |
+| tests/ | pytest tests; cases/ for inputs we write, fixtures/ for files from elsewhere |
+| build/ | everything built (not committed) |
+
+## Use
+
+```python
+from saktile.primitives.row import row
+from saktile.export import write_gds, spice_file
+
+design, circuit, report = row("n", w=4, l=1, nf=4, dummies=1)
+write_gds(design, "nmos.gds")
+print(spice_file(circuit, "my script"))
+print(report["area_um2"])
+```
+
+W is per finger, in um, on the 5 nm grid, within the kit's bins (0.42 to 1000 um); L runs from 0.5 to 20 um. doc/library.rst describes each generator.
