@@ -31,6 +31,3 @@ class Circuit:
 
     def gate_area_um2(self, dummies=False):
         return sum(d.w * d.l for d in self.devices if dummies or not d.dummy)
-
-    def nets(self):
-        return sorted({net for d in self.devices for net in (d.d, d.g, d.s, d.b)})

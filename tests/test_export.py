@@ -38,3 +38,23 @@ def test_spice_keeps_terminal_order_and_sizes():
         ".subckt cell d g s b",
         "XM1 d g s b sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1",
         ".ends cell"]
+
+
+def test_standard_grids_draw_their_wires_and_vias():
+    from saktile.tech.grids import WIRES, standard_grids
+    from saktile.tech.templates import VIA_STACK
+
+    for name, grid in standard_grids().items():
+        low, high = name.split("_")
+        design = Design(name="d", libname="t")
+        design.route(grid, mn=[[0, 0], [0, 3]])
+        design.route(grid, mn=[[0, 0], [3, 0]])
+        design.via(grid, [0, 0])
+        drawn = shapes(design)
+        vertical = next(s for s in drawn if s[0] == low and s[5] - s[3] > s[4] - s[2])
+        horizontal = next(s for s in drawn if s[0] == high and s[4] - s[2] > s[5] - s[3])
+        assert vertical[4] - vertical[2] == WIRES[low][0], name
+        assert horizontal[5] - horizontal[3] == WIRES[high][0], name
+        via = next(v for v in VIA_STACK.values() if (v[2], v[5]) == (low, high))
+        cut = [s for s in drawn if s[0] == via[0]]
+        assert [(s[4] - s[2], s[5] - s[3]) for s in cut] == [(via[1], via[1])], name

@@ -37,3 +37,10 @@ def test_limits_themselves_are_drawn(kind):
 def test_negative_dummy_count_is_refused():
     with pytest.raises(ParameterError, match="^dummies = -1"):
         row("n", 4, 1, 4, dummies=-1)
+
+
+@pytest.mark.parametrize("tracks", [0, -1, 1.5])
+def test_row_template_needs_a_met2_track(tracks):
+    from saktile.tech.templates import mos_plan
+    with pytest.raises(ParameterError, match="^tracks = "):
+        mos_plan("n", 4, 1, 4, tracks=tracks)

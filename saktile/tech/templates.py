@@ -88,6 +88,8 @@ def cut_array(span0, span1, size, space, encl):
 def mos_plan(kind, w, l, nf, dummies=1, tracks=2):
     """Coordinates of a thick-oxide row, diffusion's lower left corner at the origin."""
     w_nm, l_nm = check_mos(kind, w, l, nf, dummies)
+    if isinstance(tracks, bool) or not isinstance(tracks, (int, np.integer)) or tracks < 1:
+        raise ParameterError(f"tracks = {tracks!r} must be a whole number of met2 tracks, at least 1")
     pitch = l_nm + SD_WIDTH
     columns = nf + 2 * dummies + 1
     column_x = [SD_WIDTH // 2 + i * pitch for i in range(columns)]

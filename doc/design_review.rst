@@ -1,0 +1,53 @@
+Design review
+=============
+
+The findings of the review of the first plan, and the cases of the second review that held, each with the test or run that covers it. A row whose test belongs to a part that is not built yet says so, and its part stays on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - One series voltage source at the break of a common-mode loop reads 88 degrees on a loop whose true margin is 40, so a failing loop passes.
+     - high
+     - Tian's double injection (a voltage and a current injection, two AC runs) at the break.
+     - A toy loop with a known ideal break read within 1 degree, and the common-mode step overshoot at one corner against the probe's margin. Not run yet: no cmloop bench.
+   * - The extracted netlist is flat and renumbered, so a deck that instantiates the block cannot insert a probe, and under a layout fault it would probe the wrong net.
+     - high
+     - cmloop1 and cmloop2 are command benches that splice ``$SIGNOFF_NETLIST``, moving exactly the design file's count of load-side gate fingers (every ``NET__*`` piece included) to a probe node. Both control nets and both ends of the reference resistor are labelled in the top cell.
+     - With zero injection the spliced operating point equals the unspliced one within 1 mV on every node; a missing control net and a finger too few fail. Not run yet: no splice script.
+   * - With a gain near 5600 and an offset sigma near 1.7 mV, most open-loop mismatch samples rail the outputs and the common-mode figures mean nothing.
+     - high
+     - Every bench that runs the amplifier open at AC closes the differential loop at DC with a bench-side servo, prints ``vod_mv``, and a goal bounds it to 20 mV.
+     - A run of the mismatch rows printing ``vod_mv`` for every sample within the bound. Not run yet: no amplifier bench.
+   * - Both the operating point and a slow supply ramp land in the on state without any start-up circuit, so the start-up row cannot see it missing.
+     - high
+     - The startup bench also starts from the zero state at full supply (bias gates forced off by ``.ic`` without ``uic``) and prints the start-up leg's current. The fault startup_deleted must fail the startup row.
+     - startup_deleted caught at every corner that signoff runs for it. Not run yet: no bias generator.
+   * - One start-up figure stands for two runs. Taking the least of the two, or keeping the last printed, lets a supply ramp that ends at 1.25 pass beside a zero-state start at 1.00.
+     - high
+     - Each run's ratio is printed under its own name, and ``ibias_ratio`` is set once, to whichever run lies farther from 1.
+     - Cases with one high and one low value in each run. Not built yet: listed as saktile:bench:startup_both_runs.
+   * - A PMOS sense pair in the output-stage CMFB needs VOCM + VSG + VDSAT, about 3.1 V, and its tail has 0.04 V at sf and 3.0 V.
+     - high
+     - The stage 1 CMFB uses PMOS pairs and the stage 2 CMFB an NMOS pair. The sizing code asserts VDSAT + 0.1 V across every tail at sf and fs, -40 C, 3.0 V.
+     - The assertion with a case just past its limit, and both tails' operating points printed at ss_cold_3v0 and sf_hot_3v0. Not run yet: no sizing code.
+   * - The supply budget was checked at the fast NMOS, but the threshold reference's current peaks with the slow NMOS (fs here), at cold and with a low resistor, reaching 930 to 950 uA.
+     - high
+     - Nominal budget 620 uA, operating-point tables for all five processes at three temperatures, and the sizing code prints the current at fs, -40 C, 3.6 V with the low resistor (at most 0.9 mA) and the unity-gain frequency at sf, 85 C, 3.0 V with the high resistor (at least 20 MHz).
+     - The sizing code's expected supply current against an ngspice operating point at that corner, within 5%. Not run yet: no sizing code or amplifier netlist.
+   * - At L = 0.5 um the diode replica's drain sits at VGS and the output drains at VOCM, so the output current is 30 to 44% above design.
+     - high
+     - L of at least 1 um for the replica and the output NMOS; the sizing code models gds at VOCM and checks 3.6 V.
+     - The stage 2 current from the sizing code against the schematic's operating point at tt and at 3.6 V, within 10%. Not run yet.
+   * - Folding sinks of 120 uA under a 160 uA tail let a slewing input cut off the cascode on one side, so the step response is asymmetric.
+     - medium
+     - Tail 120 uA at gm/ID about 13, branches of 72 uA, each at least 1.2 times half the tail.
+     - The settling bench's rising and falling slew rates within 20%. Not run yet: no settling bench.
+   * - About 390 ngspice runs of 4 s each, with transients, layout, extraction and faults, do not fit 60 minutes on two cores.
+     - high
+     - 30 minutes of simulation for both configurations, short transients, a single named row per fault, and fault builds that rebuild only the layout and netlists.
+     - A full CI run under ``taskset -c 0,1`` with times per part in the design notes (CI timing). Run for the first landing, which has no simulation yet; it is repeated as benches land.

@@ -1,0 +1,142 @@
+Library guide
+=============
+
+saktile draws SKY130 thick-oxide layout with laygo2 objects and templates of our own. Coordinates are integer nanometres on the 5 nm manufacturing grid, and W, L and every other size that a user gives are in micrometres.
+
+Technology
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Contents
+   * - saktile/tech/layers.py
+     - GDS layer and purpose numbers for every layer drawn, with ``pin`` (datatype 16) and ``label`` (datatype 5) purposes on li and met1 to met4
+   * - saktile/tech/rules.py
+     - every rule value that a template uses, in nm, each with the kit's rule name and the file that holds it
+   * - saktile/tech/grids.py
+     - the placement grid (5 nm) and laygo2 routing grids for li and met1 to met4, each pair joined by its via template
+   * - saktile/tech/templates.py
+     - laygo2 templates: ``mos_template("n" | "p")`` for nfet_g5v0d10v5 and pfet_g5v0d10v5 rows (any W, L, finger and dummy count that the kit models), ``tap_template("p" | "n")`` for contacted tap bars, and ``via_template`` for mcon and via1 to via3
+
+A kit name other than sky130 is refused, as are a W outside 0.42 to 1000 um, an L outside 0.5 to 20 um, a finger count that is not a whole number of at least 1, and any size off the 5 nm grid. Each error names the parameter.
+
+Generators
+----------
+
+Every generator returns the laygo2 design, its part of the circuit description (saktile/circuit.py) and an area report. The report gives the width, height and area of the bounding box in um and um2, the summed gate area of the active fingers, the gate area of the dummies, and the device share (active gate area over cell area).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Generator
+     - Call
+     - Draws
+   * - row
+     - ``row(kind, w, l, nf, dummies=1, name=None)``
+     - a row of ``nf`` fingers with shared diffusion and ``dummies`` dummy fingers at each end, gates on met1 (``g``), sources and drains on met2 (``s``, ``d``), in its guard ring (``b``); an NMOS row sits in a p-tap ring, a PMOS row in its own n-well with an n-tap ring
+   * - ring
+     - ``ring(design, kind, net="b")``
+     - a closed contacted tap ring around everything already in ``design``, at the spacing that each of its layers needs; ``kind`` ``"p"`` is a substrate tap ring, ``"n"`` an n-tap ring with its n-well
+
+saktile/export.py writes GDS through gdstk, because laygo2's own GDS export goes through gdspy and applies no instance transforms. That is the one place so far where laygo2 does not do the job, and ``make`` lists it in build/report/fallbacks.md. The same module writes the SPICE subcircuit from the circuit description, so the netlist and the layout of a cell come from one call.
+
+Signed-off cells
+----------------
+
+Every cell below is a GDS top cell of its own, with each port labelled on metal, and passes the kit's KLayout and Magic DRC, netgen LVS with device sizes, and Magic extraction in ``signoff run signoff/primitives.toml``. The figures come from build/report/areas.md of ``make`` on 2026-12-25, and they equal the areas that signoff measures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width x height (um)
+     - Area (um2)
+     - Gate area (um2)
+     - Device share
+   * - nmos_row_w4_l1_nf4
+     - 9.72 x 5.915
+     - 57.49
+     - 16.0
+     - 0.278
+   * - pmos_row_w4_l1_nf4
+     - 9.81 x 6.105
+     - 59.89
+     - 16.0
+     - 0.267
+   * - nmos_row_w0p42_l0p5_nf1
+     - 4.35 x 2.465
+     - 10.72
+     - 0.21
+     - 0.020
+   * - nmos_row_w0p42_l0p505_nf2_d0
+     - 3.57 x 2.465
+     - 8.80
+     - 0.42
+     - 0.048
+   * - nmos_row_w2p005_l0p505_nf8_d2
+     - 11.52 x 3.92
+     - 45.16
+     - 8.10
+     - 0.179
+   * - nmos_row_w1p5_l0p6_nf5_d2
+     - 9.99 x 3.415
+     - 34.12
+     - 4.50
+     - 0.132
+   * - nmos_row_w20_l8_nf3
+     - 43.43 x 21.915
+     - 951.77
+     - 480.0
+     - 0.504
+   * - nmos_row_w1_l20_nf2
+     - 83.14 x 2.915
+     - 242.35
+     - 40.0
+     - 0.165
+   * - pmos_row_w0p42_l0p505_nf1_d2
+     - 6.045 x 2.63
+     - 15.90
+     - 0.21
+     - 0.013
+   * - pmos_row_w0p5_l2_nf8_d0
+     - 20.39 x 2.65
+     - 54.03
+     - 8.0
+     - 0.148
+   * - pmos_row_w7_l0p8_nf1
+     - 5.34 x 9.105
+     - 48.62
+     - 5.6
+     - 0.115
+   * - pmos_row_w20_l0p8_nf8_d2
+     - 15.15 x 22.105
+     - 334.89
+     - 128.0
+     - 0.382
+   * - pmos_row_w2p5_l4_nf3
+     - 23.52 x 4.605
+     - 108.31
+     - 30.0
+     - 0.277
+
+The suffix ``_d0`` or ``_d2`` gives the dummies at each end where there are not one. The two unit rows against the kit's Magic device generator:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Kit generator's cell, guard ring on (um2)
+     - Ratio
+   * - nmos_row_w4_l1_nf4
+     - 57.49
+     - 47.18
+     - 1.22
+   * - pmos_row_w4_l1_nf4
+     - 59.89
+     - 51.93
+     - 1.15
+
+The kit's cells are drawn by scripts/kit_reference.tcl (``magic::gencell`` with W = 4, L = 1, nf = 4, guard 1), written to GDS and measured by gdstk in the same way as ours, and never used in a layout. The script also records Magic's own bounding box, which gives 47.05 um2 for the NMOS cell, because the thick-oxide marker that Magic's GDS output grows lies 5 nm outside it. Our aim of 0.9 times the kit's area is missed, because the kit's cell has no dummies and two dummy fingers cost about 15 um2. The design notes (Unit row area) give the analysis, and both rows stay as goals on signoff/pending.
