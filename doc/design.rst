@@ -85,7 +85,7 @@ The kit's drawing has four fingers, while ours has six gates because of the dumm
 CI timing
 ---------
 
-One run of .ci/run on a clean clone of main, with an empty HOME, under ``taskset -c 0,1``, on 2026-12-25.
+One run of .ci/run on a clean clone of main at commit 4589db1, with an empty HOME, under ``taskset -c 0,1``, on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -93,19 +93,19 @@ One run of .ci/run on a clean clone of main, with an empty HOME, under ``taskset
    * - Part
      - Time (s)
    * - install (venv and Python packages)
-     - 15
+     - 16
    * - build (kit reference in Magic, 13 rows, netlist check)
-     - 3
+     - 2
    * - make check: build again
-     - 3
-   * - make check: pytest
+     - 2
+   * - make check: pytest (146 tests)
      - 2
    * - make check: signoff run primitives
-     - 7
+     - 6
    * - make check: signoff run amplifier
-     - 0
+     - 1
    * - whole run
-     - 30
+     - 29
 
 No simulation runs yet, so the 30-minute allotment for simulation is untouched.
 
