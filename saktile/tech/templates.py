@@ -42,6 +42,11 @@ def to_nm(value_um, name):
     return int(rounded)
 
 
+def check_whole(value, name, least, what):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < least:
+        raise ParameterError(f"{name} = {value!r} must be a whole number{what}, at least {least}")
+
+
 def check_mos(kind, w, l, nf, dummies=1):
     if kind not in MODELS:
         raise ParameterError(f"kind = {kind!r} must be 'n' or 'p'")
@@ -55,10 +60,8 @@ def check_mos(kind, w, l, nf, dummies=1):
         raise ParameterError(
             f"l = {l} um is outside the kit's range {R.GATE_LENGTH_MIN.value / 1000} to "
             f"{R.GATE_LENGTH_MAX.value / 1000} um")
-    if isinstance(nf, bool) or not isinstance(nf, (int, np.integer)) or nf < 1:
-        raise ParameterError(f"nf = {nf!r} must be a whole number of fingers, at least 1")
-    if isinstance(dummies, bool) or not isinstance(dummies, (int, np.integer)) or dummies < 0:
-        raise ParameterError(f"dummies = {dummies!r} must be a whole number, at least 0")
+    check_whole(nf, "nf", 1, " of fingers")
+    check_whole(dummies, "dummies", 0, "")
     return w_nm, l_nm
 
 
@@ -88,8 +91,7 @@ def cut_array(span0, span1, size, space, encl):
 def mos_plan(kind, w, l, nf, dummies=1, tracks=2):
     """Coordinates of a thick-oxide row, diffusion's lower left corner at the origin."""
     w_nm, l_nm = check_mos(kind, w, l, nf, dummies)
-    if isinstance(tracks, bool) or not isinstance(tracks, (int, np.integer)) or tracks < 1:
-        raise ParameterError(f"tracks = {tracks!r} must be a whole number of met2 tracks, at least 1")
+    check_whole(tracks, "tracks", 1, " of met2 tracks")
     pitch = l_nm + SD_WIDTH
     columns = nf + 2 * dummies + 1
     column_x = [SD_WIDTH // 2 + i * pitch for i in range(columns)]
