@@ -1,5 +1,4 @@
 import argparse
-import difflib
 import json
 import pathlib
 import sys
@@ -92,28 +91,9 @@ def update_netlists(built, committed):
         (committed / f"{name}.spice").write_text((built / f"{name}.spice").read_text())
 
 
-def compare_netlists(built, committed):
-    """Fails when a committed netlist differs from the one just generated, or either is missing."""
-    built, committed = pathlib.Path(built), pathlib.Path(committed)
-    faults = []
-    for name in CELLS:
-        new, old = built / f"{name}.spice", committed / f"{name}.spice"
-        if not old.is_file():
-            faults.append(f"{old} is missing; run `make netlists` and commit it")
-        elif not new.is_file():
-            faults.append(f"{new} was not built")
-        elif new.read_text() != old.read_text():
-            diff = difflib.unified_diff(old.read_text().splitlines(), new.read_text().splitlines(),
-                                        str(old), str(new), lineterm="")
-            faults.append("\n".join(diff))
-    return faults
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m saktile.build")
     parser.add_argument("--out", default="build")
-    parser.add_argument("--check-netlists", metavar="FOLDER",
-                        help="compare the generated netlists with the committed ones in FOLDER")
     parser.add_argument("--update-netlists", metavar="FOLDER",
                         help="copy the generated netlists into FOLDER, removing netlists of cells no longer built")
     parser.add_argument("--reference", metavar="FOLDER",
@@ -129,12 +109,6 @@ def main(argv=None):
         update_netlists(pathlib.Path(args.out) / "netlists", args.update_netlists)
     if args.reference:
         print("\n".join(compare_reference(args.out, args.reference)))
-    if args.check_netlists:
-        faults = compare_netlists(pathlib.Path(args.out) / "netlists", args.check_netlists)
-        for fault in faults:
-            print(fault, file=sys.stderr)
-        if faults:
-            return 1
     return 0
 
 

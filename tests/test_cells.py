@@ -64,18 +64,3 @@ def test_configuration_lists_every_built_cell():
     config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
     assert config["library"]["cells"] == list(build.CELLS)
     assert [c["name"] for c in config["cell"]] == list(build.CELLS)
-
-
-def test_committed_netlists_equal_a_fresh_generation(built):
-    out, _ = built
-    assert build.compare_netlists(out / "netlists", ROOT / "netlists") == []
-
-
-def test_netlist_check_fails_on_a_changed_or_missing_netlist(built, tmp_path):
-    out, _ = built
-    for name in build.CELLS:
-        text = (out / "netlists" / f"{name}.spice").read_text()
-        (tmp_path / f"{name}.spice").write_text(text.replace(".ends", "XEXTRA d g s b model\n.ends"))
-    assert len(build.compare_netlists(out / "netlists", tmp_path)) == len(build.CELLS)
-    (tmp_path / f"{sorted(build.CELLS)[0]}.spice").unlink()
-    assert any("missing" in f for f in build.compare_netlists(out / "netlists", tmp_path))

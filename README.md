@@ -13,7 +13,9 @@ make
 make check
 ```
 
-`make` creates .venv, installs the package and its dependencies, and builds every layout, netlist and report from source into build/. It also draws the kit's own device with Magic's generator for an area comparison, and fails if a committed netlist in netlists/ differs from a fresh generation (`make netlists` regenerates them).
+`make` creates .venv, installs the package and its dependencies, and builds every layout, netlist and report from source into build/. It also draws the kit's own device with Magic's generator for an area comparison.
+
+The netlists in netlists/ are committed views. signoff's rebuilt check fails when one of them differs from the netlist that `make` has just written into build/netlists, or when a cell has one and not the other. `make netlists` renews the committed copies after a change of the generators.
 
 `make check` is the test command. It runs the pytest suite in tests/, then `signoff run` on each configuration in signoff/, then prints signoff/pending.
 
