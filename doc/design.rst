@@ -41,18 +41,23 @@ The ring generator reads the bounding box of every layer already in the design a
      - 190
      - licon.14
    * - NPC
-     - 30 (so the ring's licons are 90 nm away)
+     - 90 (the ring's licons sit at the inner edge of the tap)
      - licon.4
-   * - li, met1
-     - 170, 140
-     - li.3, met1.2
+   * - li
+     - 170
+     - li.3
+   * - met1
+     - 170 (140 to the ring's met1, which overhangs the tap by 30)
+     - met1.2
    * - the other implant
      - 125
      - no overlap of nsdm and psdm
 
-The ring is four contacted tap bars 290 nm wide, with li and met1 over the whole bar. The vertical bars hold their contacts 300 nm back from each corner, so that the contacts of crossing bars keep licon and mcon spacing. An n-tap ring also draws its n-well, 330 nm past the tap (diff/tap.19), and the thick-oxide marker over the whole well (nwell.9). A p-tap ring draws the marker 185 nm past the tap.
+The ring is four contacted tap bars, each one licon wide (170 nm), with li of the same width. The licons touch both long edges of the tap, which licon.6 allows (it only forbids a licon that straddles the tap), and licon.7 asks for its 120 nm along the bar, where the tap runs on. The met1 over the bar is 230 nm wide, so that it encloses each mcon by 30 nm (met1.4). The vertical bars keep their contacts 360 nm from each outer corner, so that the contacts of crossing bars keep licon and mcon spacing. An n-tap ring also draws its n-well, 330 nm past the tap (diff/tap.19), and the thick-oxide marker over the whole well (nwell.9). A p-tap ring draws the marker 185 nm past the tap.
 
-The first DRC run failed Magic's licon.9 + psdm.5a on the NMOS row, because the ring was placed 190 nm from the poly contacts. A sweep of 40 random sizes (W from 0.42 to 20 um, L from 0.5 to 20 um, one to eight fingers, zero to two dummies) then found off-grid gate contacts at L = 0.505 um and li spacing faults between two dummy ties at L = 0.5 um. The dummy gates of one end now share one li strip, the contacts are snapped to the 5 nm grid, and the sweep passed DRC and LVS. Eleven sizes from that range are signed off beside the two unit rows.
+The first DRC run failed Magic's licon.9 + psdm.5a on the NMOS row, because the ring was placed 190 nm from the poly contacts. A sweep of 40 random sizes (W from 0.42 to 20 um, L from 0.5 to 20 um, one to eight fingers, zero to two dummies) then found off-grid gate contacts at L = 0.505 um and li spacing faults between two dummy ties at L = 0.5 um. The dummy gates of one end now share one li strip and the contacts are snapped to the 5 nm grid.
+
+scripts/row_sweep.py repeats such a sweep with a fixed seed. It draws every corner of the range (both kinds, W of 0.42 and 20 um, L of 0.5, 0.505 and 20 um, one and eight fingers, no dummies and two) and 40 random sizes, and writes a signoff configuration for them. With the ring one licon wide, all 88 sizes of seed 2026 passed ``signoff run build/sweep/sweep.toml --only drc,lvs``, and 200 random sizes of the same seed did too. The sweep is run outside CI. Fifteen sizes from the range are signed off in CI.
 
 Unit row area
 -------------

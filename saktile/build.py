@@ -9,11 +9,10 @@ from saktile.primitives.row import row, row_name
 
 GENERATOR = "saktile.build (make)"
 
-AREA_AIM = 0.9     # our row, ring and dummies included, against the kit generator's cell
-
-# SIGNED-OFF CELLS: the two unit rows, then sizes at the kit's limits and odd grid points
+# SIGNED-OFF CELLS: the two unit rows, the same rows without dummies, then sizes at the kit's limits
+# and odd grid points
 ROWS = [
-    ("n", 4, 1, 4, 1), ("p", 4, 1, 4, 1),
+    ("n", 4, 1, 4, 1), ("p", 4, 1, 4, 1), ("n", 4, 1, 4, 0), ("p", 4, 1, 4, 0),
     ("n", 0.42, 0.5, 1, 1), ("n", 0.42, 0.505, 2, 0), ("n", 2.005, 0.505, 8, 2), ("n", 1.5, 0.6, 5, 2),
     ("n", 20, 8, 3, 1), ("n", 1, 20, 2, 1),
     ("p", 0.42, 0.505, 1, 2), ("p", 0.5, 2, 8, 0), ("p", 7, 0.8, 1, 1), ("p", 20, 0.8, 8, 2),
@@ -53,10 +52,14 @@ def write_area_table(reports, path):
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
-# each of our cells beside the kit's Magic generator drawing of the same device
+# KIT REFERENCE: each of our cells beside the kit's Magic generator drawing of the same device, with
+# the area ratio that its goal in signoff/primitives.toml allows. The kit's cell has no dummies, so only
+# the rows without dummies compare like for like.
 REFERENCE = {
-    "nmos_row_w4_l1_nf4": "kit_nfet_g5v0d10v5_w4_l1_nf4",
-    "pmos_row_w4_l1_nf4": "kit_pfet_g5v0d10v5_w4_l1_nf4",
+    "nmos_row_w4_l1_nf4": ("kit_nfet_g5v0d10v5_w4_l1_nf4", 0.9),
+    "pmos_row_w4_l1_nf4": ("kit_pfet_g5v0d10v5_w4_l1_nf4", 0.9),
+    "nmos_row_w4_l1_nf4_d0": ("kit_nfet_g5v0d10v5_w4_l1_nf4", 0.85),
+    "pmos_row_w4_l1_nf4_d0": ("kit_pfet_g5v0d10v5_w4_l1_nf4", 0.85),
 }
 
 
@@ -68,15 +71,15 @@ def compare_reference(out, reference):
         cell, _, *numbers = line.split()
         x0, y0, x1, y1 = map(float, numbers)
         magic_bbox[cell] = (x1 - x0) * (y1 - y0)
-    lines = ["| cell | area (um2) | kit cell | kit area (um2) | kit area by Magic (um2) | ratio | aim |",
-             "|---|---|---|---|---|---|---|"]
-    for ours, kit in REFERENCE.items():
+    dummies = {row_name(*spec): spec[4] for spec in ROWS}
+    lines = ["| cell | dummies at each end | area (um2) | kit cell | kit area (um2) | kit area by Magic (um2) | ratio | "
+             "goal, ratio at most |",
+             "|---|---|---|---|---|---|---|---|"]
+    for ours, (kit, aim) in REFERENCE.items():
         area = gds_area_um2(out / "gds" / f"{ours}.gds", ours)
         kit_area = gds_area_um2(reference / f"{kit}.gds", kit)
-        ratio = area / kit_area
-        verdict = "met" if ratio <= AREA_AIM else "missed"
-        lines.append(f"| {ours} | {area:.2f} | {kit} | {kit_area:.2f} | {magic_bbox[kit]:.2f} | "
-                     f"{ratio:.3f} | {verdict} (at most {AREA_AIM}) |")
+        lines.append(f"| {ours} | {dummies[ours]} | {area:.2f} | {kit} | {kit_area:.2f} | {magic_bbox[kit]:.2f} | "
+                     f"{area / kit_area:.3f} | {aim} |")
     (out / "report" / "kit_reference.md").write_text("\n".join(lines) + "\n")
     return lines
 

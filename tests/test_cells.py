@@ -22,17 +22,21 @@ def test_reported_area_is_the_gds_bounding_box(built, cell):
     assert reports[cell]["area_um2"] == pytest.approx(gds_area_um2(out / "gds" / f"{cell}.gds", cell), abs=1e-3)
 
 
-def test_nmos_row_area_by_hand(built):
-    # six gates of L = 1 um and seven contacted columns, the p-tap ring 370 nm out from the diffusion
+@pytest.mark.parametrize("cell, gates, size", [
+    ("nmos_row_w4_l1_nf4", 6, (9480, 5675)),
+    ("nmos_row_w4_l1_nf4_d0", 4, (6900, 5675)),
+])
+def test_nmos_row_area_by_hand(built, cell, gates, size):
+    # gates of L = 1 um between contacted columns, the p-tap ring 370 nm out from the diffusion
     # and thick oxide 185 nm past the ring; the gate contacts sit above the diffusion
     _, reports = built
-    w, l, gates = 4000, 1000, 6
+    w, l = 4000, 1000
     side = R.MV_NDIFF_PTAP_SPACE.value + TAP_BAR_WIDTH + R.HVI_ENCL.value
     width = (gates + 1) * SD_WIDTH + gates * l + 2 * side
     above = R.PC_DIFF_SPACE.value + R.LICON.value + R.PC_PDIFF_SPACE.value
     height = w + above + TAP_BAR_WIDTH + R.HVI_ENCL.value + side
-    assert (width, height) == (9720, 5915)
-    report = reports["nmos_row_w4_l1_nf4"]
+    assert (width, height) == size
+    report = reports[cell]
     assert report["width_um"] == pytest.approx(width / 1000, abs=1e-3)
     assert report["height_um"] == pytest.approx(height / 1000, abs=1e-3)
     assert report["gate_area_um2"] == pytest.approx(4 * 4 * 1)

@@ -4,10 +4,10 @@ from saktile.circuit import Circuit
 from saktile.export import layer_bboxes
 from saktile.tech import rules as R
 from saktile.tech.grids import placement_grid
-from saktile.tech.templates import SD_LICON_GAP, TAP_BAR_WIDTH, ParameterError, tap_template
+from saktile.tech.templates import TAP_BAR_WIDTH, TAP_LICON_GAP, TAP_M1_OVERHANG, ParameterError, tap_template
 
 # Ring contacts stay clear of the crossing bar's contacts at each corner
-CORNER_KEEPOUT = SD_LICON_GAP + R.LICON.value + R.MCON_SPACE.value - R.TAP_LICON_ENCL_END.value
+CORNER_KEEPOUT = TAP_LICON_GAP + R.LICON.value + R.MCON_SPACE.value - R.TAP_LICON_ENCL_END.value
 
 
 def clearances(kind):
@@ -16,9 +16,9 @@ def clearances(kind):
         "diff": R.MV_NDIFF_PTAP_SPACE.value if kind == "p" else R.MV_DIFF_TAP_SPACE.value,
         "poly": R.POLY_TAP_SPACE.value,
         "licon": R.PC_PDIFF_SPACE.value if kind == "p" else R.PC_DIFF_SPACE.value,
-        "npc": R.LICON_NPC_SPACE.value - SD_LICON_GAP,
+        "npc": R.LICON_NPC_SPACE.value - TAP_LICON_GAP,
         "li": R.LI_SPACE.value,
-        "met1": R.M1_SPACE.value,
+        "met1": R.M1_SPACE.value + TAP_M1_OVERHANG,
         "nsdm" if kind == "p" else "psdm": R.IMPLANT_ENCL.value,
     }
 

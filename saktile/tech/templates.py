@@ -17,7 +17,11 @@ TRACK_WIDTH = R.VIA.value + 2 * R.M2_VIA_ENCL.value               # met2 strap o
 TRACK_PITCH = TRACK_WIDTH + R.M2_SPACE.value
 COLUMN_WIDTH = R.VIA.value + 2 * R.M1_VIA_ENCL.value               # met1 column that takes via1
 LI_END = R.snap_up(R.LI_LICON_ENCL_END.value + R.GRID.value)       # keeps li pads above li.6
-TAP_BAR_WIDTH = R.LICON.value + 2 * SD_LICON_GAP
+# Tap bars are one licon wide. licon.6 only keeps the licon from straddling the tap, and the 120 nm
+# of licon.7 holds along the bar. The met1 over the bar is wider, for the 30 nm around each mcon.
+TAP_BAR_WIDTH = max(R.LICON.value, R.TAP_WIDTH.value)
+TAP_LICON_GAP = (TAP_BAR_WIDTH - R.LICON.value) // 2
+TAP_M1_OVERHANG = (R.MCON.value + 2 * R.M1_MCON_ENCL.value - TAP_BAR_WIDTH) // 2
 
 
 class ParameterError(ValueError):
@@ -259,7 +263,7 @@ def tap_plan(kind, length, vertical=False, keepout=(0, 0)):
     length = int(length)
     if length < TAP_BAR_WIDTH:
         raise ParameterError(f"tap bar length {length} nm is under its width {TAP_BAR_WIDTH} nm")
-    encl = max(R.TAP_LICON_ENCL_END.value, SD_LICON_GAP)
+    encl = max(R.TAP_LICON_ENCL_END.value, TAP_LICON_GAP)
     licon = cut_array(keepout[0], length - keepout[1], R.LICON.value, R.LICON_SPACE.value, encl)
     mcon = cut_array(keepout[0], length - keepout[1], R.MCON.value, R.MCON_SPACE.value,
                      max(R.M1_MCON_ENCL_END.value, encl))
@@ -282,12 +286,14 @@ def _tap_shapes(plan):
     add("psdm" if plan["kind"] == "p" else "nsdm", -e, -e, length + e, width + e)
     half = R.LICON.value // 2
     for a in plan["licon"]:
-        add("licon", a - half, SD_LICON_GAP, a + half, SD_LICON_GAP + R.LICON.value)
+        add("licon", a - half, TAP_LICON_GAP, a + half, TAP_LICON_GAP + R.LICON.value)
     half = R.MCON.value // 2
+    gap = (width - R.MCON.value) // 2
     for a in plan["mcon"]:
-        add("mcon", a - half, SD_LICON_GAP, a + half, SD_LICON_GAP + R.MCON.value)
+        add("mcon", a - half, gap, a + half, gap + R.MCON.value)
     add("li", 0, 0, length, width)
-    add("met1", 0, 0, length, width)
+    e = TAP_M1_OVERHANG
+    add("met1", -e, -e, length + e, width + e)
     return s
 
 
