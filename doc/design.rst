@@ -62,30 +62,58 @@ scripts/row_sweep.py repeats such a sweep with a fixed seed. It draws every corn
 Unit row area
 -------------
 
-The specification's users asked for rows whose area can be compared, and our aim was a row with its ring and dummies in at most 0.9 times the area of the kit's Magic device generator drawing of the same device (W = 4 um, L = 1 um, four fingers, guard ring on). The aim is not met, and the rows stand as goals on signoff/pending.
+The specification's users asked for rows whose area can be compared. The reference is the kit's Magic device generator drawing of the same device (W = 4 um, L = 1 um, four fingers, guard ring on), which has no dummies. Our rows without dummies compare with it like for like, and their goal is 0.85 times its area. Our rows with a dummy at each end have a goal of 0.9 times its area, which they miss.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
+     - Dummies at each end
      - Area (um2)
      - Kit generator (um2)
      - Ratio
-     - Without dummies (um2)
+     - Goal, ratio at most
    * - nmos_row_w4_l1_nf4
-     - 57.49
+     - 1
+     - 53.80
      - 47.18
-     - 1.22
-     - 42.23
+     - 1.140
+     - 0.9
    * - pmos_row_w4_l1_nf4
-     - 59.89
+     - 1
+     - 56.22
      - 51.93
-     - 1.15
-     - 44.14
+     - 1.083
+     - 0.9
+   * - nmos_row_w4_l1_nf4_d0
+     - 0
+     - 39.16
+     - 47.18
+     - 0.830
+     - 0.85
+   * - pmos_row_w4_l1_nf4_d0
+     - 0
+     - 41.07
+     - 51.93
+     - 0.791
+     - 0.85
 
-The areas are bounding boxes measured by gdstk, from ``make`` on 2026-12-25 (build/report/kit_reference.md). The kit's cell is drawn by scripts/kit_reference.tcl and is never used in a layout. The last column is the same drawing less its two dummy columns, calculated from the rule values.
+The areas are bounding boxes measured by gdstk, from build/report/kit_reference.md of ``make`` at commit 608d021. The kit's cell is drawn by scripts/kit_reference.tcl and is never used in a layout.
 
-The kit's drawing has four fingers, while ours has six gates because of the dummies, and two dummies cost 2 x 1.29 um x 5.915 um = 15.3 um2. The rest of the row is at the least that the rules allow. Across the row, 7 x 290 nm of contacted columns, 6 gates of 1 um, and on each side 370 nm of diffusion to tap, 290 nm of contacted tap and 185 nm of thick oxide give 9.72 um. Up the row, 4 um of W, 370 nm below, 595 nm above for the gate contact and its spacing to the p-tap, and 475 nm of ring and marker on each side give 5.915 um. Even with no gate contact at all the NMOS row would be 9.72 um x 5.69 um = 55.3 um2, above the 42.46 um2 that the aim allows, so the aim is out of reach for a ring and dummies at the kit's spacings. Two drawings were made (57.06 um2, which failed licon.9 + psdm.5a, then 57.49 um2), and the gate contacts already sit on one side only, where the kit's generator puts them on both.
+Where the area goes, for nmos_row_w4_l1_nf4_d0 (6.90 x 5.675 um):
+
+- Across the row, five contacted columns of 290 nm and four gates of 1 um give 5.45 um of diffusion. Each side adds 370 nm of diffusion to tap (diff/tap.15b), 170 nm of tap and 185 nm of thick-oxide marker.
+- Up the row, 4 um of W, 370 nm of diffusion to tap below, and 595 nm above for the gate contact (190 nm to the diffusion by licon.14, 170 nm of licon, 235 nm to the p-tap by licon.9 + psdm.5a). Each side adds 170 nm of tap and 185 nm of marker.
+
+Three places were looked at.
+
+- The gate contact head costs 225 nm more than the plain diffusion-to-tap spacing, 1.55 um2 on this row. Each of its three terms is at its rule's least, and the kit's generator puts a head on both sides, so it was left as it is.
+- The marker lies 185 nm past the tap, as Magic's GDS output grows it. Magic's own spacing of LV to MV diffusion (360 nm, diff/tap.23 + diff/tap.22) implies 180 nm for the enclosure of a tap by HVI, so 5 nm a side could go (0.13 um2). We keep the 185 nm that Magic writes.
+- The ring bars were 290 nm wide, with 60 nm of tap on each side of their licons. They are now one licon wide, with met1 of 230 nm over them, as the guard-ring notes above describe. That takes 120 nm off each side, 3.1 um2 on this row, and is where the goal was met.
+
+The first drawing of the rows without dummies (290 nm bars, drawn at commit cd271f9 and measured by gdstk) gave 42.23 um2 for NMOS and 44.14 um2 for PMOS, 0.895 and 0.850 of the kit's cells. The second drawing is in the table.
+
+The rows with dummies have six gates where the kit's cell has four, and the two dummies cost 2 x 1.29 um x 5.675 um = 14.6 um2 on the NMOS row. Even with no gate contact head the NMOS row would be 9.48 um x 5.45 um = 51.7 um2, above the 42.46 um2 that its goal allows, so that goal is out of reach for a ring and dummies at the kit's spacings. Three NMOS drawings have been made (57.06 um2, which failed licon.9 + psdm.5a, then 57.49 um2 and 53.80 um2), and two PMOS drawings (59.89 um2 and 56.22 um2). Both goals stay on signoff/pending with their best figures.
 
 CI timing
 ---------

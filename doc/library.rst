@@ -45,7 +45,7 @@ saktile/export.py writes GDS through gdstk, because laygo2's own GDS export goes
 Signed-off cells
 ----------------
 
-Every cell below is a GDS top cell of its own, with each port labelled on metal, and passes the kit's KLayout and Magic DRC, netgen LVS with device sizes, and Magic extraction in ``signoff run signoff/primitives.toml``. The figures come from build/report/areas.md of ``make`` on 2026-12-25, and they equal the areas that signoff measures.
+Every cell below is a GDS top cell of its own, with each port labelled on metal, and passes the kit's KLayout and Magic DRC, netgen LVS with device sizes, and Magic extraction in ``signoff run signoff/primitives.toml``. The figures come from build/report/areas.md of ``make`` at commit 608d021, and they equal the areas that signoff measures.
 
 .. list-table::
    :header-rows: 1
@@ -56,87 +56,117 @@ Every cell below is a GDS top cell of its own, with each port labelled on metal,
      - Gate area (um2)
      - Device share
    * - nmos_row_w4_l1_nf4
-     - 9.72 x 5.915
-     - 57.49
-     - 16.0
-     - 0.278
+     - 9.48 x 5.675
+     - 53.80
+     - 16.00
+     - 0.297
    * - pmos_row_w4_l1_nf4
-     - 9.81 x 6.105
-     - 59.89
-     - 16.0
-     - 0.267
+     - 9.57 x 5.875
+     - 56.22
+     - 16.00
+     - 0.285
+   * - nmos_row_w4_l1_nf4_d0
+     - 6.9 x 5.675
+     - 39.16
+     - 16.00
+     - 0.409
+   * - pmos_row_w4_l1_nf4_d0
+     - 6.99 x 5.875
+     - 41.07
+     - 16.00
+     - 0.390
    * - nmos_row_w0p42_l0p5_nf1
-     - 4.35 x 2.465
-     - 10.72
+     - 4.11 x 2.225
+     - 9.14
      - 0.21
-     - 0.020
+     - 0.023
    * - nmos_row_w0p42_l0p505_nf2_d0
-     - 3.57 x 2.465
-     - 8.80
+     - 3.33 x 2.225
+     - 7.41
      - 0.42
-     - 0.048
+     - 0.057
    * - nmos_row_w2p005_l0p505_nf8_d2
-     - 11.52 x 3.92
-     - 45.16
+     - 11.28 x 3.68
+     - 41.51
      - 8.10
-     - 0.179
+     - 0.195
    * - nmos_row_w1p5_l0p6_nf5_d2
-     - 9.99 x 3.415
-     - 34.12
+     - 9.75 x 3.175
+     - 30.96
      - 4.50
-     - 0.132
+     - 0.145
    * - nmos_row_w20_l8_nf3
-     - 43.43 x 21.915
-     - 951.77
-     - 480.0
-     - 0.504
+     - 43.19 x 21.675
+     - 936.14
+     - 480.00
+     - 0.513
    * - nmos_row_w1_l20_nf2
-     - 83.14 x 2.915
-     - 242.35
-     - 40.0
-     - 0.165
+     - 82.9 x 2.675
+     - 221.76
+     - 40.00
+     - 0.180
    * - pmos_row_w0p42_l0p505_nf1_d2
-     - 6.045 x 2.63
-     - 15.90
+     - 5.805 x 2.43
+     - 14.11
      - 0.21
-     - 0.013
+     - 0.015
    * - pmos_row_w0p5_l2_nf8_d0
-     - 20.39 x 2.65
-     - 54.03
-     - 8.0
-     - 0.148
+     - 20.15 x 2.43
+     - 48.96
+     - 8.00
+     - 0.163
    * - pmos_row_w7_l0p8_nf1
-     - 5.34 x 9.105
-     - 48.62
-     - 5.6
-     - 0.115
+     - 5.1 x 8.875
+     - 45.26
+     - 5.60
+     - 0.124
    * - pmos_row_w20_l0p8_nf8_d2
-     - 15.15 x 22.105
-     - 334.89
-     - 128.0
-     - 0.382
+     - 14.91 x 21.875
+     - 326.16
+     - 128.00
+     - 0.392
    * - pmos_row_w2p5_l4_nf3
-     - 23.52 x 4.605
-     - 108.31
-     - 30.0
-     - 0.277
+     - 23.28 x 4.375
+     - 101.85
+     - 30.00
+     - 0.295
 
-The suffix ``_d0`` or ``_d2`` gives the dummies at each end where there are not one. The two unit rows against the kit's Magic device generator:
+The suffix ``_d0`` or ``_d2`` gives the dummies at each end where there are not one. The unit rows against the kit's Magic device generator, from build/report/kit_reference.md of the same run:
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
+     - Dummies at each end
      - Area (um2)
      - Kit generator's cell, guard ring on (um2)
      - Ratio
+     - Goal, ratio at most
    * - nmos_row_w4_l1_nf4
-     - 57.49
+     - 1
+     - 53.80
      - 47.18
-     - 1.22
+     - 1.140
+     - 0.9
    * - pmos_row_w4_l1_nf4
-     - 59.89
+     - 1
+     - 56.22
      - 51.93
-     - 1.15
+     - 1.083
+     - 0.9
+   * - nmos_row_w4_l1_nf4_d0
+     - 0
+     - 39.16
+     - 47.18
+     - 0.830
+     - 0.85
+   * - pmos_row_w4_l1_nf4_d0
+     - 0
+     - 41.07
+     - 51.93
+     - 0.791
+     - 0.85
 
-The kit's cells are drawn by scripts/kit_reference.tcl (``magic::gencell`` with W = 4, L = 1, nf = 4, guard 1), written to GDS and measured by gdstk in the same way as ours, and never used in a layout. The script also records Magic's own bounding box, which gives 47.05 um2 for the NMOS cell, because the thick-oxide marker that Magic's GDS output grows lies 5 nm outside it. Our aim of 0.9 times the kit's area is missed, because the kit's cell has no dummies and two dummy fingers cost about 15 um2. The design notes (Unit row area) give the analysis, and both rows stay as goals on signoff/pending.
+The kit's cells are drawn by scripts/kit_reference.tcl (``magic::gencell`` with W = 4, L = 1, nf = 4, guard 1), written to GDS and measured by gdstk in the same way as ours, and never used in a layout. The script also records Magic's own bounding box, which gives 47.05 um2 for the NMOS cell, because the thick-oxide marker that Magic's GDS output grows lies 5 nm outside it.
+
+The kit's cell has no dummies, so the rows with ``_d0`` are the like-for-like comparison, and both meet their goal of 0.85. The rows with a dummy at each end miss their goal of 0.9, because two dummy fingers cost about 15 um2. The design notes (Unit row area) give the analysis, and both goals stay on signoff/pending.

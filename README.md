@@ -2,7 +2,7 @@
 
 saktile is a Python library of laygo2 templates, grids and generators for the SKY130 thick-oxide devices nfet_g5v0d10v5 and pfet_g5v0d10v5, the MiM capacitor cap_mim_m3_1 and the poly resistor res_high_po. It will be proved by a fully differential two-stage amplifier at 3.3 V, signed off over corners and mismatch after extraction.
 
-The first landing holds the technology (layers, rules, grids and templates that we draw ourselves, because the kit's KLayout PCells do not load), the unit-row and guard-ring generators, and thirteen signed-off rows. Everything not built yet is listed in signoff/pending.
+The first landing holds the technology (layers, rules, grids and templates that we draw ourselves, because the kit's KLayout PCells do not load), the unit-row and guard-ring generators, and fifteen signed-off rows. Everything not built yet is listed in signoff/pending.
 
 ## Set-up
 
