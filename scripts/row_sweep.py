@@ -1,8 +1,3 @@
-"""Draws a fixed-seed sweep of row sizes and writes a signoff configuration for their DRC and LVS.
-
-    python scripts/row_sweep.py [--count 40] [--seed 2026] [--out build/sweep]
-    signoff run build/sweep/sweep.toml --only drc,lvs
-"""
 import argparse
 import itertools
 import math
@@ -37,7 +32,10 @@ def sizes(count, seed):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python scripts/row_sweep.py")
+    parser = argparse.ArgumentParser(
+        prog="python scripts/row_sweep.py",
+        description="Draws a fixed-seed sweep of row sizes into OUT, with a signoff configuration for them; "
+                    "then run: signoff run OUT/sweep.toml --only drc,lvs")
     parser.add_argument("--count", type=int, default=40)
     parser.add_argument("--seed", type=int, default=2026)
     parser.add_argument("--out", default="build/sweep")
