@@ -118,7 +118,7 @@ The rows with dummies have six gates where the kit's cell has four, and the two 
 CI timing
 ---------
 
-One run of .ci/run on a clean clone of main at commit 4589db1, with an empty HOME, under ``taskset -c 0,1``, on 2026-12-25.
+One run of .ci/run on a clean clone of main at commit 66d57db, with an empty HOME, under ``taskset -c 0,1``, on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -126,19 +126,19 @@ One run of .ci/run on a clean clone of main at commit 4589db1, with an empty HOM
    * - Part
      - Time (s)
    * - install (venv and Python packages)
-     - 16
-   * - build (kit reference in Magic, 13 rows, netlist check)
-     - 2
+     - 26
+   * - build (kit reference in Magic, 15 rows)
+     - 5
    * - make check: build again
-     - 2
-   * - make check: pytest (146 tests)
-     - 2
+     - 4
+   * - make check: pytest (149 tests)
+     - 5
    * - make check: signoff run primitives
-     - 6
+     - 11
    * - make check: signoff run amplifier
      - 1
    * - whole run
-     - 29
+     - 53
 
 No simulation runs yet, so the 30-minute allotment for simulation is untouched.
 
