@@ -72,31 +72,31 @@ The specification's users asked for rows whose area can be compared. The referen
      - Area (um2)
      - Kit generator (um2)
      - Ratio
-     - Goal, ratio at most
+     - Goal, area at most (um2)
    * - nmos_row_w4_l1_nf4
      - 1
      - 53.80
      - 47.18
      - 1.140
-     - 0.9
+     - 42.46
    * - pmos_row_w4_l1_nf4
      - 1
      - 56.22
      - 51.93
      - 1.083
-     - 0.9
+     - 46.74
    * - nmos_row_w4_l1_nf4_d0
      - 0
      - 39.16
      - 47.18
      - 0.830
-     - 0.85
+     - 40.10
    * - pmos_row_w4_l1_nf4_d0
      - 0
      - 41.07
      - 51.93
      - 0.791
-     - 0.85
+     - 44.14
 
 The areas are bounding boxes measured by gdstk, from build/report/kit_reference.md of ``make`` at commit 608d021. The kit's cell is drawn by scripts/kit_reference.tcl and is never used in a layout.
 

@@ -141,31 +141,31 @@ The suffix ``_d0`` or ``_d2`` gives the dummies at each end where there are not 
      - Area (um2)
      - Kit generator's cell, guard ring on (um2)
      - Ratio
-     - Goal, ratio at most
+     - Goal, area at most (um2)
    * - nmos_row_w4_l1_nf4
      - 1
      - 53.80
      - 47.18
      - 1.140
-     - 0.9
+     - 42.46
    * - pmos_row_w4_l1_nf4
      - 1
      - 56.22
      - 51.93
      - 1.083
-     - 0.9
+     - 46.74
    * - nmos_row_w4_l1_nf4_d0
      - 0
      - 39.16
      - 47.18
      - 0.830
-     - 0.85
+     - 40.10
    * - pmos_row_w4_l1_nf4_d0
      - 0
      - 41.07
      - 51.93
      - 0.791
-     - 0.85
+     - 44.14
 
 The kit's cells are drawn by scripts/kit_reference.tcl (``magic::gencell`` with W = 4, L = 1, nf = 4, guard 1), written to GDS and measured by gdstk in the same way as ours, and never used in a layout. The script also records Magic's own bounding box, which gives 47.05 um2 for the NMOS cell, because the thick-oxide marker that Magic's GDS output grows lies 5 nm outside it.
 

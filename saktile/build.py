@@ -2,6 +2,7 @@ import argparse
 import json
 import pathlib
 import sys
+import tomllib
 
 from saktile import export
 from saktile.measure import gds_area_um2
@@ -52,15 +53,21 @@ def write_area_table(reports, path):
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
-# KIT REFERENCE: each of our cells beside the kit's Magic generator drawing of the same device, with
-# the area ratio that its goal in signoff/primitives.toml allows. The kit's cell has no dummies, so only
-# the rows without dummies compare like for like.
+# KIT REFERENCE: each of our cells beside the kit's Magic generator drawing of the same device. The kit's
+# cell has no dummies, so only the rows without dummies compare like for like.
 REFERENCE = {
-    "nmos_row_w4_l1_nf4": ("kit_nfet_g5v0d10v5_w4_l1_nf4", 0.9),
-    "pmos_row_w4_l1_nf4": ("kit_pfet_g5v0d10v5_w4_l1_nf4", 0.9),
-    "nmos_row_w4_l1_nf4_d0": ("kit_nfet_g5v0d10v5_w4_l1_nf4", 0.85),
-    "pmos_row_w4_l1_nf4_d0": ("kit_pfet_g5v0d10v5_w4_l1_nf4", 0.85),
+    "nmos_row_w4_l1_nf4": "kit_nfet_g5v0d10v5_w4_l1_nf4",
+    "pmos_row_w4_l1_nf4": "kit_pfet_g5v0d10v5_w4_l1_nf4",
+    "nmos_row_w4_l1_nf4_d0": "kit_nfet_g5v0d10v5_w4_l1_nf4",
+    "pmos_row_w4_l1_nf4_d0": "kit_pfet_g5v0d10v5_w4_l1_nf4",
 }
+CONFIG = pathlib.Path(__file__).resolve().parents[1] / "signoff" / "primitives.toml"
+
+
+def area_goals(config=CONFIG):
+    """The area bound of each cell's [[goal]], as signoff will judge it."""
+    goals = tomllib.loads(pathlib.Path(config).read_text()).get("goal", [])
+    return {g["figure"].removesuffix(".area_um2"): g["max"] for g in goals if g["figure"].endswith(".area_um2")}
 
 
 def compare_reference(out, reference):
@@ -72,14 +79,17 @@ def compare_reference(out, reference):
         x0, y0, x1, y1 = map(float, numbers)
         magic_bbox[cell] = (x1 - x0) * (y1 - y0)
     dummies = {row_name(*spec): spec[4] for spec in ROWS}
+    goals = area_goals()
     lines = ["| cell | dummies at each end | area (um2) | kit cell | kit area (um2) | kit area by Magic (um2) | ratio | "
-             "goal, ratio at most |",
+             "goal, area at most (um2) |",
              "|---|---|---|---|---|---|---|---|"]
-    for ours, (kit, aim) in REFERENCE.items():
+    for ours, kit in REFERENCE.items():
+        if ours not in goals:
+            raise KeyError(f"{CONFIG} has no area [[goal]] for {ours}")
         area = gds_area_um2(out / "gds" / f"{ours}.gds", ours)
         kit_area = gds_area_um2(reference / f"{kit}.gds", kit)
         lines.append(f"| {ours} | {dummies[ours]} | {area:.2f} | {kit} | {kit_area:.2f} | {magic_bbox[kit]:.2f} | "
-                     f"{area / kit_area:.3f} | {aim} |")
+                     f"{area / kit_area:.3f} | {goals[ours]:.2f} |")
     (out / "report" / "kit_reference.md").write_text("\n".join(lines) + "\n")
     return lines
 
