@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := signoff/primitives.toml signoff/amplifier.toml
 
-.PHONY: all check netlists clean
+.PHONY: all check rings netlists clean
 
 # BUILD: every netlist, layout and report from source
 # Old netlists and GDS are removed first, because signoff's rebuilt check fails on a built netlist of a cell that is gone.
@@ -25,11 +25,17 @@ $(VENV)/.installed: pyproject.toml
 netlists: $(VENV)/.installed
 	$(PY) -m saktile.build --out build --update-netlists netlists
 
+# RING AND DUMMY CHECK of every matched group in the built GDS
+rings:
+	$(PY) -m saktile.checks.rings build/gds build/report/circuits.json
+
 # TESTS AND SIGN-OFF; the last line of each signoff run is its verdict
 check: all
 	@status=0; start=$$(date +%s); \
 	$(PY) -m pytest -q -p no:cacheprovider || status=1; \
 	echo "time: pytest $$(( $$(date +%s) - start )) s"; \
+	echo "== ring and dummy check"; \
+	$(MAKE) --no-print-directory rings || status=1; \
 	for config in $(CONFIGS); do \
 		start=$$(date +%s); \
 		signoff run $$config || status=1; \

@@ -6,6 +6,9 @@ import tomllib
 
 from saktile import export
 from saktile.measure import gds_area_um2
+from saktile.primitives.cascode import cascode
+from saktile.primitives.mirror import mirror
+from saktile.primitives.pair import pair
 from saktile.primitives.row import row, row_name
 
 GENERATOR = "saktile.build (make)"
@@ -21,6 +24,17 @@ ROWS = [
 ]
 CELLS = {row_name(*spec): (lambda spec: lambda name: row(*spec[:4], dummies=spec[4], name=name))(spec)
          for spec in ROWS}
+
+# MATCHED GROUPS of W = 4 um, L = 1 um fingers. The common-centroid pair has 96 fingers a side, four
+# rows of ABBA over BAAB, because the kit's threshold mismatch needs that much gate for 1 mV of offset.
+GROUPS = {
+    "pmos_pair_cc": lambda name: pair("p", 4, 1, pattern=("ABBA" * 6, "BAAB" * 6) * 2, name=name),
+    "nmos_pair_id": lambda name: pair("n", 4, 1, style="interdigitated", name=name),
+    "nmos_mirror_6to1": lambda name: mirror("n", 4, 1, ratio=6, name=name),
+    "nmos_cascode": lambda name: cascode("n", 4, 1, devices=2, name=name),
+    "pmos_cascode": lambda name: cascode("p", 4, 1, devices=2, name=name),
+}
+CELLS.update(GROUPS)
 
 
 def build(out, names=None):
@@ -38,10 +52,15 @@ def build(out, names=None):
     write_area_table(reports, out / "report" / "areas.md")
     export.write_fallbacks(out / "report" / "fallbacks.md")
     (out / "report" / "circuits.json").write_text(json.dumps(
-        {name: {"ports": c.ports, "ring": c.ring,
-                "rows": [{"cell": r.cell, "devices": [vars(d) for d in r.devices]} for r in c.rows]}
+        {name: {"ports": c.ports, "ring": c.ring, "rows": [_row_json(r) for r in c.rows],
+                "groups": [{"name": g.name, "kind": g.kind, "ring": g.ring, "rows": [_row_json(r) for r in g.rows]}
+                           for g in c.groups]}
          for name, c in circuits.items()}, indent=2) + "\n")
     return reports
+
+
+def _row_json(row):
+    return {"cell": row.cell, "devices": [vars(d) for d in row.devices]}
 
 
 def write_area_table(reports, path):

@@ -22,12 +22,22 @@ class Row:
 
 
 @dataclass
+class Group:
+    """A matched group, drawn as its own GDS cell inside its own guard ring."""
+    name: str
+    kind: str           # "n" or "p" devices
+    ring: str           # "p" or "n" tap ring
+    rows: list
+
+
+@dataclass
 class Circuit:
     name: str
     ports: list
     devices: list = field(default_factory=list)
     rows: list = field(default_factory=list)
     ring: str = ""      # "p" for a substrate tap ring, "n" for a well tap ring
+    groups: list = field(default_factory=list)
 
     def gate_area_um2(self, dummies=False):
         return sum(d.w * d.l for d in self.devices if dummies or not d.dummy)

@@ -93,24 +93,30 @@ def cut_array(span0, span1, size, space, encl):
 
 
 def mos_plan(kind, w, l, nf, dummies=1, tracks=2):
-    """Coordinates of a thick-oxide row, diffusion's lower left corner at the origin."""
+    """Coordinates of a thick-oxide row of one device, diffusion's lower left corner at the origin."""
     w_nm, l_nm = check_mos(kind, w, l, nf, dummies)
     check_whole(tracks, "tracks", 1, " of met2 tracks")
-    pitch = l_nm + SD_WIDTH
-    columns = nf + 2 * dummies + 1
-    column_x = [SD_WIDTH // 2 + i * pitch for i in range(columns)]
-    gate_x = [(SD_WIDTH + i * pitch, SD_WIDTH + i * pitch + l_nm) for i in range(columns - 1)]
-    diff_x1 = columns * SD_WIDTH + (columns - 1) * l_nm
 
     # NETS OF COLUMNS AND GATES
     first, last = dummies, dummies + nf
     column_net = []
-    for i in range(columns):
+    for i in range(nf + 2 * dummies + 1):
         if first <= i <= last:
             column_net.append("s" if (i - first) % 2 == 0 else "d")
         else:
             column_net.append("s")
-    gate_net = ["g" if first <= i < last else "s" for i in range(columns - 1)]
+    gate_net = ["g" if first <= i < last else "s" for i in range(nf + 2 * dummies)]
+    return finger_plan(kind, w_nm, l_nm, column_net, gate_net, dummies, tracks, TRACK_PITCH)
+
+
+def finger_plan(kind, w_nm, l_nm, column_net, gate_net, dummies, tracks, track_pitch):
+    """Geometry of a row of fingers whose column and gate nets are given, dummies at both ends."""
+    pitch = l_nm + SD_WIDTH
+    columns = len(column_net)
+    column_x = [SD_WIDTH // 2 + i * pitch for i in range(columns)]
+    gate_x = [(SD_WIDTH + i * pitch, SD_WIDTH + i * pitch + l_nm) for i in range(columns - 1)]
+    diff_x1 = columns * SD_WIDTH + (columns - 1) * l_nm
+    dummy = [i < dummies or i >= columns - 1 - dummies for i in range(columns - 1)]
 
     # CONTACT COLUMNS
     licon_y = cut_array(0, w_nm, R.LICON.value, R.LICON_SPACE.value, SD_LICON_GAP)
@@ -119,7 +125,7 @@ def mos_plan(kind, w, l, nf, dummies=1, tracks=2):
 
     # STRAP TRACKS, centred on the diffusion, and the met1 columns that reach them
     centre = R.snap_down(w_nm // 2)
-    track_y = [R.snap_down(centre + (i - (tracks - 1) / 2) * TRACK_PITCH) for i in range(tracks)]
+    track_y = [R.snap_down(centre + (i - (tracks - 1) / 2) * track_pitch) for i in range(tracks)]
     reach = R.VIA.value // 2 + R.M1_VIA_ENCL_END.value
     m1_y0 = min(li_y0, track_y[0] - reach)
     m1_y1 = max(li_y1, track_y[-1] + reach)
@@ -135,15 +141,16 @@ def mos_plan(kind, w, l, nf, dummies=1, tracks=2):
     poly_y1 = pc_y1 + R.POLY_LICON_ENCL.value
 
     return dict(
-        kind=kind, w=w_nm, l=l_nm, nf=nf, dummies=dummies, tracks=tracks, pitch=pitch,
+        kind=kind, w=w_nm, l=l_nm, nf=dummy.count(False), dummies=dummies, tracks=tracks, pitch=pitch,
         columns=columns, column_x=column_x, gate_x=gate_x, diff_x1=diff_x1,
-        column_net=column_net, gate_net=gate_net, licon_y=licon_y, li_y=(li_y0, li_y1),
+        column_net=list(column_net), gate_net=list(gate_net), dummy=dummy, licon_y=licon_y, li_y=(li_y0, li_y1),
         m1_y=(m1_y0, m1_y1), mcon_y=mcon_y, track_y=track_y, pc_y=(pc_y0, pc_y1),
         poly_y=(-R.POLY_ENDCAP.value, poly_y1),
     )
 
 
-def _mos_shapes(plan):
+def _finger_shapes(plan):
+    """Everything of a row but its gate wiring; returns the shapes and the centre of each gate."""
     s = Shapes()
     w, kind = plan["w"], plan["kind"]
     half_licon = R.LICON.value // 2
@@ -183,19 +190,6 @@ def _mos_shapes(plan):
     e = R.NPC_PC_ENCL.value
     s.add("npc", centres[0] - half_licon - e, pc_y0 - e, centres[-1] + half_licon + e, pc_y1 + e)
 
-    # GATE STRAP on li and met1
-    active = [xc for xc, net in zip(centres, plan["gate_net"]) if net == "g"]
-    li_x0, li_x1 = active[0] - half_licon - LI_END, active[-1] + half_licon + LI_END
-    s.add("li", li_x0, pc_y0, li_x1, pc_y1)
-    for xc in active:
-        s.add("mcon", xc - half_mcon, pc_y0, xc + half_mcon, pc_y1)
-    m1_x0 = active[0] - half_mcon - R.M1_MCON_ENCL_END.value
-    m1_x1 = active[-1] + half_mcon + R.M1_MCON_ENCL_END.value
-    m1_h = R.MCON.value + 2 * R.M1_MCON_ENCL.value
-    short = R.snap_up(max(0, math.ceil(R.M1_AREA.value / m1_h) - (m1_x1 - m1_x0)) / 2)
-    gate_bar = (m1_x0 - short, pc_y0 - R.M1_MCON_ENCL.value, m1_x1 + short, pc_y1 + R.M1_MCON_ENCL.value)
-    s.add("met1", *gate_bar)
-
     # DUMMY GATES of each end on one li strip, tied to the outermost column
     dummies = plan["dummies"]
     half_li = R.LI_WIDTH.value // 2
@@ -207,6 +201,27 @@ def _mos_shapes(plan):
         s.add("li", xo - half_li, li_y1 - R.LI_WIDTH.value, xo + half_li, pc_y1)
         s.add("li", min(xo - half_li, min(pads) - half_licon - LI_END), pc_y0,
               max(xo + half_li, max(pads) + half_licon + LI_END), pc_y1)
+    return s, centres
+
+
+def _mos_shapes(plan):
+    s, centres = _finger_shapes(plan)
+    pc_y0, pc_y1 = plan["pc_y"]
+    half_licon = R.LICON.value // 2
+    half_mcon = R.MCON.value // 2
+
+    # GATE STRAP on li and met1
+    active = [xc for xc, dummy in zip(centres, plan["dummy"]) if not dummy]
+    li_x0, li_x1 = active[0] - half_licon - LI_END, active[-1] + half_licon + LI_END
+    s.add("li", li_x0, pc_y0, li_x1, pc_y1)
+    for xc in active:
+        s.add("mcon", xc - half_mcon, pc_y0, xc + half_mcon, pc_y1)
+    m1_x0 = active[0] - half_mcon - R.M1_MCON_ENCL_END.value
+    m1_x1 = active[-1] + half_mcon + R.M1_MCON_ENCL_END.value
+    m1_h = R.MCON.value + 2 * R.M1_MCON_ENCL.value
+    short = R.snap_up(max(0, math.ceil(R.M1_AREA.value / m1_h) - (m1_x1 - m1_x0)) / 2)
+    gate_bar = (m1_x0 - short, pc_y0 - R.M1_MCON_ENCL.value, m1_x1 + short, pc_y1 + R.M1_MCON_ENCL.value)
+    s.add("met1", *gate_bar)
     return s, gate_bar
 
 
@@ -249,6 +264,119 @@ def mos_template(kind):
         pins_func=lambda params: _mos_pins(dict(params, kind=kind)),
         generate_func=generate,
         name=f"{kind}mos_g5v0d10v5")
+
+
+# MATCHED GROUP ROWS
+# A group row carries several nets. Every diffusion column takes one via1 to the met2 track of its net,
+# and every active gate a met1 stub up to the met2 track of its gate net. The stubs all run to the top
+# gate track and the tracks all span the whole row, so every side of a group sees the same wiring.
+
+VIA2_PAD = R.VIA2.value + 2 * R.M2_VIA2_ENCL.value                  # met2 across a track under via2
+GROUP_TRACK_PITCH = max(TRACK_WIDTH, VIA2_PAD) + R.M2_SPACE.value
+STUB_WIDTH = R.MCON.value + 2 * R.M1_MCON_ENCL_END.value             # met1 over a gate contact
+VIA1_REACH = R.VIA.value // 2 + R.M2_VIA_ENCL_END.value              # met2 past a via1 centre
+
+
+def group_row_plan(kind, w, l, column_net, gate_net, dummies, sd_nets, gate_nets):
+    """Geometry of a row of a matched group; gate_net of a dummy is the net of its outer column."""
+    w_nm, l_nm = check_mos(kind, w, l, 1, dummies)
+    column_net, gate_net = list(column_net), list(gate_net)
+    sd_nets, gate_nets = list(sd_nets), list(gate_nets)
+    if len(column_net) != len(gate_net) + 1:
+        raise ParameterError(f"{len(gate_net)} gates need {len(gate_net) + 1} column nets, not {len(column_net)}")
+    if len(gate_net) <= 2 * dummies:
+        raise ParameterError(f"a row of {len(gate_net)} gates has no active gate between {dummies} dummies at each end")
+    gates = len(gate_net)
+    for columns, ends in ((range(dummies + 1), range(dummies)), (range(gates - dummies, gates + 1), range(gates - dummies, gates))):
+        nets = {column_net[i] for i in columns} | {gate_net[i] for i in ends}
+        if dummies and len(nets) != 1:
+            raise ParameterError(f"the dummies at an end must have every terminal on one net, not {sorted(nets)}")
+    missing = sorted(set(column_net) - set(sd_nets))
+    if missing:
+        raise ParameterError(f"column nets {missing} have no met2 track in {sd_nets}")
+    active = gate_net[dummies:len(gate_net) - dummies]
+    missing = sorted(set(active) - set(gate_nets))
+    if missing:
+        raise ParameterError(f"gate nets {missing} have no gate track in {gate_nets}")
+    for nets, what in ((sd_nets, "met2 tracks"), (gate_nets, "gate tracks")):
+        if len(set(nets)) != len(nets):
+            raise ParameterError(f"{what} {nets} name a net twice")
+
+    plan = finger_plan(kind, w_nm, l_nm, column_net, gate_net, dummies, len(sd_nets), GROUP_TRACK_PITCH)
+    # the lowest gate track's via1 keeps its 85 nm of met1 below it, inside the stub
+    lowest = plan["pc_y"][0] - R.M1_MCON_ENCL.value + R.M1_VIA_ENCL_END.value + R.VIA.value // 2
+    gate_track_y = [lowest + i * GROUP_TRACK_PITCH for i in range(len(gate_nets))]
+    stub_top = gate_track_y[-1] + R.VIA.value // 2 + R.M1_VIA_ENCL_END.value
+    plan.update(sd_nets=sd_nets, gate_nets=gate_nets, gate_track_y=gate_track_y, stub_top=stub_top,
+                gate_centre=[R.snap_down((x0 + x1) / 2) for x0, x1 in plan["gate_x"]])
+    return plan
+
+
+def _group_tracks(plan):
+    """Every met2 track of a group row as (net, x0, y0, x1, y1)."""
+    half = TRACK_WIDTH // 2
+    x0, x1 = plan["column_x"][0] - VIA1_REACH, plan["column_x"][-1] + VIA1_REACH
+    tracks = [(net, x0, y - half, x1, y + half) for net, y in zip(plan["sd_nets"], plan["track_y"])]
+    active = [x for x, dummy in zip(plan["gate_centre"], plan["dummy"]) if not dummy]
+    x0, x1 = active[0] - VIA1_REACH, active[-1] + VIA1_REACH
+    tracks += [(net, x0, y - half, x1, y + half) for net, y in zip(plan["gate_nets"], plan["gate_track_y"])]
+    return tracks
+
+
+def _group_shapes(plan):
+    s, centres = _finger_shapes(plan)
+    pc_y0, pc_y1 = plan["pc_y"]
+    half_licon, half_mcon, half_via = R.LICON.value // 2, R.MCON.value // 2, R.VIA.value // 2
+
+    # GATE STUBS, one per active gate
+    for xc, net, dummy in zip(centres, plan["gate_net"], plan["dummy"]):
+        if dummy:
+            continue
+        s.add("li", xc - half_licon - LI_END, pc_y0, xc + half_licon + LI_END, pc_y1)
+        s.add("mcon", xc - half_mcon, pc_y0, xc + half_mcon, pc_y1)
+        s.add("met1", xc - STUB_WIDTH // 2, pc_y0 - R.M1_MCON_ENCL.value, xc + STUB_WIDTH // 2, plan["stub_top"])
+        y = plan["gate_track_y"][plan["gate_nets"].index(net)]
+        s.add("via", xc - half_via, y - half_via, xc + half_via, y + half_via)
+
+    # COLUMN VIAS
+    for x, net in zip(plan["column_x"], plan["column_net"]):
+        y = plan["track_y"][plan["sd_nets"].index(net)]
+        s.add("via", x - half_via, y - half_via, x + half_via, y + half_via)
+
+    for _, x0, y0, x1, y1 in _group_tracks(plan):
+        s.add("met2", x0, y0, x1, y1)
+    return s
+
+
+def _shapes_bbox(shapes):
+    boxes = [element.xy for element in shapes.elements.values()]
+    return np.array([[min(b[0][0] for b in boxes), min(b[0][1] for b in boxes)],
+                     [max(b[1][0] for b in boxes), max(b[1][1] for b in boxes)]])
+
+
+def group_row_template(kind):
+    """A row of a matched group; its pins are the met2 tracks, named after their nets."""
+    def plan_of(params):
+        return group_row_plan(kind, **params)
+
+    def bbox(params):
+        return _shapes_bbox(_group_shapes(plan_of(params)))
+
+    def pins(params):
+        return {f"track{i}": Pin(xy=[[x0, y0], [x1, y1]], layer=["met2", "pin"], netname=net)
+                for i, (net, x0, y0, x1, y1) in enumerate(_group_tracks(plan_of(params)))}
+
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        plan = plan_of(params)
+        shapes = _group_shapes(plan)
+        box = _shapes_bbox(shapes)
+        return VirtualInstance(
+            name=name, libname=LIBNAME, cellname=f"{kind}mos_group_row", xy=np.array([0, 0]),
+            native_elements=shapes.elements, shape=shape, pitch=pitch, transform=transform,
+            unit_size=box[1] - box[0], pins=pins(params), params=dict(params, plan=plan))
+
+    return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate,
+                               name=f"{kind}mos_g5v0d10v5_group_row")
 
 
 # TAP BARS

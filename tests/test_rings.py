@@ -1,0 +1,565 @@
+import json
+import random
+import subprocess
+
+import klayout.db as db
+import pytest
+
+from saktile.checks.rings import DEVICE_KEYS, GROUP_KEYS, check_all, check_group
+from saktile.tech.layers import gds_number
+
+from conftest import ROOT
+
+# DRAWN GROUP, in nm: fingers of W = 1 um and L = 0.5 um between contacted columns 400 nm wide
+W = 1000
+L = 500
+COLUMN = 400
+PITCH = L + COLUMN
+HEAD = W + 300          # bottom of the gate contacts, above the row's diffusion
+BAR = 170               # tap bar, one licon wide
+CLEAR = 600             # from the group to the inner edge of its ring
+ROW_STEP = 2600
+IMPLANT = 125
+
+FOUR = ["dummy", "active", "active", "dummy"]
+SIX = ["dummy", "active", "active", "active", "active", "dummy"]
+MODELS = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}
+RING_FOR = {"n": "p", "p": "n"}
+PYTHON = str(ROOT / ".venv" / "bin" / "python")
+
+
+class Sketch:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def box(self, layer, x0, y0, x1, y1, purpose="drawing"):
+        self.cell.shapes(self.layout.layer(*gds_number(layer, purpose))).insert(db.Box(x0, y0, x1, y1))
+
+    def pin(self, layer, net, x0, y0, x1, y1):
+        self.box(layer, x0, y0, x1, y1, "pin")
+        text = db.Text(net, db.Trans((x0 + x1) // 2, (y0 + y1) // 2))
+        self.cell.shapes(self.layout.layer(*gds_number(layer, "pin"))).insert(text)
+
+
+def via_stack(sketch, x, y, via2=True):
+    """mcon from li up to met3 through every metal, centred on (x, y)."""
+    sketch.box("mcon", x - 85, y - 85, x + 85, y + 85)
+    sketch.box("met1", x - 150, y - 150, x + 150, y + 150)
+    sketch.box("via", x - 75, y - 75, x + 75, y + 75)
+    sketch.box("met2", x - 150, y - 150, x + 150, y + 150)
+    if via2:
+        sketch.box("via2", x - 100, y - 100, x + 100, y + 100)
+    sketch.box("met3", x - 165, y - 165, x + 165, y + 165)
+
+
+def draw_row(sketch, y, fingers, kind):
+    """One diffusion row; each finger is 'active' (on the gate strap), 'dummy' (gate tied on li to both
+    its columns), 'gate' (a dummy on the gate strap), 'diode' (gate tied to its inner column only, as a
+    diode-connected device), 'stack' (a dummy tied through met3), 'broken' (the same without the via2 at
+    the gate) or 'pin' (a dummy whose tie is drawn on the li pin layer only)."""
+    count = len(fingers)
+    x1 = count * PITCH + COLUMN
+    sketch.box("diff", 0, y, x1, y + W)
+    sketch.box("nsdm" if kind == "n" else "psdm", -IMPLANT, y - IMPLANT, x1 + IMPLANT, y + W + IMPLANT)
+
+    # CONTACTED COLUMNS
+    for i in range(count + 1):
+        x = i * PITCH
+        sketch.box("licon", x + 115, y + 415, x + 285, y + 585)
+        sketch.box("li", x + 115, y + 100, x + 285, y + W - 100)
+
+    # GATES with a contact each
+    strap = []
+    head = y + HEAD
+    for i, finger in enumerate(fingers):
+        x0 = i * PITCH + COLUMN
+        xc = x0 + L // 2
+        outer = 200 if i < count / 2 else count * PITCH + 200
+        inner = (i + 1) * PITCH + 200 if i < count / 2 else i * PITCH + 200
+        sketch.box("poly", x0, y - 150, x0 + L, head + 250)
+        sketch.box("licon", xc - 85, head, xc + 85, head + 170)
+        sketch.box("li", xc - 100, head - 30, xc + 100, head + 200)
+        if finger in ("active", "gate"):
+            sketch.box("mcon", xc - 85, head, xc + 85, head + 170)
+            strap.append(xc)
+        elif finger in ("dummy", "pin", "diode"):
+            purpose = "pin" if finger == "pin" else "drawing"
+            columns = [inner] if finger == "diode" else [outer, inner]
+            for x in columns:
+                sketch.box("li", x - 85, y + W - 300, x + 85, head + 200, purpose)
+            sketch.box("li", min(columns + [xc]) - 100, head - 30, max(columns + [xc]) + 100, head + 200, purpose)
+        elif finger in ("stack", "broken"):
+            via_stack(sketch, xc, head + 85, via2=finger == "stack")
+            via_stack(sketch, outer, y + 500)
+            via_stack(sketch, inner, y + 500)
+            sketch.box("met3", min(outer, inner) - 165, y + 335, max(outer, inner) + 165, y + 665)
+            sketch.box("met3", outer - 165, y + 335, outer + 165, head + 250)
+            sketch.box("met3", min(outer, xc) - 165, head - 80, max(outer, xc) + 165, head + 250)
+        else:
+            raise ValueError(finger)
+    if strap:
+        sketch.box("met1", min(strap) - 150, head - 30, max(strap) + 150, head + 200)
+        sketch.pin("met1", "g", min(strap) - 150, head - 30, max(strap) + 150, head + 200)
+    return (-IMPLANT, y - 150, x1 + IMPLANT, head + 250)
+
+
+def draw_ring(sketch, inner, kind="p", implant=None, gap=False):
+    x0, y0, x1, y1 = inner
+    bars = [(x0 - BAR, y0 - BAR, x1 + BAR, y0), (x0 - BAR, y1, x1 + BAR, y1 + BAR),
+            (x0 - BAR, y0, x0, y1), (x1, y0, x1 + BAR, y1)]
+    taps = list(bars)
+    if gap:
+        # the cut is in the tap alone, so the implant and li still run across it
+        bottom, middle = taps.pop(0), (x0 + x1) // 2
+        taps += [(bottom[0], bottom[1], middle - 85, bottom[3]), (middle + 85, bottom[1], bottom[2], bottom[3])]
+    for box in taps:
+        sketch.box("tap", *box)
+    for box in bars:
+        sketch.box(implant or ("psdm" if kind == "p" else "nsdm"),
+                   box[0] - IMPLANT, box[1] - IMPLANT, box[2] + IMPLANT, box[3] + IMPLANT)
+        sketch.box("li", *box)
+    if kind == "n":
+        sketch.box("nwell", x0 - BAR - 330, y0 - BAR - 330, x1 + BAR + 330, y1 + BAR + 330)
+
+
+def devices(fingers, kind, row):
+    out = []
+    for i, finger in enumerate(fingers):
+        dummy = finger != "active"
+        out.append({"name": f"M{'D' if dummy else ''}{row}_{i}", "model": MODELS[kind],
+                    "d": "s" if dummy else "d", "g": "s" if dummy else "g", "s": "s", "b": "b",
+                    "w": W / 1000, "l": L / 1000, "dummy": dummy})
+    return out
+
+
+def draw_group(layout, name, rows=(FOUR,), kind="n", ring=None, implant=None, gap=False, right=None,
+               rings=None, row_step=ROW_STEP):
+    """Draws a group cell and returns its description. rings lists the rows inside each ring (by default
+    one ring around them all), and right moves the right bar of each ring."""
+    ring = ring or RING_FOR[kind]
+    sketch = Sketch(layout, name)
+    boxes = [draw_row(sketch, i * row_step, fingers, kind) for i, fingers in enumerate(rows)]
+    if kind == "p" and ring == "p":
+        # the devices' own well, short of the ring
+        sketch.box("nwell", -300, -300, max(b[2] for b in boxes) + 300, boxes[-1][3] + 300)
+    for inside in rings or [range(len(rows))]:
+        parts = [boxes[i] for i in inside]
+        inner = [min(b[0] for b in parts) - CLEAR, min(b[1] for b in parts) - CLEAR,
+                 max(b[2] for b in parts) + CLEAR, max(b[3] for b in parts) + CLEAR]
+        if right is not None:
+            inner[2] = right
+        draw_ring(sketch, inner, ring, implant, gap)
+    return {"name": name, "kind": kind, "ring": RING_FOR[kind],
+            "rows": [{"cell": name, "devices": devices(fingers, kind, i)} for i, fingers in enumerate(rows)]}
+
+
+def write(tmp_path, name="grp", **options):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    group = draw_group(layout, name, **options)
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    return path, group
+
+
+def circuits_of(*groups_of_cells):
+    return {cell: {"ports": ["d", "g", "s", "b"], "ring": "p", "rows": [], "groups": groups}
+            for cell, groups in groups_of_cells}
+
+
+def run(*args):
+    return subprocess.run([PYTHON, "-m", "saktile.checks.rings", *map(str, args)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+
+
+# CLEAN GROUPS
+
+@pytest.mark.parametrize("rows, findings", [
+    ((FOUR,), "4/4 gates inside, 1 row of 4 gates, end dummies both"),
+    ((FOUR, SIX), "10/10 gates inside, 2 rows of 4+6 gates, end dummies both / both"),
+], ids=["one row", "two rows"])
+def test_clean_n_group_passes(tmp_path, rows, findings):
+    path, group = write(tmp_path, rows=rows)
+    result = check_group(path, group)
+    assert result.passed, result.line()
+    assert result.reasons == []
+    assert (result.kind, result.ring, result.ring_state) == ("n", "p", "closed")
+    assert [r.gates for r in result.rows] == [len(r) for r in rows]
+    assert [r.tied for r in result.rows] == [(True, True)] * len(rows)
+    assert result.line() == f"PASS group grp in grp.gds (n group, p ring closed, {findings})"
+
+
+def test_clean_p_group_in_its_n_ring_passes(tmp_path):
+    path, group = write(tmp_path, rows=(SIX, FOUR), kind="p")
+    result = check_group(path, group)
+    assert result.passed, result.line()
+    assert (result.ring, result.ring_state, result.gates_inside) == ("n", "closed", 10)
+
+
+def test_dummies_tied_through_the_metal_stack_pass(tmp_path):
+    path, group = write(tmp_path, rows=(["stack", "active", "active", "stack"],))
+    result = check_group(path, group)
+    assert result.passed, result.line()
+    assert result.rows[0].tied == (True, True)
+
+
+# RINGS
+
+def test_ring_with_a_gap_of_one_tap_unit_fails(tmp_path):
+    path, group = write(tmp_path, gap=True)
+    result = check_group(path, group)
+    assert not result.passed
+    assert result.ring_state == "open"
+    assert result.gates_inside == 0
+    assert "the p-tap ring is open" in result.reason
+    assert result.line().startswith("FAIL group grp in grp.gds (n group, p ring open, 0/4 gates inside")
+
+
+def test_ring_under_the_wrong_implant_fails(tmp_path):
+    path, group = write(tmp_path, implant="nsdm")
+    result = check_group(path, group)
+    assert not result.passed
+    assert result.ring_state == "missing"
+    assert "no p-tap" in result.reason
+
+
+def test_n_ring_around_an_n_group_fails(tmp_path):
+    path, group = write(tmp_path, ring="n")
+    result = check_group(path, group)
+    assert not result.passed
+    assert result.ring_state == "missing"
+    assert "no p-tap" in result.reason
+    assert "there is a closed n-tap" in result.reason
+    assert "are not under nsdm outside any n-well" in result.reason
+
+
+def test_p_ring_around_a_p_group_fails(tmp_path):
+    path, group = write(tmp_path, kind="p", ring="p")
+    result = check_group(path, group)
+    assert not result.passed
+    assert "no n-tap" in result.reason
+
+
+def test_description_asking_for_the_wrong_ring_fails(tmp_path):
+    path, group = write(tmp_path)
+    group["ring"] = "n"
+    result = check_group(path, group)
+    assert not result.passed
+    assert result.ring_state == "closed"
+    assert "asks for an n ring around n devices, which need a p ring" in result.reason
+
+
+def test_ring_that_misses_one_gate_fails(tmp_path):
+    # a lone dummy finger on its own diffusion, above the ring
+    path, group = write(tmp_path, rows=(FOUR, ["dummy"]), rings=[[0]], row_step=3600)
+    result = check_group(path, group)
+    assert not result.passed
+    assert (result.ring_state, result.gates_inside, result.gates_total) == ("closed", 4, 5)
+    assert result.reasons == ["1 of 5 gates lie outside the p-tap ring"]
+
+
+def test_ring_bar_across_the_device_implant_is_open(tmp_path):
+    # The right bar runs down the last inner column to leave the right dummy outside. Where it crosses
+    # the row's nsdm it is no p-tap, so the ring is open rather than short of one gate.
+    path, group = write(tmp_path, right=3 * PITCH + 115)
+    result = check_group(path, group)
+    assert not result.passed
+    assert (result.ring_state, result.gates_inside) == ("open", 0)
+    assert "the p-tap ring is open" in result.reason
+
+
+@pytest.mark.parametrize("rows", [(FOUR, SIX), (SIX, FOUR)], ids=["larger on top", "larger below"])
+def test_most_gates_in_one_ring_is_reported_in_both_orders(tmp_path, rows):
+    path, group = write(tmp_path, rows=rows, rings=[[0], [1]], row_step=3600)
+    result = check_group(path, group)
+    assert not result.passed
+    assert (result.gates_inside, result.gates_total) == (6, 10)
+    assert result.reasons == ["4 of 10 gates lie outside the p-tap ring"]
+
+
+# DUMMIES
+
+@pytest.mark.parametrize("missing, kept, fingers, x, device", [
+    ("left", "right", ["active", "active", "dummy"], 0.400, "M0_0"),
+    ("right", "left", ["dummy", "active", "active"], 2.200, "M0_2"),
+])
+def test_row_without_one_end_dummy_fails(tmp_path, missing, kept, fingers, x, device):
+    path, group = write(tmp_path, rows=(fingers,))
+    result = check_group(path, group)
+    assert not result.passed
+    assert result.rows[0].ends == f"{kept} only"
+    assert (f"row 1: the {missing} end gate at x = {x:.3f} um is not shorted to both of its diffusion pieces"
+            in result.reasons)
+    assert f"row 1: the description does not flag its {missing} end device {device} as a dummy" in result.reasons
+    assert f"{kept} end" not in result.reason
+
+
+def test_end_gate_on_its_gate_net_fails(tmp_path):
+    # drawn and described as a dummy, but strapped to the gate net
+    path, group = write(tmp_path, rows=(FOUR, ["dummy", "active", "active", "gate"]))
+    result = check_group(path, group)
+    assert not result.passed
+    assert result.rows[0].ends == "both"
+    assert result.rows[1].ends == "left only"
+    assert result.reasons == ["row 2: the right end gate at x = 3.100 um is not shorted to both of its diffusion pieces"]
+
+
+@pytest.mark.parametrize("side, fingers, x", [("left", ["diode", "active", "active", "dummy"], 0.400),
+                                              ("right", ["dummy", "active", "active", "diode"], 3.100)])
+def test_diode_connected_end_finger_is_no_dummy(tmp_path, side, fingers, x):
+    # a gate on one of its columns only, as a mirror's reference unit at the end of a row would be
+    path, group = write(tmp_path, rows=(fingers,))
+    result = check_group(path, group)
+    assert not result.passed
+    assert result.reasons == [f"row 1: the {side} end gate at x = {x:.3f} um is not shorted to both of its diffusion pieces"]
+
+
+def test_dummy_tie_broken_in_the_metal_stack_fails(tmp_path):
+    path, group = write(tmp_path, rows=(["broken", "active", "active", "stack"],))
+    result = check_group(path, group)
+    assert not result.passed
+    assert result.rows[0].tied == (False, True)
+    assert result.reasons == ["row 1: the left end gate at x = 0.400 um is not shorted to both of its diffusion pieces"]
+
+
+def test_dummy_tied_on_a_pin_layer_only_fails(tmp_path):
+    path, group = write(tmp_path, rows=(["dummy", "active", "active", "pin"],))
+    result = check_group(path, group)
+    assert not result.passed
+    assert result.reasons == ["row 1: the right end gate at x = 3.100 um is not shorted to both of its diffusion pieces"]
+
+
+def test_end_dummy_not_flagged_in_the_description_fails(tmp_path):
+    path, group = write(tmp_path)
+    group["rows"][0]["devices"][-1]["dummy"] = False
+    result = check_group(path, group)
+    assert not result.passed
+    assert result.rows[0].ends == "left only"
+    assert result.reasons == ["row 1: the description does not flag its right end device MD0_3 as a dummy"]
+
+
+def test_described_dummy_gate_off_its_diffusion_nets_fails(tmp_path):
+    path, group = write(tmp_path)
+    group["rows"][0]["devices"][0]["g"] = "g"
+    result = check_group(path, group)
+    assert not result.passed
+    assert result.reasons == ["row 1: dummy MD0_0 has its gate on g, on neither of its diffusion nets"]
+
+
+# DESCRIPTION AGAINST THE LAYOUT
+
+def test_row_count_disagreement_fails(tmp_path):
+    path, group = write(tmp_path, rows=(FOUR, SIX))
+    del group["rows"][1]
+    result = check_group(path, group)
+    assert not result.passed
+    assert result.reasons == ["the layout has 2 rows of gated diffusion, the description 1"]
+
+
+def test_gate_count_disagreement_fails(tmp_path):
+    path, group = write(tmp_path, rows=(FOUR, SIX))
+    del group["rows"][1]["devices"][2]
+    result = check_group(path, group)
+    assert not result.passed
+    assert result.reasons == ["row 2: the layout has 6 gates, the description 5 devices"]
+
+
+def test_model_of_the_other_kind_fails(tmp_path):
+    path, group = write(tmp_path)
+    group["rows"][0]["devices"][1]["model"] = MODELS["p"]
+    result = check_group(path, group)
+    assert not result.passed
+    assert result.reasons == ["devices of this n group that are no nfet_g5v0d10v5: "
+                              "M0_1 (sky130_fd_pr__pfet_g5v0d10v5)"]
+
+
+# SEVERAL GROUPS
+
+def two_groups(tmp_path, bad_first):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    good = draw_group(layout, "good")
+    bad = draw_group(layout, "bad", gap=True)
+    top = layout.create_cell("pair")
+    top.insert(db.CellInstArray(layout.cell("good").cell_index(), db.Trans(0, 0)))
+    top.insert(db.CellInstArray(layout.cell("bad").cell_index(), db.Trans(10000, 0)))
+    layout.write(str(tmp_path / "pair.gds"))
+    return circuits_of(("pair", [bad, good] if bad_first else [good, bad]))
+
+
+@pytest.mark.parametrize("bad_first", [True, False], ids=["bad first", "bad second"])
+def test_one_bad_group_of_two_fails_the_whole(tmp_path, bad_first):
+    summary = check_all(tmp_path, two_groups(tmp_path, bad_first))
+    assert not summary.passed
+    assert summary.failed_groups == ["bad"]
+    assert sorted((r.group, r.passed) for r in summary.results) == [("bad", False), ("good", True)]
+    lines = summary.report()
+    assert lines[-1] == "rings: 1 groups passed, 1 failed"
+    failing = [line.split(" (")[0] for line in lines[:-1] if line.startswith("FAIL")]
+    assert failing == ["FAIL group bad in pair.gds"]
+
+
+@pytest.mark.parametrize("bad_first", [True, False], ids=["bad first", "bad second"])
+def test_one_bad_cell_of_two_fails_the_whole(tmp_path, bad_first):
+    good_path, good = write(tmp_path, "good")
+    bad_path, bad = write(tmp_path, "bad", rows=(["active", "active", "dummy"],))
+    cells = [("bad", [bad]), ("good", [good])]
+    summary = check_all(tmp_path, circuits_of(*(cells if bad_first else cells[::-1])))
+    assert not summary.passed
+    assert summary.failed_groups == ["bad"]
+    assert summary.report()[-1] == "rings: 1 groups passed, 1 failed"
+
+
+def test_cell_without_groups_is_reported_and_passes(tmp_path):
+    path, group = write(tmp_path, "grp")
+    write(tmp_path, "unit")
+    circuits = circuits_of(("grp", [group]))
+    circuits["unit"] = {"ports": ["d", "g", "s", "b"], "ring": "p", "rows": []}
+    summary = check_all(tmp_path, circuits)
+    assert summary.passed, summary.report()
+    assert summary.ungrouped == ["unit"]
+    assert summary.report()[1:] == ["unit: no matched group", "rings: 1 groups passed, 0 failed"]
+
+
+# INPUTS THAT CANNOT BE READ
+
+def test_missing_gds_fails(tmp_path):
+    _, group = write(tmp_path)
+    result = check_group(tmp_path / "absent.gds", group)
+    assert not result.passed
+    assert "absent.gds: no such GDS file" in result.reason
+    assert result.line().startswith("FAIL group grp in absent.gds: ")
+
+
+def test_missing_gds_of_a_grouped_cell_fails_the_whole(tmp_path):
+    _, group = write(tmp_path)
+    circuits = circuits_of(("grp", [group]), ("gone", [dict(group, name="gone")]))
+    summary = check_all(tmp_path, circuits)
+    assert not summary.passed
+    assert summary.failed_groups == ["gone"]
+    assert "gone.gds: no such GDS file" in summary.results[1].reason
+
+
+def test_missing_gds_of_an_ungrouped_cell_fails(tmp_path):
+    summary = check_all(tmp_path, {"unit": {"ports": [], "ring": "p", "rows": []}})
+    assert not summary.passed
+    assert summary.errors and "no such GDS file" in summary.errors[0]
+    assert summary.report()[-1] == "rings: 0 groups passed, 0 failed, 1 input error"
+
+
+@pytest.mark.parametrize("garble", ["random", "truncated", "text"])
+def test_garbled_gds_fails(tmp_path, garble):
+    path, group = write(tmp_path)
+    good = path.read_bytes()
+    path.write_bytes({"random": random.Random(2026).randbytes(4096),
+                      "truncated": good[:len(good) // 2],
+                      "text": b"this is not a stream file\n"}[garble])
+    result = check_group(path, group)
+    assert not result.passed
+    assert "not a readable GDS file" in result.reason
+
+
+def test_group_absent_from_the_gds_fails(tmp_path):
+    path, group = write(tmp_path)
+    group["name"] = "elsewhere"
+    result = check_group(path, group)
+    assert not result.passed
+    assert "grp.gds has no cell named 'elsewhere' (cells: grp)" in result.reason
+
+
+def test_gds_without_its_top_cell_fails(tmp_path):
+    path, group = write(tmp_path)
+    path.rename(tmp_path / "other.gds")
+    summary = check_all(tmp_path, circuits_of(("other", [group])))
+    assert not summary.passed
+    assert "has no cell named 'other'" in summary.results[0].reason
+
+
+def test_missing_circuits_file_fails(tmp_path):
+    summary = check_all(tmp_path, tmp_path / "circuits.json")
+    assert not summary.passed
+    assert "no such circuits file" in summary.fatal
+    assert summary.report()[-1].startswith("rings: error: ")
+
+
+@pytest.mark.parametrize("text", [b'{"grp": {"groups": [', b"[1, 2]", b"{}", b"\xff\xfe\x00garbage"],
+                         ids=["cut short", "a list", "no cells", "not text"])
+def test_garbled_circuits_file_fails(tmp_path, text):
+    (tmp_path / "circuits.json").write_bytes(text)
+    summary = check_all(tmp_path, tmp_path / "circuits.json")
+    assert not summary.passed
+    assert summary.fatal and "circuits.json" in summary.fatal
+
+
+@pytest.mark.parametrize("key", GROUP_KEYS)
+def test_group_without_a_key_fails(tmp_path, key):
+    path, group = write(tmp_path)
+    del group[key]
+    result = check_group(path, group)
+    assert not result.passed
+    assert f"group description lacks key '{key}'" in result.reason
+
+
+@pytest.mark.parametrize("key", DEVICE_KEYS)
+def test_device_without_a_key_fails(tmp_path, key):
+    path, group = write(tmp_path)
+    del group["rows"][0]["devices"][1][key]
+    result = check_group(path, group)
+    assert not result.passed
+    assert f"device 2 of row 1 of the description lacks key '{key}'" in result.reason
+
+
+def test_row_without_devices_fails(tmp_path):
+    path, group = write(tmp_path)
+    del group["rows"][0]["devices"]
+    result = check_group(path, group)
+    assert not result.passed
+    assert "row 1 of the description lacks key 'devices'" in result.reason
+
+
+def test_named_cell_absent_from_the_description_fails(tmp_path):
+    path, group = write(tmp_path)
+    summary = check_all(tmp_path, circuits_of(("grp", [group])), ["grp", "nothere"])
+    assert not summary.passed
+    assert summary.errors == ["nothere: not in the circuits description"]
+
+
+# COMMAND LINE
+
+def test_command_line_passes_a_clean_group(tmp_path):
+    _, group = write(tmp_path)
+    (tmp_path / "circuits.json").write_text(json.dumps(circuits_of(("grp", [group]))))
+    done = run(tmp_path, tmp_path / "circuits.json")
+    assert done.returncode == 0, done.stdout + done.stderr
+    lines = done.stdout.splitlines()
+    assert lines[0].startswith("PASS group grp in grp.gds (")
+    assert lines[-1] == "rings: 1 groups passed, 0 failed"
+
+
+def test_command_line_fails_on_a_garbled_gds(tmp_path):
+    path, group = write(tmp_path)
+    (tmp_path / "circuits.json").write_text(json.dumps(circuits_of(("grp", [group]))))
+    path.write_bytes(random.Random(7).randbytes(2048))
+    done = run(tmp_path, tmp_path / "circuits.json")
+    assert done.returncode != 0
+    lines = done.stdout.splitlines()
+    assert lines[0].startswith("FAIL group grp in grp.gds: ")
+    assert "not a readable GDS file" in lines[0]
+    assert lines[-1] == "rings: 0 groups passed, 1 failed"
+
+
+def test_command_line_fails_on_a_missing_circuits_file(tmp_path):
+    done = run(tmp_path, tmp_path / "circuits.json")
+    assert done.returncode != 0
+    assert done.stdout.splitlines()[-1].startswith("rings: error: ")
+    assert "no such circuits file" in done.stdout
+
+
+def test_command_line_fails_on_a_group_without_a_key(tmp_path):
+    _, group = write(tmp_path)
+    del group["kind"]
+    (tmp_path / "circuits.json").write_text(json.dumps(circuits_of(("grp", [group]))))
+    done = run(tmp_path, tmp_path / "circuits.json", "grp")
+    assert done.returncode != 0
+    assert "group description lacks key 'kind'" in done.stdout

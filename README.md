@@ -2,7 +2,7 @@
 
 saktile is a Python library of laygo2 templates, grids and generators for the SKY130 thick-oxide devices nfet_g5v0d10v5 and pfet_g5v0d10v5, the MiM capacitor cap_mim_m3_1 and the poly resistor res_high_po. It will be proved by a fully differential two-stage amplifier at 3.3 V, signed off over corners and mismatch after extraction.
 
-The first landing holds the technology (layers, rules, grids and templates that we draw ourselves, because the kit's KLayout PCells do not load), the unit-row and guard-ring generators, and fifteen signed-off rows. Everything not built yet is listed in signoff/pending.
+The library holds the technology (layers, rules, grids and templates that we draw ourselves, because the kit's KLayout PCells do not load) and the generators of unit rows, guard rings, differential pairs, ratioed mirrors and cascode stacks. Fifteen rows and five matched groups are signed off, with a mirror bench and a pair mismatch bench on their extracted layouts. Everything not built yet is listed in signoff/pending.
 
 ## Set-up
 
@@ -17,14 +17,15 @@ make check
 
 The netlists in netlists/ are committed views. signoff's rebuilt check fails when one of them differs from the netlist that `make` has just written into build/netlists, or when a cell has one and not the other. `make netlists` renews the committed copies after a change of the generators.
 
-`make check` is the test command. It runs the pytest suite in tests/, then `signoff run` on each configuration in signoff/, then prints signoff/pending.
+`make check` is the test command. It runs the pytest suite in tests/, then our ring and dummy check on every built cell (`make rings` runs it alone), then `signoff run` on each configuration in signoff/, then prints signoff/pending.
 
 ## Tools
 
 | tool | use |
 |---|---|
 | `signoff` | the project's sign-off: DRC (KLayout and Magic), LVS (Magic and netgen), extraction and the specification table |
-| Magic, netgen, KLayout, ngspice | called by `signoff`; Magic also draws the kit reference device |
+| Magic, netgen, KLayout, ngspice | called by `signoff`; Magic also draws the kit reference device, and the bench tests run ngspice |
+| patch | applies the deliberate test bugs of tests/faults in signoff's fault runs and in a test |
 | Python 3.11 | the package and its tests |
 | the SKY130 kit under `$PDK_ROOT` | sky130A, with its Magic and KLayout set-up |
 
@@ -37,13 +38,15 @@ The Python dependencies are laygo2 0.6.9, gdstk, numpy, klayout, pytest, pyyaml 
 | folder | contents |
 |---|---|
 | saktile/tech | layers, rules (each with the kit's rule name), grids and templates |
-| saktile/primitives | generators: row, ring |
+| saktile/primitives | generators: row, ring, pair, mirror, cascode, and the matched-group drawing they share |
+| saktile/checks | the ring and dummy check of every matched group |
 | saktile/circuit.py, export.py | the circuit description, GDS and SPICE writing, area reports |
+| benches/primitives | ngspice decks of the mirror ratio and the pair's mismatch offset |
 | netlists/ | schematic netlists of the signed-off cells, generated and committed |
 | signoff/ | configurations, the copies of the locked limits, pending |
-| scripts/ | the Magic Tcl script that draws the kit reference device |
+| scripts/ | the Magic Tcl script that draws the kit reference device, and the row sweep |
 | doc/ | design notes, design review, library guide |
-| tests/ | pytest tests; cases/ for inputs we write, fixtures/ for files from elsewhere |
+| tests/ | pytest tests; cases/ for inputs we write, fixtures/ for files from elsewhere, faults/ for the deliberate test bugs |
 | build/ | everything built (not committed) |
 
 ## Use
@@ -56,6 +59,14 @@ design, circuit, report = row("n", w=4, l=1, nf=4, dummies=1)
 write_gds(design, "nmos.gds")
 print(spice_file(circuit, "my script"))
 print(report["area_um2"])
+
+from saktile.primitives.pair import pair
+from saktile.primitives.mirror import mirror
+from saktile.primitives.cascode import cascode
+
+design, circuit, report = pair("p", w=4, l=1, style="common_centroid")
+design, circuit, report = mirror("n", w=4, l=1, ratio=6)
+design, circuit, report = cascode("n", w=4, l=1, devices=2)
 ```
 
 W is per finger, in um, on the 5 nm grid, within the kit's bins (0.42 to 1000 um); L runs from 0.5 to 20 um. doc/library.rst describes each generator.
