@@ -57,7 +57,7 @@ The ring is four contacted tap bars, each one licon wide (170 nm), with li of th
 
 The first DRC run failed Magic's licon.9 + psdm.5a on the NMOS row, because the ring was placed 190 nm from the poly contacts. A sweep of 40 random sizes (W from 0.42 to 20 um, L from 0.5 to 20 um, one to eight fingers, zero to two dummies) then found off-grid gate contacts at L = 0.505 um and li spacing faults between two dummy ties at L = 0.5 um. The dummy gates of one end now share one li strip and the contacts are snapped to the 5 nm grid.
 
-scripts/row_sweep.py repeats such a sweep with a fixed seed. It draws every corner of the range (both kinds, W of 0.42 and 20 um, L of 0.5, 0.505 and 20 um, one and eight fingers, no dummies and two) and 40 random sizes, and writes a signoff configuration for them. With the ring one licon wide, all 88 sizes of seed 2026 passed ``signoff run build/sweep/sweep.toml --only drc,lvs``, and 200 random sizes of the same seed did too. The sweep is run outside CI. Fifteen sizes from the range are signed off in CI.
+``python scripts/sweep.py rows`` repeats such a sweep with a fixed seed. It draws every corner of the range (both kinds, W of 0.42 and 20 um, L of 0.5, 0.505 and 20 um, one and eight fingers, no dummies and two) and 40 random sizes, and writes a signoff configuration for them. With the ring one licon wide, all 88 sizes of seed 2026 passed ``signoff run build/sweep_rows/sweep.toml --only drc,lvs``, and again once the ring generator checked the latch-up reach, and 200 random sizes of the same seed did too. The sweep is run outside CI. Fifteen sizes from the range are signed off in CI.
 
 Unit row area
 -------------
@@ -115,10 +115,91 @@ The first drawing of the rows without dummies (290 nm bars, drawn at commit cd27
 
 The rows with dummies have six gates where the kit's cell has four, and the two dummies cost 2 x 1.29 um x 5.675 um = 14.6 um2 on the NMOS row. Even with no gate contact head the NMOS row would be 9.48 um x 5.45 um = 51.7 um2, above the 42.46 um2 that its goal allows, so that goal is out of reach for a ring and dummies at the kit's spacings. Three NMOS drawings have been made (57.06 um2, which failed licon.9 + psdm.5a, then 57.49 um2 and 53.80 um2), and two PMOS drawings (59.89 um2 and 56.22 um2). Both goals stay on signoff/pending with their best figures.
 
+Matched groups
+--------------
+
+The pair, the mirror and the cascode stack are drawn by one routine, ``matched_group`` in saktile/primitives/group.py, from rows of the group row template. A group row names the net of every diffusion column and every gate, so that one diffusion can carry both sides of a pair or every device of a stack.
+
+- Every column takes one via1 to the met2 track of its net. The tracks run over the diffusion at a pitch of 420 nm, which leaves room for the 280 nm met2 pad under a via2 (via2.4) beside a neighbouring track (met2.2).
+- Every active gate has its own contact and a met1 stub of 290 nm up to the gate tracks above the row. Each stub runs to the topmost gate track, and each track spans the whole row, so the two sides of a pair see the same wire lengths and the same count of contacts. The area report lists that wiring for every net, and a test holds ``da`` equal to ``db`` and ``ga`` equal to ``gb``.
+- The lowest gate track sits 130 nm above the bottom of the gate contact, so that its via1 keeps 85 nm of met1 below it (via.5a) and a stub with one track meets the met1 area rule (met1.6).
+- Rows are stacked upwards at the least height that keeps each layer's spacing to the row below. HVNTM keeps its 700 nm (hvntm.2) as well, because Magic grows its own HVNTM around every n diffusion whatever the GDS holds. The ring's thick-oxide marker covers every row.
+- Every diffusion must lie within 15 um of a tap (LU.2 for n diffusion, LU.3 for p). Where the ring alone would leave a row beyond that reach, a tap bar of the ring's kind is drawn across the ring between each two rows, at the ring's clearances on both sides, and it merges with the ring's side bars. A row that is beyond reach even between two bars (one finger wider than about 28 um) is refused with an error, by the row generator too.
+- A net with more than one track (a net of several rows, or the mirror's gate and input drain) is joined by a met3 strap with one via2 on each of its tracks. The straps of a pair are placed in the order ``ga``, ``da``, ``s``, ``db``, ``gb`` about the middle of the rows, so the two sides' straps are mirror images.
+
+The unit of the pair and the mirror is two fingers, source, gate, drain, gate, source, so neighbouring units share their sources and every drain sits inside its unit. The interdigitated pair is one row ABBA. The common-centroid pair is ABBA over BAAB, and each row's two sides share one centroid. A PMOS pair sits in its own n-well. The well's n-tap ring is tied to the common source by a via1 from the lowest source track down to the left ring bar, on a met1 pad that grows outwards from the bar, so it comes no nearer to the devices than the bar does.
+
+The mirror is one row, OOOROOO, so the reference unit sits at the centroid of the six output units. Its gates are on ``din``, and the gate track is joined to the input drain track by a met3 strap. The cascode stack runs s, M1, x1, M2, d, M2, x1, M1, s, so the inner node and the drain each share one column between two fingers. The inner node is a port, for a folded stage that feeds it.
+
+Every end of every row has one dummy, with its gate and both its columns on the row's source, so that LVS drops it as a shorted device.
+
+Signed-off groups
+~~~~~~~~~~~~~~~~~
+
+All five groups use fingers of W = 4 um and L = 1 um, and pass DRC, LVS and extraction in ``signoff run signoff/primitives.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arrangement
+     - Fingers a side or device
+   * - pmos_pair_cc
+     - four rows, ABBAABBAABBAABBAABBAABBA over BAABBAABBAABBAABBAABBAAB, twice
+     - 96
+   * - nmos_pair_id
+     - one row ABBA
+     - 4
+   * - nmos_mirror_6to1
+     - one row OOOROOO
+     - 2 (reference), 12 (output)
+   * - nmos_cascode, pmos_cascode
+     - one row s M1 x1 M2 d M2 x1 M1 s
+     - 2
+
+The size of the common-centroid pair is set by the specification's pair offset row, a sigma of at most 1.0 mV over the fixed-seed Monte Carlo of 30 samples. The kit's threshold mismatch for the thick-oxide PMOS is about 12 mV um for one device, so the sigma of the difference is about 8.5 mV over the square root of the fingers a side (each finger 4 um2). The runs gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fingers a side
+     - Offset sigma, 30 samples (mV)
+     - Run
+   * - 8
+     - 3.14
+     - the pair bench on the drawn cell, ``signoff run --only spec`` on a copy of the tree before commit 5b10903, C extraction
+   * - 16
+     - 2.45
+     - the pair bench on a schematic stand-in, ``signoff sim --schematic --samples 30``
+   * - 96
+     - 0.93
+     - the pair bench on the signed-off cell, RC extraction, ``make check`` at commit 5b10903
+
+The 96-finger pair takes 1410 um2. With no mismatch the same bench reads an offset of 0.15 to 0.19 uV at the three corners (``signoff sim signoff/primitives.toml pair --samples 0``), so the wiring of the two sides adds no offset of its own.
+
+The mirror and the pair are extracted with wire resistance (``parasitics = "rc"``), because a mirror's error at equal drain voltages comes from the resistance of its source and drain wiring. With capacitance alone the mirror bench read 2e-10 %, which says only that the units are drawn alike. With wire resistance the clean-clone CI run at commit 5b10903 gave a mirror error of 0.028 % at ff_hot_3v6, 0.032 % at tt and 0.038 % at ss_cold_3v0, against the specification's 1 %.
+
+Benches
+~~~~~~~
+
+The mirror bench feeds 20 uA into the diode-connected reference (10 uA a finger, VGS about 1.0 V at tt and 1.08 V at ss_cold_3v0), and an ideal follower holds the output drain at the reference's drain voltage. The error is the output current against six times the input. The pair bench connects each side as a diode, draws 60 uA from each drain and reads the difference of the two gate voltages. Both benches live in benches/primitives and are tested against a hand calculation, the mirror against one unit simulated alone at the bench's gate voltage, and the pair against a single finger of L = 1.2 um beside one of L = 1 um.
+
+Size sweep
+~~~~~~~~~~
+
+Beyond the signed-off cells, ``python scripts/sweep.py groups`` draws every group shape (interdigitated and common-centroid pairs, a pair of four rows, 2:1 and 6:1 mirrors, a stack of two and one of three devices in two units) for both kinds at the four corners of W (0.42 and 20 um) and L (0.5 and 20 um), and 30 random sizes of seed 2026 with one or two dummies. Its first run found two problems, both mended as described above. Magic flagged HVNTM spacing in a common-centroid pair of W = 3.355 um, and LU.2 and LU.3 in pairs of two rows of W = 20 um and of four rows from W = 6.69 um (L = 17.4 um). After the two changes, all 86 cells passed ``signoff run build/sweep_groups/sweep.toml --only drc,lvs`` and the ring and dummy check. The sweep is run outside CI.
+
+Ring and dummy check
+~~~~~~~~~~~~~~~~~~~~
+
+The check traces each end gate's net through poly, licon, li and the metals up to met3 with klayout.db's netlist extraction. A gate counts as a dummy only when it is on one net with both diffusion pieces beside it. A gate tied to one of its pieces alone is not enough, because a diode-connected device, such as a mirror's reference unit placed at the end of a row, would then pass as a dummy. The tests draw that case at each end and expect a failure. A ring encloses what lies inside its tap's outer edge, so a ring with tap bars across it encloses the gates of every row between them, while a gap in the ring opens the row beside it.
+
+The faults ring_deleted (the 6:1 mirror drawn without its ring) and dummies_deleted (the upper row of each common-centroid pair drawn without dummies) are patches in tests/faults. signoff plants each in a copy of the tree, rebuilds it with ``make`` and expects ``make rings`` to fail and name the group.
+
 CI timing
 ---------
 
-One run of .ci/run on a clean clone of main at commit 66d57db, with an empty HOME, under ``taskset -c 0,1``, on 2026-12-25.
+One run of .ci/run on a clean clone of main at commit 5b10903, with an empty HOME, under ``taskset -c 0,1``, on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -126,21 +207,19 @@ One run of .ci/run on a clean clone of main at commit 66d57db, with an empty HOM
    * - Part
      - Time (s)
    * - install (venv and Python packages)
-     - 26
-   * - build (kit reference in Magic, 15 rows)
-     - 5
-   * - make check: build again
-     - 4
-   * - make check: pytest (149 tests)
-     - 5
-   * - make check: signoff run primitives
-     - 11
+     - 25
+   * - build (kit reference in Magic, 15 rows, 5 matched groups)
+     - 7
+   * - make check: pytest (259 tests, of which the bench tests run ngspice)
+     - 40
+   * - make check: signoff run primitives (drc, lvs, pex, spec with 3 mirror runs and 30 pair samples, two faults)
+     - 42
    * - make check: signoff run amplifier
-     - 1
+     - 0
    * - whole run
-     - 53
+     - 121
 
-No simulation runs yet, so the 30-minute allotment for simulation is untouched.
+The primitives' simulations are 33 ngspice runs, a small part of the 30 minutes allotted to simulation.
 
 Start-up bench, not built yet
 -----------------------------

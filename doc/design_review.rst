@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings of the review of the first plan, and the cases of the second review that held, each with the test or run that covers it. A row whose test belongs to a part that is not built yet says so, and its part stays on signoff/pending.
+The findings of the review of the first plan, the cases of the second review that held, and the findings on the matched groups, each with the test or run that covers it. A row whose test belongs to a part that is not built yet says so, and its part stays on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -50,4 +50,24 @@ The findings of the review of the first plan, and the cases of the second review
    * - About 390 ngspice runs of 4 s each, with transients, layout, extraction and faults, do not fit 60 minutes on two cores.
      - high
      - 30 minutes of simulation for both configurations, short transients, a single named row per fault, and fault builds that rebuild only the layout and netlists.
-     - A full CI run under ``taskset -c 0,1`` with times per part in the design notes (CI timing). Run for the first landing, which has no simulation yet; it is repeated as benches land.
+     - A full CI run under ``taskset -c 0,1`` with times per part in the design notes (CI timing). Last run at commit 5b10903, whose only simulations are the 33 ngspice runs of the primitives; it is repeated as benches land.
+   * - The ring and dummy check took a gate tied to either of its own diffusion pieces as a dummy, so a diode-connected reference unit at the end of a mirror row would pass as one.
+     - medium
+     - A dummy must have its gate and both diffusion pieces beside it on one net, which is how our generators draw it and how LVS drops it.
+     - tests/test_rings.py draws a diode-connected end finger at the left and at the right end, and expects each to fail.
+   * - With capacitance alone in the extraction, the mirror bench reads an error of 2e-10 %, so source and drain wiring that unbalances the mirror could never fail its row.
+     - medium
+     - The mirror and the pair are extracted with wire resistance (``parasitics = "rc"``).
+     - The clean-clone CI run at commit 5b10903 reads 0.028 to 0.038 % over the three corners.
+   * - A common-centroid pair of 8 fingers a side (W = 4 um, L = 1 um) has an offset sigma of 3.1 mV over the 30 samples, three times the specification's 1.0 mV.
+     - medium
+     - The pair cell has 96 fingers a side, four rows of ABBA over BAAB.
+     - The pair bench in ``signoff run signoff/primitives.toml`` reads 0.93 mV, and a table of the design notes (Matched groups) gives each size that was run.
+   * - Stacked rows of an NMOS group kept only the drawn HVNTM apart, which a fill covered, but Magic grows its own HVNTM around each n diffusion, so rows closer than 1.07 um failed hvntm.2.
+     - medium
+     - Rows keep HVNTM spacing as a layer of their own, and the fill is gone.
+     - The group sweep (design notes, Matched groups), a common-centroid pair of W = 3.355 um among its 86 cells.
+   * - A group of several tall rows, or a row of one finger wider than about 28 um, leaves diffusion more than 15 um from the ring's tap (LU.2, LU.3).
+     - high
+     - Tap bars across the ring between rows where the ring alone would not reach, and an error for a row beyond reach between two bars.
+     - The group sweep's pairs of W = 20 um, tests of the reach with unequal rows in both orders, a row of W = 30 um refused, and the ring check on a ring with a bar across it.

@@ -18,9 +18,9 @@ Technology
    * - saktile/tech/grids.py
      - the placement grid (5 nm) and laygo2 routing grids for li and met1 to met4, each pair joined by its via template
    * - saktile/tech/templates.py
-     - laygo2 templates: ``mos_template("n" | "p")`` for nfet_g5v0d10v5 and pfet_g5v0d10v5 rows (any W, L, finger and dummy count that the kit models), ``tap_template("p" | "n")`` for contacted tap bars, and ``via_template`` for mcon and via1 to via3
+     - laygo2 templates: ``mos_template("n" | "p")`` for nfet_g5v0d10v5 and pfet_g5v0d10v5 rows (any W, L, finger and dummy count that the kit models), ``group_row_template("n" | "p")`` for a row of a matched group whose every column and gate names its net, ``tap_template("p" | "n")`` for contacted tap bars, and ``via_template`` for mcon and via1 to via3
 
-A kit name other than sky130 is refused, as are a W outside 0.42 to 1000 um, an L outside 0.5 to 20 um, a finger count that is not a whole number of at least 1, and any size off the 5 nm grid. Each error names the parameter.
+A kit name other than sky130 is refused, as are a W outside 0.42 to 1000 um, an L outside 0.5 to 20 um, a finger count that is not a whole number of at least 1, and any size off the 5 nm grid. Each error names the parameter. A row or group row that would leave diffusion more than 15 um from a tap (LU.2, LU.3), as one finger wider than about 28 um does, is refused too.
 
 Generators
 ----------
@@ -39,13 +39,26 @@ Every generator returns the laygo2 design, its part of the circuit description (
    * - ring
      - ``ring(design, kind, net="b")``
      - a closed contacted tap ring around everything already in ``design``, at the spacing that each of its layers needs; ``kind`` ``"p"`` is a substrate tap ring, ``"n"`` an n-tap ring with its n-well
+   * - pair
+     - ``pair(kind, w, l, style="interdigitated", pattern=None, dummies=1, name=None)``
+     - a differential pair of two-finger units, side A on ``da``, ``ga`` and side B on ``db``, ``gb``, with the common source ``s``; ``style`` ``"interdigitated"`` is one row ABBA, ``"common_centroid"`` is ABBA over BAAB, and ``pattern`` gives the rows in full, such as ``("ABBA" * 6, "BAAB" * 6) * 2``; an NMOS pair has its p-tap ring on ``b``, a PMOS pair its own n-well with the n-tap ring on ``s``
+   * - mirror
+     - ``mirror(kind, w, l, ratio=6, dummies=1, name=None)``
+     - a ratio:1 mirror of two-finger units in one row, the diode-connected reference unit on ``din`` at the centroid of the ``ratio`` output units on ``dout``; ``ratio`` must be even
+   * - cascode
+     - ``cascode(kind, w, l, devices=2, units=1, dummies=1, name=None)``
+     - a stack of ``devices`` in series in one diffusion, M1 at ``s`` up to Mk at ``d``, gates ``g1`` to ``gk``, the inner nodes ``x1`` to ``xk-1`` as ports
+
+The pair, mirror and cascode are matched groups. Each is its own GDS cell named after the group, sits in its own guard ring, and has dummies at both ends of every row, each dummy with its gate and both columns on the row's source. The area report of a group also gives the wiring of each net (met1 to met3 lengths and the count of each kind of contact), which is equal for the two sides of a pair. A group whose rows the ring alone would leave beyond a tap's reach gets a tap bar across its ring between each two rows.
+
+saktile/checks/rings.py is our own layout check. It reads every built GDS with klayout.db and the matched groups of build/report/circuits.json, and fails when a group lacks a closed tap ring of the right type around all of its gates, or when the gate at either end of any of its rows is not a dummy (gate and both diffusion pieces on one net, traced through the layout). It also fails on a GDS, a cell or a description that it cannot read. ``make rings`` runs it, and ``make check`` runs it and prints its result.
 
 saktile/export.py writes GDS through gdstk, because laygo2's own GDS export goes through gdspy and applies no instance transforms. That is the one place so far where laygo2 does not do the job, and ``make`` lists it in build/report/fallbacks.md. The same module writes the SPICE subcircuit from the circuit description, so the netlist and the layout of a cell come from one call.
 
 Signed-off cells
 ----------------
 
-Every cell below is a GDS top cell of its own, with each port labelled on metal, and passes the kit's KLayout and Magic DRC, netgen LVS with device sizes, and Magic extraction in ``signoff run signoff/primitives.toml``. The figures come from build/report/areas.md of ``make`` at commit 608d021, and they equal the areas that signoff measures.
+Every cell below is a GDS top cell of its own, with each port labelled on metal, and passes the kit's KLayout and Magic DRC, netgen LVS with device sizes, and Magic extraction in ``signoff run signoff/primitives.toml``. The figures come from build/report/areas.md of ``make`` at commit 5b10903, and they equal the areas that signoff measures. The gate area counts active fingers only, and the device share is the gate area over the cell's area.
 
 .. list-table::
    :header-rows: 1
@@ -130,6 +143,31 @@ Every cell below is a GDS top cell of its own, with each port labelled on metal,
      - 101.85
      - 30.00
      - 0.295
+   * - pmos_pair_cc
+     - 66.33 x 21.25
+     - 1409.51
+     - 768.00
+     - 0.545
+   * - nmos_pair_id
+     - 14.64 x 6.15
+     - 90.04
+     - 32.00
+     - 0.355
+   * - nmos_mirror_6to1
+     - 22.38 x 5.73
+     - 128.24
+     - 56.00
+     - 0.437
+   * - nmos_cascode
+     - 9.48 x 6.15
+     - 58.30
+     - 16.00
+     - 0.274
+   * - pmos_cascode
+     - 9.57 x 6.385
+     - 61.10
+     - 16.00
+     - 0.262
 
 The suffix ``_d0`` or ``_d2`` gives the dummies at each end where there are not one. The unit rows against the kit's Magic device generator, from build/report/kit_reference.md of the same run:
 

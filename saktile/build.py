@@ -51,12 +51,17 @@ def build(out, names=None):
         circuits[name] = circuit
     write_area_table(reports, out / "report" / "areas.md")
     export.write_fallbacks(out / "report" / "fallbacks.md")
-    (out / "report" / "circuits.json").write_text(json.dumps(
+    write_circuits(circuits, out / "report" / "circuits.json")
+    return reports
+
+
+def write_circuits(circuits, path):
+    """The circuit description of every cell, with its matched groups, for the ring and dummy check."""
+    pathlib.Path(path).write_text(json.dumps(
         {name: {"ports": c.ports, "ring": c.ring, "rows": [_row_json(r) for r in c.rows],
                 "groups": [{"name": g.name, "kind": g.kind, "ring": g.ring, "rows": [_row_json(r) for r in g.rows]}
                            for g in c.groups]}
          for name, c in circuits.items()}, indent=2) + "\n")
-    return reports
 
 
 def _row_json(row):

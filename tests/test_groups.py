@@ -150,3 +150,27 @@ def test_mirror_area_report_by_hand(built):
     assert report["dummy_gate_area_um2"] == pytest.approx(2 * 4 * 1)
     assert report["device_share"] == pytest.approx(56 / (report["width_um"] * report["height_um"]), abs=1e-4)
     assert report["area_um2"] == pytest.approx(report["width_um"] * report["height_um"], abs=1e-3)
+
+
+def test_tall_group_gets_tap_bars_between_its_rows_and_keeps_its_ring(tmp_path):
+    from saktile.checks.rings import check_group
+    from saktile.export import write_gds
+
+    # two rows of W = 20 um would leave the upper row's lower edge about 22 um from the ring
+    design, circuit, _ = pair("n", 20, 1, style="common_centroid", name="tall")
+    inner = [name for name in design.elements if name.startswith("ring_inner")]
+    assert inner == ["ring_inner0"]
+    path = write_gds(design, tmp_path / "tall.gds", "tall")
+    group = circuit.groups[0]
+    description = {"name": group.name, "kind": group.kind, "ring": group.ring,
+                   "rows": [{"cell": r.cell, "devices": [vars(d) for d in r.devices]} for r in group.rows]}
+    result = check_group(path, description)
+    assert result.passed, result.line()
+
+    design, _, _ = pair("n", 4, 1, style="common_centroid", name="short")
+    assert not [name for name in design.elements if name.startswith("ring_inner")]
+
+
+def test_group_row_beyond_a_taps_reach_is_refused():
+    with pytest.raises(ParameterError, match="LU.2"):
+        pair("n", 30, 1)

@@ -3,7 +3,8 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Rect
 
 from saktile.export import layer_bboxes
-from saktile.primitives.ring import clearances, ring
+from saktile.primitives.ring import clearances, farthest_from_taps, ring
+from saktile.primitives.row import row
 from saktile.tech import rules as R
 from saktile.tech.templates import TAP_BAR_WIDTH, ParameterError
 
@@ -59,3 +60,28 @@ def test_unknown_ring_kind_is_refused(kind):
 def test_ring_around_nothing_is_refused():
     with pytest.raises(ParameterError, match="empty design"):
         ring(Design(name="empty", libname="test"), "p")
+
+
+def test_farthest_point_from_the_taps_takes_the_worse_row_in_both_orders():
+    taps = [(-200, 0), (10000, 10200), (40000, 40200)]
+    lower, upper = (0, 1000, 10, 9000), (0, 10500, 10, 39500)
+    assert farthest_from_taps([lower, upper], taps) == 14900
+    assert farthest_from_taps([upper, lower], taps) == 14900
+    # a row that straddles the middle of its gap is as far as half the gap
+    assert farthest_from_taps([(0, 2000, 10, 8000)], [(-200, 0), (10000, 10200)]) == 5000
+    # a row near the lower tap is as far as its top
+    assert farthest_from_taps([(0, 500, 10, 2000)], [(-200, 0), (10000, 10200)]) == 2000
+
+
+def test_row_beyond_a_taps_reach_is_refused():
+    # one finger 30 um wide puts its middle about 15.4 um from the ring's bars (LU.2 and LU.3)
+    for kind in "np":
+        with pytest.raises(ParameterError, match="LU.2"):
+            row(kind, 30, 1, 1)
+    row("n", 28, 1, 1)
+
+
+def test_inner_bar_outside_the_ring_is_refused():
+    design = group((0, 0, 5000, 3000), (0, 0, 5000, 3000))
+    with pytest.raises(ParameterError, match="not inside the ring"):
+        ring(design, "p", inner_bars=[5000])

@@ -134,9 +134,10 @@ def devices(fingers, kind, row):
 
 
 def draw_group(layout, name, rows=(FOUR,), kind="n", ring=None, implant=None, gap=False, right=None,
-               rings=None, row_step=ROW_STEP):
+               rings=None, row_step=ROW_STEP, across=False):
     """Draws a group cell and returns its description. rings lists the rows inside each ring (by default
-    one ring around them all), and right moves the right bar of each ring."""
+    one ring around them all), right moves the right bar of each ring, and across draws a tap bar across
+    the ring between the first two rows."""
     ring = ring or RING_FOR[kind]
     sketch = Sketch(layout, name)
     boxes = [draw_row(sketch, i * row_step, fingers, kind) for i, fingers in enumerate(rows)]
@@ -150,6 +151,13 @@ def draw_group(layout, name, rows=(FOUR,), kind="n", ring=None, implant=None, ga
         if right is not None:
             inner[2] = right
         draw_ring(sketch, inner, ring, implant, gap)
+        if across:
+            y = (boxes[0][3] + boxes[1][1] - BAR) // 2
+            bar = (inner[0], y, inner[2], y + BAR)
+            sketch.box("tap", *bar)
+            sketch.box(implant or ("psdm" if ring == "p" else "nsdm"),
+                       bar[0], bar[1] - IMPLANT, bar[2], bar[3] + IMPLANT)
+            sketch.box("li", *bar)
     return {"name": name, "kind": kind, "ring": RING_FOR[kind],
             "rows": [{"cell": name, "devices": devices(fingers, kind, i)} for i, fingers in enumerate(rows)]}
 
@@ -195,6 +203,22 @@ def test_clean_p_group_in_its_n_ring_passes(tmp_path):
     result = check_group(path, group)
     assert result.passed, result.line()
     assert (result.ring, result.ring_state, result.gates_inside) == ("n", "closed", 10)
+
+
+def test_ring_with_a_tap_bar_across_it_encloses_both_rows(tmp_path):
+    path, group = write(tmp_path, rows=(FOUR, SIX), across=True)
+    result = check_group(path, group)
+    assert result.passed, result.line()
+    assert (result.ring_state, result.gates_inside, result.gates_total) == ("closed", 10, 10)
+
+
+def test_ring_with_a_tap_bar_across_it_and_a_gap_below_fails(tmp_path):
+    # the lower row's hole is open through the gap, so only the upper row is enclosed
+    path, group = write(tmp_path, rows=(FOUR, SIX), across=True, gap=True)
+    result = check_group(path, group)
+    assert not result.passed
+    assert (result.ring_state, result.gates_inside) == ("closed", 6)
+    assert result.reasons == ["4 of 10 gates lie outside the p-tap ring"]
 
 
 def test_dummies_tied_through_the_metal_stack_pass(tmp_path):

@@ -26,7 +26,12 @@ def magic_statements(section):
 def found_in_kit(rule):
     if rule.source == "magic":
         for line in magic_statements(magic_section("drc")):
-            if f"({rule.name})" in line and str(rule.value) in re.findall(r"\b\d+\b", line.split('"')[0]):
+            if f"({rule.name})" not in line:
+                continue
+            if str(rule.value) in re.findall(r"\b\d+\b", line.split('"')[0]):
+                return True
+            # a rule that Magic builds from grown layers gives its value in the message alone
+            if f"< {rule.value / 1000:.1f}um" in line.split('"', 1)[-1]:
                 return True
     elif rule.source == "klayout":
         value = re.compile(rf"(?<![\d.]){re.escape(f'{rule.value / 1000:g}')}(?!\d)")
@@ -70,6 +75,7 @@ def test_rule_value_is_the_kits(name, rule):
 
 def test_a_wrong_value_is_not_found():
     assert not found_in_kit(R.Rule(380, "diff/tap.15b", "magic"))
+    assert not found_in_kit(R.Rule(16000, "LU.2", "magic"))
     assert not found_in_kit(R.Rule(180, "thkox_area", "cifoutput"))
     assert not found_in_kit(R.Rule(60, "via.4a", "klayout"))
     assert not found_in_kit(R.Rule(400, "sky130_fd_pr__nfet_g5v0d10v5 wmin", "model"))

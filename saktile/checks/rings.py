@@ -242,12 +242,17 @@ def device_region(shapes, kind):
 
 
 def most_gates_in_a_ring(taps, gates):
-    """The most gates inside one hole of the merged tap region, or None when it has no hole."""
+    """The most gates enclosed by one closed piece of the merged tap region, or None when no piece has a hole.
+
+    A piece encloses what lies inside its outer edge, so a ring with tap bars across it, which has a hole
+    between each two bars, encloses the gates of every hole.
+    """
     best = None
     for polygon in taps.each_merged():
-        for hole in range(polygon.holes()):
-            inside = gates.inside(db.Region(db.Polygon(list(polygon.each_point_hole(hole))))).count()
-            best = inside if best is None else max(best, inside)
+        if not polygon.holes():
+            continue
+        inside = gates.inside(db.Region(db.Polygon(list(polygon.each_point_hull())))).count()
+        best = inside if best is None else max(best, inside)
     return best
 
 

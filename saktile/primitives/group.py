@@ -5,19 +5,19 @@ from laygo2.object.physical import Pin, Rect
 
 from saktile.circuit import Circuit, Device, Group, Row
 from saktile.export import area_report, layer_bboxes
-from saktile.primitives.ring import ring
+from saktile.primitives.ring import clearances, farthest_from_taps, inner_edges, ring
 from saktile.tech import rules as R
 from saktile.tech import templates
 from saktile.tech.grids import placement_grid
 from saktile.tech.templates import ParameterError
 
-# Least space between stacked rows, layer by layer. The n-groups' HVNTM is filled over all rows, and the
-# ring's thick oxide covers every row, so neither is listed.
+# Least space between stacked rows, layer by layer. Magic grows its own HVNTM around every n diffusion,
+# so the drawn HVNTM keeps its spacing too. The ring's thick oxide covers every row and is not listed.
 ROW_SPACE = {
     "diff": R.MV_DIFF_SPACE.value, "poly": R.POLY_SPACE.value, "licon": R.LICON_SPACE.value,
     "npc": R.NPC_SPACE.value, "li": R.LI_SPACE.value, "mcon": R.MCON_SPACE.value, "met1": R.M1_SPACE.value,
     "via": R.VIA_SPACE.value, "met2": R.M2_SPACE.value, "nsdm": R.IMPLANT_SPACE.value,
-    "psdm": R.IMPLANT_SPACE.value,
+    "psdm": R.IMPLANT_SPACE.value, "hvntm": R.HVNTM_SPACE.value,
 }
 MET3_PAD = R.VIA2.value + 2 * R.M3_VIA2_ENCL.value
 MET3_PITCH = MET3_PAD + R.M3_SPACE.value
@@ -67,6 +67,10 @@ def _row_bboxes(instance):
     return layer_bboxes(probe)
 
 
+def _shifted(boxes, y):
+    return {layer: (b[0], b[1] + y, b[2], b[3] + y) for layer, b in boxes.items()}
+
+
 def stack_offset(lower, upper):
     """Least height at which to place a row, drawn at the origin, so that every layer keeps its space
     to the row below, whose boxes are given where they are placed."""
@@ -75,6 +79,36 @@ def stack_offset(lower, upper):
     if not heights:
         raise ParameterError("rows to stack share no layer")
     return R.snap_up(max(heights))
+
+
+def stack(boxes, ring_kind, bars):
+    """Height of each row, bottom to top, and the bottom edge of a tap bar between each two rows if bars."""
+    heights, bottoms = [0], []
+    space = clearances(ring_kind)
+    for lower, upper in zip(boxes, boxes[1:]):
+        lower = _shifted(lower, heights[-1])
+        y = stack_offset(lower, upper)
+        if bars:
+            bottom = R.snap_up(max(lower[layer][3] + gap for layer, gap in space.items() if layer in lower))
+            top = bottom + templates.TAP_BAR_WIDTH
+            y = max(y, R.snap_up(max(top + gap - upper[layer][1] for layer, gap in space.items() if layer in upper)))
+            bottoms.append(bottom)
+        heights.append(y)
+    return heights, bottoms
+
+
+def _beyond_reach(boxes, heights, ring_kind):
+    """Whether a diffusion of the stacked rows would lie beyond a tap's reach with the ring alone."""
+    placed = [_shifted(b, y) for b, y in zip(boxes, heights)]
+    union = {}
+    for b in placed:
+        for layer, (x0, y0, x1, y1) in b.items():
+            u = union.get(layer, (x0, y0, x1, y1))
+            union[layer] = (min(u[0], x0), min(u[1], y0), max(u[2], x1), max(u[3], y1))
+    _, iy0, _, iy1 = inner_edges(union, ring_kind)
+    bar = templates.TAP_BAR_WIDTH
+    reach = farthest_from_taps([b["diff"] for b in placed], [(iy0 - bar, iy0), (iy1, iy1 + bar)])
+    return reach >= R.LATCHUP_TAP_REACH.value
 
 
 def matched_group(name, kind, w, l, rows, ports, ring_net="b", join_order=(), source_order=("s",),
@@ -100,18 +134,21 @@ def matched_group(name, kind, w, l, rows, ports, ring_net="b", join_order=(), so
         wiring.setdefault(net, {})
         wiring[net][what] = round(wiring[net].get(what, 0) + amount, 4)
 
-    # ROWS, stacked bottom to top
-    tracks = []         # (net, x0, y0, x1, y1)
-    below = None
+    # ROWS, stacked bottom to top, with tap bars between them where a row would lie beyond a tap's reach
+    ring_kind = "p" if kind == "n" else "n"
+    instances = []
     for index, spec in enumerate(rows):
         params = dict(w=w, l=l, column_net=spec.columns, gate_net=spec.gates, dummies=spec.dummies,
                       sd_nets=spec.sd_nets, gate_nets=spec.gate_nets)
-        instance = template.generate(name=f"row{index}", params=params)
-        boxes = _row_bboxes(instance)
-        y = 0 if below is None else stack_offset(below, boxes)
-        design.place(instance, grid, [0, y // R.GRID.value])
-        below = {layer: (b[0], b[1] + y, b[2], b[3] + y) for layer, b in boxes.items()}
+        instances.append(template.generate(name=f"row{index}", params=params))
+    boxes = [_row_bboxes(instance) for instance in instances]
+    heights, bars = stack(boxes, ring_kind, bars=False)
+    if _beyond_reach(boxes, heights, ring_kind):
+        heights, bars = stack(boxes, ring_kind, bars=True)
 
+    tracks = []         # (net, x0, y0, x1, y1)
+    for instance, y in zip(instances, heights):
+        design.place(instance, grid, [0, y // R.GRID.value])
         plan = instance.params["plan"]
         for pin in instance.pins.values():         # pins of a placed instance are in the design's frame
             (x0, y0), (x1, y1) = pin.xy
@@ -125,11 +162,6 @@ def matched_group(name, kind, w, l, rows, ports, ring_net="b", join_order=(), so
                 add_wire(net, "mcon", 1)
                 add_wire(net, "via1", 1)
                 add_wire(net, "met1_um", stub)
-
-    # HVNTM over every row at once, so that rows need no HVNTM spacing
-    if kind == "n" and len(rows) > 1:
-        x0, y0, x1, y1 = layer_bboxes(design)["hvntm"]
-        design.append(Rect(xy=[[x0, y0], [x1, y1]], layer=["hvntm", "drawing"], name="group_hvntm"))
 
     # JOINS on met3, spread about the middle of the rows in join_order
     joined = [net for net in dict.fromkeys(t[0] for t in tracks) if sum(t[0] == net for t in tracks) > 1]
@@ -164,8 +196,7 @@ def matched_group(name, kind, w, l, rows, ports, ring_net="b", join_order=(), so
         _, x0, y0, x1, y1 = own[0]
         design.append(Pin(xy=[[x0, y0], [x1, y1]], layer=["met2", "pin"], netname=net, name=net))
 
-    ring_kind = "p" if kind == "n" else "n"
-    ring(design, ring_kind, net=ring_net)
+    ring(design, ring_kind, net=ring_net, inner_bars=bars)
     if any(t[0] == ring_net for t in tracks):
         _tie_to_ring(design, ring_net, tracks, add_wire)
 

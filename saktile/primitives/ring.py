@@ -1,7 +1,7 @@
 from laygo2.object.physical import Pin, Rect
 
 from saktile.circuit import Circuit
-from saktile.export import layer_bboxes
+from saktile.export import layer_bboxes, shapes
 from saktile.tech import rules as R
 from saktile.tech.grids import placement_grid
 from saktile.tech.templates import TAP_BAR_WIDTH, TAP_LICON_GAP, TAP_M1_OVERHANG, ParameterError, tap_template
@@ -23,39 +23,73 @@ def clearances(kind):
     }
 
 
-def ring(design, kind, net="b"):
+def inner_edges(boxes, kind):
+    """Inner edge of a ring's tap around layers whose bounding boxes are given."""
+    edges = []
+    for layer, space in clearances(kind).items():
+        if layer in boxes:
+            x0, y0, x1, y1 = boxes[layer]
+            edges.append((x0 - space, y0 - space, x1 + space, y1 + space))
+    if not edges:
+        raise ParameterError("ring around nothing that it keeps clear of")
+    return (R.snap_down(min(e[0] for e in edges)), R.snap_down(min(e[1] for e in edges)),
+            R.snap_up(max(e[2] for e in edges)), R.snap_up(max(e[3] for e in edges)))
+
+
+def farthest_from_taps(diffusions, levels):
+    """Greatest vertical distance from any point of the diffusion boxes to the nearest of the tap bars,
+    each given as (y0, y1) and spanning the whole width."""
+    levels = sorted(levels)
+    worst = 0
+    for _, y0, _, y1 in diffusions:
+        for (_, below), (above, _) in zip(levels, levels[1:]):
+            low, high = max(y0, below), min(y1, above)
+            if low > high:
+                continue
+            y = min(max((below + above) / 2, low), high)
+            worst = max(worst, min(y - below, above - y))
+    return worst
+
+
+def ring(design, kind, net="b", inner_bars=()):
     """Draws a closed contacted tap ring around everything already in the design.
 
-    kind 'p' is a p-tap ring in the substrate, kind 'n' an n-tap ring in its own n-well.
-    Returns the design, the ring's part of the circuit description and the ring's area report.
+    kind 'p' is a p-tap ring in the substrate, kind 'n' an n-tap ring in its own n-well. inner_bars gives
+    the bottom edge of each extra tap bar across the ring, between rows that would otherwise lie too far
+    from a tap. Returns the design, the ring's part of the circuit description and the ring's area report.
     """
     if kind not in ("n", "p"):
         raise ParameterError(f"ring kind = {kind!r} must be 'p' (substrate) or 'n' (n-well)")
     boxes = layer_bboxes(design)
     if not boxes:
         raise ParameterError("ring around an empty design")
-
-    # INNER EDGE of the tap, from the group's own layers
-    edges = []
-    for layer, space in clearances(kind).items():
-        if layer in boxes:
-            x0, y0, x1, y1 = boxes[layer]
-            edges.append((x0 - space, y0 - space, x1 + space, y1 + space))
-    ix0 = R.snap_down(min(e[0] for e in edges))
-    iy0 = R.snap_down(min(e[1] for e in edges))
-    ix1 = R.snap_up(max(e[2] for e in edges))
-    iy1 = R.snap_up(max(e[3] for e in edges))
-
-    # FOUR BARS, the vertical ones running over the corners
+    ix0, iy0, ix1, iy1 = inner_edges(boxes, kind)
     bar = TAP_BAR_WIDTH
+    for y in inner_bars:
+        if not iy0 < y < y + bar < iy1:
+            raise ParameterError(f"inner tap bar at y = {y} nm is not inside the ring")
+
+    # LATCH-UP: every diffusion within reach of a tap bar
+    diffusions = [box[2:] for box in shapes(design) if box[:2] == ("diff", "drawing")]
+    levels = [(iy0 - bar, iy0), (iy1, iy1 + bar)] + [(y, y + bar) for y in inner_bars]
+    reach = farthest_from_taps(diffusions, levels)
+    if reach >= R.LATCHUP_TAP_REACH.value:
+        raise ParameterError(
+            f"diffusion lies {reach / 1000:.3f} um from the nearest tap, beyond the "
+            f"{R.LATCHUP_TAP_REACH.value / 1000:g} um of {R.LATCHUP_TAP_REACH.name}: draw more fingers of a smaller W")
+
+    # FOUR BARS, the vertical ones running over the corners, and any inner bars
     ox0, oy0, ox1, oy1 = ix0 - bar, iy0 - bar, ix1 + bar, iy1 + bar
     template = tap_template(kind)
     grid = placement_grid()
     step = R.GRID.value
     horizontal = dict(length=ox1 - ox0)
     vertical = dict(length=oy1 - oy0, vertical=True, keepout=(CORNER_KEEPOUT, CORNER_KEEPOUT))
-    for name, params, x, y in (("ring_bottom", horizontal, ox0, oy0), ("ring_top", horizontal, ox0, iy1),
-                               ("ring_left", vertical, ox0, oy0), ("ring_right", vertical, ix1, oy0)):
+    crossing = dict(length=ox1 - ox0, keepout=(CORNER_KEEPOUT, CORNER_KEEPOUT))
+    bars = [("ring_bottom", horizontal, ox0, oy0), ("ring_top", horizontal, ox0, iy1),
+            ("ring_left", vertical, ox0, oy0), ("ring_right", vertical, ix1, oy0)]
+    bars += [(f"ring_inner{i}", crossing, ox0, y) for i, y in enumerate(inner_bars)]
+    for name, params, x, y in bars:
         design.place(template.generate(name=name, params=params), grid, [x // step, y // step])
 
     # WELL AND THICK OXIDE over the whole ring

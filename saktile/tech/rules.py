@@ -93,6 +93,7 @@ HVI_SPACE = Rule(700, "hvi.2a", "klayout")
 HVNTM_ENCL = Rule(185, "HVNTM", "cifoutput")
 HVNTM_WIDTH = Rule(700, "hvntm.1", "magic")
 HVNTM_SPACE = Rule(700, "hvntm.2", "magic")
+LATCHUP_TAP_REACH = Rule(15000, "LU.2", "magic")     # and LU.3 for p diffusion to n-tap
 
 
 def all_rules():
