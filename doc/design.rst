@@ -199,7 +199,7 @@ The faults ring_deleted (the 6:1 mirror drawn without its ring) and dummies_dele
 CI timing
 ---------
 
-One run of .ci/run on a clean clone of main at commit 5b10903, with an empty HOME, under ``taskset -c 0,1``, on 2026-12-25.
+One run of .ci/run on a clean clone of main at commit c7095dd, with an empty HOME, under ``taskset -c 0,1``, on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -207,17 +207,17 @@ One run of .ci/run on a clean clone of main at commit 5b10903, with an empty HOM
    * - Part
      - Time (s)
    * - install (venv and Python packages)
-     - 25
+     - 24
    * - build (kit reference in Magic, 15 rows, 5 matched groups)
      - 7
-   * - make check: pytest (259 tests, of which the bench tests run ngspice)
-     - 40
-   * - make check: signoff run primitives (drc, lvs, pex, spec with 3 mirror runs and 30 pair samples, two faults)
+   * - make check: pytest (267 tests, of which the bench tests run ngspice)
      - 42
+   * - make check: signoff run primitives (drc, lvs, pex, spec with 3 mirror runs and 30 pair samples, two faults)
+     - 40
    * - make check: signoff run amplifier
-     - 0
+     - 1
    * - whole run
-     - 121
+     - 120
 
 The primitives' simulations are 33 ngspice runs, a small part of the 30 minutes allotted to simulation.
 
