@@ -5,7 +5,7 @@ from laygo2.object.physical import Pin, Rect
 
 from saktile.circuit import Circuit, Device, Group, Row
 from saktile.export import area_report, layer_bboxes
-from saktile.primitives.ring import clearances, farthest_from_taps, inner_edges, ring
+from saktile.primitives.ring import clearances, inner_edges, ring, tap_reach
 from saktile.tech import rules as R
 from saktile.tech import templates
 from saktile.tech.grids import placement_grid
@@ -106,9 +106,7 @@ def _beyond_reach(boxes, heights, ring_kind):
             u = union.get(layer, (x0, y0, x1, y1))
             union[layer] = (min(u[0], x0), min(u[1], y0), max(u[2], x1), max(u[3], y1))
     _, iy0, _, iy1 = inner_edges(union, ring_kind)
-    bar = templates.TAP_BAR_WIDTH
-    reach = farthest_from_taps([b["diff"] for b in placed], [(iy0 - bar, iy0), (iy1, iy1 + bar)])
-    return reach >= R.LATCHUP_TAP_REACH.value
+    return tap_reach([b["diff"] for b in placed], iy0, iy1) >= R.LATCHUP_TAP_REACH.value
 
 
 def matched_group(name, kind, w, l, rows, ports, ring_net="b", join_order=(), source_order=("s",),
@@ -237,6 +235,7 @@ def _tie_to_ring(design, net, tracks, add_wire):
 
 def _row_devices(kind, w, l, spec, body, source_order, counts):
     model = templates.MODELS[kind]
+    rank = {net: r for r, net in enumerate(source_order)}
     devices = []
     for i, (gate, label) in enumerate(zip(spec.gates, spec.labels)):
         left, right = spec.columns[i], spec.columns[i + 1]
@@ -246,7 +245,6 @@ def _row_devices(kind, w, l, spec, body, source_order, counts):
         if label is None:
             devices.append(Device(name=name, model=model, d=left, g=gate, s=right, b=body, w=w, l=l, dummy=True))
             continue
-        rank = {net: r for r, net in enumerate(source_order)}
         source, drain = sorted((left, right), key=lambda net: rank.get(net, len(rank)))
         devices.append(Device(name=name, model=model, d=drain, g=gate, s=source, b=body, w=w, l=l))
     return devices

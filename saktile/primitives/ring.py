@@ -51,6 +51,14 @@ def farthest_from_taps(diffusions, levels):
     return worst
 
 
+def tap_reach(diffusions, iy0, iy1, inner_bars=()):
+    """Farthest that any diffusion lies from a tap, with the ring's inner edges at iy0 and iy1 and an
+    inner bar across the ring at the bottom edge of each of inner_bars."""
+    bar = TAP_BAR_WIDTH
+    levels = [(iy0 - bar, iy0), (iy1, iy1 + bar)] + [(y, y + bar) for y in inner_bars]
+    return farthest_from_taps(diffusions, levels)
+
+
 def ring(design, kind, net="b", inner_bars=()):
     """Draws a closed contacted tap ring around everything already in the design.
 
@@ -71,8 +79,7 @@ def ring(design, kind, net="b", inner_bars=()):
 
     # LATCH-UP: every diffusion within reach of a tap bar
     diffusions = [box[2:] for box in shapes(design) if box[:2] == ("diff", "drawing")]
-    levels = [(iy0 - bar, iy0), (iy1, iy1 + bar)] + [(y, y + bar) for y in inner_bars]
-    reach = farthest_from_taps(diffusions, levels)
+    reach = tap_reach(diffusions, iy0, iy1, inner_bars)
     if reach >= R.LATCHUP_TAP_REACH.value:
         raise ParameterError(
             f"diffusion lies {reach / 1000:.3f} um from the nearest tap, beyond the "
