@@ -32,7 +32,7 @@ rings:
 # TESTS AND SIGN-OFF; the last line of each signoff run is its verdict
 check: all
 	@status=0; start=$$(date +%s); \
-	$(PY) -m pytest -q -p no:cacheprovider || status=1; \
+	$(PY) -m pytest -q -rxX -p no:cacheprovider || status=1; \
 	echo "time: pytest $$(( $$(date +%s) - start )) s"; \
 	echo "== ring and dummy check"; \
 	$(MAKE) --no-print-directory rings || status=1; \

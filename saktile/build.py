@@ -6,10 +6,13 @@ import tomllib
 
 from saktile import export
 from saktile.measure import gds_area_um2
+from saktile.primitives.capacitor import capacitor
 from saktile.primitives.cascode import cascode
 from saktile.primitives.mirror import mirror
 from saktile.primitives.pair import pair
+from saktile.primitives.resistor import resistor
 from saktile.primitives.row import row, row_name
+from saktile.primitives.sense import sense_resistor
 
 GENERATOR = "saktile.build (make)"
 
@@ -36,6 +39,21 @@ GROUPS = {
 }
 CELLS.update(GROUPS)
 
+# PASSIVES. The Cc array is twelve 10 um MiM units, 2.47 pF at the kit's 2.06 fF/um2; the compensation fault
+# cuts units to a quarter. The strips are res_high_po_0p35, which the kit models at 348 Ohm a square of body and
+# 0.96 kOhm for its two ends (design notes, Passive arrays). Rz is four 7.07 um strips in parallel, 2.0 kOhm;
+# the common-mode sense is ten 29.185 um strips in series a side, 300 kOhm, with a 7 um MiM unit of 0.10 pF
+# across each side. The last two cells hold the generators' other options: a dummy ring round a part-filled
+# array, and a wide strip in series with two dummies at each end.
+PASSIVES = {
+    "cc_array": lambda name: capacitor(10, 10, units=12, columns=4, name=name),
+    "rz_array": lambda name: resistor(0.35, 7.07, 4, connect="parallel", name=name),
+    "cm_sense_resistor": lambda name: sense_resistor(0.35, 29.185, 10, 7, name=name),
+    "mim_w4_l4_u5_ring": lambda name: capacitor(4, 4, units=5, columns=3, dummy_ring=True, name=name),
+    "hrpoly_w1p41_l4_s3_d2": lambda name: resistor(1.41, 4, 3, connect="series", dummies=2, name=name),
+}
+CELLS.update(PASSIVES)
+
 
 def build(out, names=None):
     out = pathlib.Path(out)
@@ -60,7 +78,8 @@ def write_circuits(circuits, path):
     pathlib.Path(path).write_text(json.dumps(
         {name: {"ports": c.ports, "ring": c.ring, "rows": [_row_json(r) for r in c.rows],
                 "groups": [{"name": g.name, "kind": g.kind, "ring": g.ring, "rows": [_row_json(r) for r in g.rows]}
-                           for g in c.groups]}
+                           for g in c.groups],
+                "passives": [vars(p) for p in c.passives]}
          for name, c in circuits.items()}, indent=2) + "\n")
 
 
@@ -69,11 +88,11 @@ def _row_json(row):
 
 
 def write_area_table(reports, path):
-    lines = ["| cell | width (um) | height (um) | area (um2) | gate area (um2) | device share |",
-             "|---|---|---|---|---|---|"]
+    lines = ["| cell | width (um) | height (um) | area (um2) | gate area (um2) | device area (um2) | device share |",
+             "|---|---|---|---|---|---|---|"]
     for r in reports:
         lines.append(f"| {r['cell']} | {r['width_um']} | {r['height_um']} | {r['area_um2']} | "
-                     f"{r['gate_area_um2']} | {r['device_share']} |")
+                     f"{r['gate_area_um2']} | {r['device_area_um2']} | {r['device_share']} |")
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 

@@ -15,6 +15,18 @@ class Device:
 
 
 @dataclass
+class Passive:
+    """A kit capacitor or resistor, its nodes in the model's order: a MiM's top plate, then its bottom plate;
+    a poly resistor's two heads, then its body (the substrate under it)."""
+    name: str
+    model: str
+    nodes: list
+    w: float            # um: the plate's side, or the strip's width
+    l: float            # um: the plate's other side, or the strip's length between its heads
+    dummy: bool = False
+
+
+@dataclass
 class Row:
     """A row of fingers in diffusion order, dummies included, as drawn in one cell."""
     cell: str
@@ -38,6 +50,11 @@ class Circuit:
     rows: list = field(default_factory=list)
     ring: str = ""      # "p" for a substrate tap ring, "n" for a well tap ring
     groups: list = field(default_factory=list)
+    passives: list = field(default_factory=list)
 
     def gate_area_um2(self, dummies=False):
         return sum(d.w * d.l for d in self.devices if dummies or not d.dummy)
+
+    def device_area_um2(self, dummies=False):
+        """Gate area, MiM plate area and resistor body area together."""
+        return self.gate_area_um2(dummies) + sum(p.w * p.l for p in self.passives if dummies or not p.dummy)

@@ -119,6 +119,8 @@ def spice_subckt(circuit):
     lines = [f".subckt {circuit.name} {' '.join(circuit.ports)}"]
     for d in circuit.devices:
         lines.append(f"X{d.name} {d.d} {d.g} {d.s} {d.b} {d.model} W={d.w:g} L={d.l:g}")
+    for p in circuit.passives:
+        lines.append(f"X{p.name} {' '.join(p.nodes)} {p.model} W={p.w:g} L={p.l:g}")
     lines.append(f".ends {circuit.name}")
     return "\n".join(lines) + "\n"
 
@@ -134,6 +136,7 @@ def area_report(design, circuit):
     width, height = (x1 - x0) * SCALE_UM, (y1 - y0) * SCALE_UM
     area = width * height
     gate = circuit.gate_area_um2()
+    device = circuit.device_area_um2()
     return {
         "cell": circuit.name,
         "width_um": round(width, 3),
@@ -141,7 +144,8 @@ def area_report(design, circuit):
         "area_um2": round(area, 4),
         "gate_area_um2": round(gate, 4),
         "dummy_gate_area_um2": round(circuit.gate_area_um2(dummies=True) - gate, 4),
-        "device_share": round(gate / area, 4),
+        "device_area_um2": round(device, 4),
+        "device_share": round(device / area, 4),
     }
 
 

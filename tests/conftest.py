@@ -1,10 +1,15 @@
+import os
 import pathlib
+import re
+import shutil
+import subprocess
 
 import pytest
 
 from saktile import build
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
 
 
 @pytest.fixture(scope="session")
@@ -12,3 +17,31 @@ def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
     reports = build.build(out)
     return out, {r["cell"]: r for r in reports}
+
+
+def tt_library(folder, *kit_path):
+    """The tt section of one of the kit's model libraries, its includes made absolute, in folder/tt.lib, with
+    the library's spinit as folder/.spiceinit. A deck that names the whole library takes about 30 s, as ngspice
+    reads every section before it picks one; the tt section alone takes seconds."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    models = pathlib.Path(os.environ["PDK_ROOT"], "sky130A", "libs.tech", *kit_path)
+    library = models / "sky130.lib.spice"
+    assert library.is_file(), f"{library} is missing"
+    section = re.search(r"(?ms)^\.lib tt$.*?^\.endl tt$", library.read_text())[0]
+    section = re.sub(r'(?m)^\.include "?([^"/\s][^"\s]*)"?\s*$',
+                     lambda match: f'.include "{models / match[1]}"', section)
+    (folder / "tt.lib").write_text(section + "\n")
+    (folder / ".spiceinit").write_text((models / "spinit").read_text())
+    return folder
+
+
+def ngspice(library, folder, name, text):
+    """Runs one deck in folder with the .spiceinit of library; returns the status, the log and the figures."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(library / ".spiceinit", folder)
+    (folder / name).write_text(text)
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"OMP_NUM_THREADS": "1"})
+    log = done.stdout + done.stderr
+    return done.returncode, log, {key: float(value) for key, value in FIGURE.findall(log)}

@@ -1,43 +1,17 @@
-import os
 import pathlib
 import re
-import shutil
-import subprocess
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+from conftest import ROOT, ngspice, tt_library
+
 BENCHES = ROOT / "benches" / "primitives"
 CASES = ROOT / "tests" / "cases" / "benches"
-FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
 
 
 @pytest.fixture(scope="session")
 def kit(tmp_path_factory):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    models = pathlib.Path(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "ngspice")
-    library = models / "sky130.lib.spice"
-    assert library.is_file(), f"{library} is missing"
-
-    # A deck that names the kit's library takes about 30 s, as ngspice reads every section before it picks one.
-    # Its tt section alone, with the includes made absolute, takes about 4 s.
-    section = re.search(r"(?ms)^\.lib tt$.*?^\.endl tt$", library.read_text())[0]
-    section = re.sub(r'(?m)^\.include "([^"/][^"]*)"', lambda match: f'.include "{models / match[1]}"', section)
-    folder = tmp_path_factory.mktemp("kit")
-    (folder / "tt.lib").write_text(section + "\n")
-    (folder / ".spiceinit").write_text((models / "spinit").read_text())
-    return folder
-
-
-def ngspice(kit, folder, name, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit / ".spiceinit", folder)
-    (folder / name).write_text(text)
-    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"OMP_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
-    return done.returncode, log, {key: float(value) for key, value in FIGURE.findall(log)}
+    return tt_library(tmp_path_factory.mktemp("kit"), "ngspice")
 
 
 def with_cells(kit, deck, netlist):

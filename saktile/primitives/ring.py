@@ -23,10 +23,14 @@ def clearances(kind):
     }
 
 
-def inner_edges(boxes, kind):
-    """Inner edge of a ring's tap around layers whose bounding boxes are given."""
+def inner_edges(boxes, kind, keep=None):
+    """Inner edge of a ring's tap around layers whose bounding boxes are given; keep adds or widens the
+    space to some layers, as a poly resistor needs."""
+    spaces = clearances(kind)
+    for layer, space in (keep or {}).items():
+        spaces[layer] = max(space, spaces.get(layer, 0))
     edges = []
-    for layer, space in clearances(kind).items():
+    for layer, space in spaces.items():
         if layer in boxes:
             x0, y0, x1, y1 = boxes[layer]
             edges.append((x0 - space, y0 - space, x1 + space, y1 + space))
@@ -59,19 +63,20 @@ def tap_reach(diffusions, iy0, iy1, inner_bars=()):
     return farthest_from_taps(diffusions, levels)
 
 
-def ring(design, kind, net="b", inner_bars=()):
+def ring(design, kind, net="b", inner_bars=(), keep=None):
     """Draws a closed contacted tap ring around everything already in the design.
 
     kind 'p' is a p-tap ring in the substrate, kind 'n' an n-tap ring in its own n-well. inner_bars gives
     the bottom edge of each extra tap bar across the ring, between rows that would otherwise lie too far
-    from a tap. Returns the design, the ring's part of the circuit description and the ring's area report.
+    from a tap. keep widens the space from some layers to the ring (see inner_edges). Returns the design, the
+    ring's part of the circuit description and the ring's area report.
     """
     if kind not in ("n", "p"):
         raise ParameterError(f"ring kind = {kind!r} must be 'p' (substrate) or 'n' (n-well)")
     boxes = layer_bboxes(design)
     if not boxes:
         raise ParameterError("ring around an empty design")
-    ix0, iy0, ix1, iy1 = inner_edges(boxes, kind)
+    ix0, iy0, ix1, iy1 = inner_edges(boxes, kind, keep)
     bar = TAP_BAR_WIDTH
     for y in inner_bars:
         if not iy0 < y < y + bar < iy1:

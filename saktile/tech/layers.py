@@ -3,6 +3,8 @@ LAYERS = {
     ("diff", "drawing"): (65, 20),
     ("tap", "drawing"): (65, 44),
     ("poly", "drawing"): (66, 20),
+    ("polyres", "drawing"): (66, 13),       # poly resistor body marker
+    ("rpm", "drawing"): (86, 20),           # P+ poly resistor implant of res_high_po
     ("licon", "drawing"): (66, 44),
     ("npc", "drawing"): (95, 20),
     ("nsdm", "drawing"): (93, 44),
@@ -28,6 +30,7 @@ LAYERS = {
     ("met4", "drawing"): (71, 20),
     ("met4", "label"): (71, 5),
     ("met4", "pin"): (71, 16),
+    ("capm", "drawing"): (89, 44),          # MiM top plate of cap_mim_m3_1, over met3
 }
 
 # METAL STACK, bottom up

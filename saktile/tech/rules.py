@@ -6,7 +6,8 @@ class Rule(NamedTuple):
     value: int      # nm, or nm2 for an area
     name: str       # the kit's rule, as its own rule file spells it
     source: str     # magic: DRC section of sky130A.tech; klayout: sky130A_mr.drc;
-                    # cifoutput: layer generation in Magic's GDS output style; model: the ngspice bins
+                    # cifoutput: layer generation in Magic's GDS output style; model: the ngspice bins;
+                    # pcell: the range of the kit's Magic device generator (sky130A.tcl)
 
 
 # GRID AND DEVICE RANGE
@@ -71,6 +72,7 @@ M2_VIA2_ENCL_END = Rule(85, "via2.5", "klayout")
 M3_VIA2_ENCL = Rule(65, "m3.4", "klayout")
 M3_WIDTH = Rule(300, "met3.1", "magic")
 M3_SPACE = Rule(300, "met3.2", "magic")
+M3_AREA = Rule(240000, "met3.6", "magic")
 VIA3 = Rule(200, "via3.1_a", "klayout")
 VIA3_SPACE = Rule(200, "via3.2", "klayout")
 M3_VIA3_ENCL = Rule(60, "via3.4", "klayout")
@@ -94,6 +96,32 @@ HVNTM_ENCL = Rule(185, "HVNTM", "cifoutput")
 HVNTM_WIDTH = Rule(700, "hvntm.1", "magic")
 HVNTM_SPACE = Rule(700, "hvntm.2", "magic")
 LATCHUP_TAP_REACH = Rule(15000, "LU.2", "magic")     # and LU.3 for p diffusion to n-tap
+
+# MIM CAPACITOR cap_mim_m3_1: met3 bottom plate, capm top plate, via3 from capm up to met4
+CAPM_WIDTH = Rule(1000, "capm.1", "magic")
+CAPM_SPACE = Rule(840, "capm.2a", "magic")
+CAPM_PLATE_SPACE = Rule(1200, "capm.2b", "klayout")          # between separate met3 bottom plates
+M3_CAPM_ENCL = Rule(140, "capm.3", "magic")
+CAPM_VIA3_ENCL = Rule(140, "capm.4", "klayout")
+CAPM_VIA3_SPACE = Rule(140, "capm.5", "klayout")              # via3 that lands on the bottom plate
+CAPM_M3_SPACE = Rule(1340, "capm.11", "magic")               # met3 of another net
+MIM_SIDE_MIN = Rule(2000, "sky130_fd_pr__cap_mim_m3_1 wmin", "pcell")
+MIM_SIDE_MAX = Rule(30000, "sky130_fd_pr__cap_mim_m3_1 wmax", "pcell")
+
+# HIGH-POLY RESISTOR res_high_po: a P+ poly strip under RPM, NPC and PSDM, with a contact head at each end
+HRPOLY_LENGTH_MIN = Rule(500, "sky130_fd_pr__res_high_po_0p35 lmin", "pcell")
+HRPOLY_SPACE = Rule(210, "poly.2", "magic")                   # between resistors and their heads
+HRPOLY_DIFF_SPACE = Rule(480, "poly.9", "magic")              # resistor and head to diffusion or tap
+HRPOLY_HEAD = Rule(2160, "licon.1c + li.5", "magic")          # contact head beyond the resistor body
+HRPOLY_LICON_WIDTH = Rule(190, "CONT", "cifoutput")           # the head's contact slot
+HRPOLY_LICON_LENGTH = Rule(2000, "CONT", "cifoutput")
+HRPOLY_LICON_ENCL = Rule(80, "CONT", "cifoutput")             # head poly around its slot
+HRPOLY_MARKER_INTO_HEAD = Rule(80, "POLYRES", "cifoutput")    # body marker reaches into each head
+RPM_ENCL = Rule(200, "RPM", "cifoutput")
+RPM_WIDTH = Rule(1270, "rpm.1a", "klayout")
+RPM_SPACE = Rule(840, "rpm.2", "klayout")
+HRPOLY_NPC_ENCL = Rule(95, "NPC", "cifoutput")
+HRPOLY_PSDM_ENCL = Rule(110, "basePSDM", "cifoutput")
 
 
 def all_rules():

@@ -1,0 +1,125 @@
+import numpy as np
+from laygo2.object.database import Design
+from laygo2.object.physical import Pin, Rect, VirtualInstance
+
+from saktile.circuit import Circuit, Passive
+from saktile.export import area_report, bbox, layer_bboxes
+from saktile.primitives.capacitor import STRIP, capacitor
+from saktile.primitives.resistor import chain_heads, check_dummies, ringed_strips, strip_passives
+from saktile.tech import rules as R
+from saktile.tech import templates
+from saktile.tech.grids import placement_grid
+from saktile.tech.templates import TRACK_WIDTH, ParameterError, check_whole
+
+PORTS = ["outp", "outn", "cm", "b"]
+CAP_SPACE = 500          # from the ring's outer edge down to the lead capacitors' plates
+# The cm landing between the two capacitors keeps its met3 1.34 um from either capm (capm.11) and 1.2 um
+# from either bottom plate (capm.2b), and the plates keep 1.2 um between them.
+LANDING = R.VIA3.value + 2 * R.M3_VIA3_ENCL_END.value
+
+
+def sense_name(w, l, strips, cap):
+    return f"hrpoly_sense_w{w:g}_l{l:g}_s{strips}_c{cap:g}".replace(".", "p")
+
+
+def _as_instance(design, name):
+    """A generator's design as one flattened instance, placed by its own origin."""
+    elements = {k: v for k, v in design.elements.items() if not isinstance(v, Pin)}
+    x0, y0, x1, y1 = bbox(design)
+    return VirtualInstance(name=name, libname=templates.LIBNAME, cellname=design.cellname, xy=np.array([0, 0]),
+                           native_elements=elements, unit_size=np.array([x1 - x0, y1 - y0]), pins={})
+
+
+def sense_resistor(w, l, strips, cap, dummies=1, name=None, kit=templates.KIT):
+    """The output stage's common-mode sense: equal resistors from outp and from outn to cm, each of strips
+    res_high_po strips of w x l um in series, with a cap x cap um MiM lead capacitor across each.
+
+    The strips form one meander from outp to outn inside a p-tap ring (b), with cm at its middle, and all three
+    taps on the bottom heads. The two MiM units sit below the ring, their bottom plates on outp and outn and
+    their top plates joined on cm, so that the high-impedance cm node carries no bottom-plate capacitance.
+    """
+    templates.check_kit(kit)
+    w_nm, l_nm = templates.check_strip(w, l)
+    check_whole(strips, "strips", 2, " of strips a side")
+    if strips % 2:
+        raise ParameterError(f"strips = {strips} a side must be even, so that outp, cm and outn are all bottom heads")
+    check_dummies(dummies)
+    cap_nm = templates.check_mim(cap, cap)[0]
+    name = name or sense_name(w, l, strips, cap)
+    ring_net = "b"
+    nodes = (["outp"] + [f"xp{i}" for i in range(1, strips)] + ["cm"] +
+             [f"xn{i}" for i in range(strips - 1, 0, -1)] + ["outn"])
+    design = Design(name=name, libname=templates.LIBNAME)
+    boxes = ringed_strips(design, w, l, chain_heads(nodes), dummies, ring_net)
+    step = R.GRID.value
+    grid = placement_grid()
+
+    def rect(layer, x0, y0, x1, y1, tag):
+        design.append(Rect(xy=[[int(x0), int(y0)], [int(x1), int(y1)]], layer=[layer, "drawing"],
+                           name=f"{layer}_{tag}"))
+
+    def via(kind, x, y, tag):
+        design.place(templates.via_template(kind).generate(name=f"{kind}_{tag}"), grid, [x // step, y // step])
+
+    # LEAD CAPACITORS below the ring, each placed so that its bottom plate's pin strip lies under its tap
+    pads = {net: boxes[net][0] for net in ("outp", "cm", "outn")}
+    tap_x = {net: R.snap_down((b[0] + b[2]) / 2) for net, b in pads.items()}
+    tap_y = R.snap_down((pads["outp"][1] + pads["outp"][3]) / 2)
+    cap_design, _, _ = capacitor(cap, cap, 1, name=f"{name}_cap")
+    margin = R.M3_CAPM_ENCL.value
+    ring_bottom = bbox(design)[1]
+    cap_y = ring_bottom - CAP_SPACE - margin - cap_nm
+    origin = {}
+    for net in ("outp", "outn"):
+        # the strip spans [x - margin - STRIP, x - margin] about the capm's left edge x
+        x = tap_x[net] + margin + STRIP // 2
+        origin[net] = R.snap_down(x)
+        design.place(_as_instance(cap_design, f"lead_{net}"), grid, [origin[net] // step, cap_y // step])
+    # the cm landing sits 1.34 um right of the outp capacitor's capm; left of it lies the outn capacitor's strip
+    land_x0 = origin["outp"] + cap_nm + R.CAPM_M3_SPACE.value
+    land_x1 = land_x0 + LANDING
+    strip_n = origin["outn"] - margin - STRIP
+    if land_x1 + R.M3_SPACE.value > strip_n or land_x1 + R.CAPM_M3_SPACE.value > origin["outn"]:
+        raise ParameterError(f"no room for the cm landing between the lead capacitors, {(strip_n - land_x0) / 1000:g} um "
+                             f"apart: draw more strips a side or a smaller cap")
+
+    # TAPS: via1 from each bottom head to a met2 line that runs down past the ring
+    half = TRACK_WIDTH // 2
+    route_y = ring_bottom - CAP_SPACE // 2
+    strip_y = cap_y + cap_nm - 1000
+    for net in ("outp", "cm", "outn"):
+        x = tap_x[net]
+        via("via1", x, tap_y, net)
+        low = route_y if net == "cm" else strip_y
+        rect("met2", x - half, low - half, x + half, tap_y + half, f"{net}_down")
+    # outp and outn land on their capacitors' pin strips
+    for net in ("outp", "outn"):
+        via("via2", tap_x[net], strip_y, net)
+    # cm runs across to the landing between the capacitors, and up to met4 over both top plates
+    land_x = R.snap_down((land_x0 + land_x1) / 2)
+    land_y = cap_y + cap_nm // 2
+    rect("met2", tap_x["cm"] - half, route_y - half, land_x + half, route_y + half, "cm_across")
+    rect("met2", land_x - half, land_y - half, land_x + half, route_y + half, "cm_to_landing")
+    # a quarter more than met3.6's least area, which Magic reckons less exactly than KLayout
+    half_tall = R.snap_up(1.25 * R.M3_AREA.value / LANDING / 2)
+    rect("met3", land_x0, land_y - half_tall, land_x1, land_y + half_tall, "cm_landing")
+    via("via2", land_x, land_y, "cm")
+    via("via3", land_x, land_y, "cm")
+    pad_y = cap_y + templates.mim_plan(cap, cap)["centre"][1]
+    top = R.M4_WIDTH.value // 2
+    rect("met4", origin["outp"] + cap_nm // 2, pad_y - top, origin["outn"] + cap_nm // 2, pad_y + top, "cm_tops")
+    rect("met4", land_x - top, pad_y - top, land_x + top, land_y + top, "cm_up")
+
+    for net in ("outp", "cm", "outn"):
+        x = tap_x[net]
+        design.append(Pin(xy=[[x - half, route_y - half], [x + half, route_y + half]], layer=["met2", "pin"],
+                          netname=net, name=net))
+
+    circuit = Circuit(name=name, ports=list(PORTS), ring="p")
+    model = templates.RES_MODELS[w_nm]
+    circuit.passives = strip_passives(w_nm / 1000, l_nm / 1000, list(zip(nodes, nodes[1:])), ring_net, dummies,
+                                      model)
+    for net in ("outp", "outn"):
+        circuit.passives.append(Passive(name=f"C{net}", model=templates.CAP_MODEL, nodes=["cm", net],
+                                        w=cap_nm / 1000, l=cap_nm / 1000))
+    return design, circuit, area_report(design, circuit)
