@@ -196,10 +196,78 @@ The check traces each end gate's net through poly, licon, li and the metals up t
 
 The faults ring_deleted (the 6:1 mirror drawn without its ring) and dummies_deleted (the upper row of each common-centroid pair drawn without dummies) are patches in tests/faults. signoff plants each in a copy of the tree, rebuilds it with ``make`` and expects ``make rings`` to fail and name the group.
 
+Passive arrays
+--------------
+
+The compensation capacitor Cc, the zero-nulling resistor Rz and the output stage's common-mode sense are three cells drawn by the capacitor and resistor generators, and signed off in ``signoff run signoff/primitives.toml`` with DRC, LVS and extraction like the transistor cells. Their values come from two benches on the extracted cells, benches/primitives/capacitor.sp and resistor.sp, and tests/test_passives.py holds each value to a hand figure from the drawn geometry within 5%. A missing unit of the twelve in Cc is 8% and a factor of two is 50%, so either fails; three hand-written netlists in tests/cases/passives show that they do.
+
+MiM units
+~~~~~~~~~
+
+A unit is a square capm on the shared met3 bottom plate, which reaches 140 nm past it (capm.3), with units 0.84 um apart (capm.2a). One plate under the whole array has no 1.2 um spacing between plates to keep (capm.2b). The top plates are joined on met4 through a 2 um pad of 25 via3 at each unit's centre, one strap along each row and one up the left. A met4 sheet over the plates would be the kit generator's way, but Magic counts met4 over a capm, and the fringe of its edges, as met4 to met3 capacitance, although the capm between them is at the top plate's potential. ``signoff extract`` of one 10 um unit read 9.2 fF of that under a sheet (4.5% of the unit), 8.7 fF under a ladder of six met4 fingers, and 0.85 fF under the pad. The first two drawings were tried during this work and not kept. The bottom plate's pin is a 1 um met3 strip along the left edge.
+
+With ``dummy_ring=True`` every site round the active units, and every empty site of a part-filled last row, holds a dummy unit whose pad runs out over the gap on its outer side to a via3 on the bottom plate, so its two plates are one net and LVS drops it. The top plate then leaves by a met4 strap up the gap left of the first active column, which the dummies' pads keep clear of.
+
+Strips
+~~~~~~
+
+A strip is res_high_po poly of one of the five widths that the kit models, with a 2.16 um head at each end (licon.1c + li.5) holding one 0.19 x 2.0 um contact slot under li and six mcons to a met1 pad. The body marker (66/13) is drawn at the model's length l and reaches 80 nm into each head, as Magic writes it, so Magic extracts the drawn l: the extracted netlists carry l = 7.07 and 29.185. Strips sit 0.21 um apart (poly.2, between precision resistors), closer than the 0.48 um of the kit's generator, under one RPM, NPC and PSDM. The p-tap ring keeps 0.48 um from the poly (poly.9), and one PSDM covers the ring and all inside it, because the strips' implant and the ring's would otherwise lie 0.25 um apart, under psdm.1. The dummy strips at each end are shorted on met1 to the ring's nearer side.
+
+``python scripts/sweep.py passives`` draws 60 cells of seed 2026 outside CI: MiM arrays of 2 and 30 um units, one and four units, one and two columns, with and without the dummy ring, every modelled strip width in series and in parallel at l = 0.51 and 40 um, three sense resistors, and 20 random sizes. Its first run failed Magic's P+ poly.1a on every strip of l = 0.5 um, the least length of the kit's generator, because Magic takes the body as the marker less 80 nm at each head; the generator now refuses l under 0.51 um, and all 60 cells pass ``signoff run build/sweep_passives/sweep.toml --only drc,lvs``.
+
+Kit figures
+~~~~~~~~~~~
+
+signoff simulates the kit's combined models (libs.tech/combined), and the hand figures use them too. Measured here at tt and 27 C with no DC across the device:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Figure
+     - Where it was measured
+   * - cap_mim_m3_1, 10 um square
+     - 206.05 fF, 2.06 fF/um2: the model is 2.00 fF/um2 over the plate grown by 0.15 um, which is 0.15 fF per um of perimeter
+     - ``test_hand_mim_figure_is_the_measured_2p06_for_a_10_um_square``
+   * - res_high_po_0p35
+     - 348 Ohm a square of body and 0.96 kOhm for both ends, fitted from strips of 10 and 40 um
+     - the ``strip`` fixture of tests/test_passives.py, held by ``test_strip_figures_are_those_of_the_design_notes``
+
+The architecture's 358 Ohm a square for res_high_po_0p35 has the ends lumped in, which holds near l = 34 um. It reads the 29 um sense strips 0.5% low, but Rz's 7 um strips, whose ends are 12% of each, 9.6% low. That test case stays in as a listed miss (xfail, strict). The ngspice folder's library (libs.tech/ngspice) models res_high_po_0p35 by its own legacy subcircuit, which reads 8 to 10% above the combined one for strips of 10 to 40 um (389 Ohm a square and 0.72 kOhm of ends, from a deck run once during this work and not kept), so the passive tests load the combined library's tt section and not the one that the transistor bench tests load.
+
+Cells
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Drawn
+     - Hand figure
+     - Extracted, tt
+   * - cc_array
+     - twelve 10 um units in three rows of four, no dummies
+     - 12 x 206.05 fF = 2.473 pF
+     - 2.498 pF (+1.0%)
+   * - rz_array
+     - four 0.35 x 7.07 um strips in parallel
+     - (0.96 kOhm + 20.2 squares x 348 Ohm) / 4 = 1.999 kOhm, with the fitted figures unrounded
+     - 1.999 kOhm
+   * - cm_sense_resistor
+     - ten 0.35 x 29.185 um strips a side in series, 7 um MiM unit across each side
+     - 10 x (0.96 kOhm + 83.4 squares x 348 Ohm) = 300.0 kOhm; 102.2 fF
+     - 300.0 kOhm; 101.6 and 101.7 fF (-0.5%)
+
+The extracted figures are those of the clean-clone CI run at commit ecc5b77. The strips' values agree so closely because Magic extracts the drawn count and length and the bench simulates the same model. What they leave out is the met1 of the heads and joins: the passive cells are extracted with capacitance only, since Magic's resistance extraction can fail on cells with no MOS, and a few ohms of met1 are below the figures' resolution. The capacitor bench reads the current that the bottom plate takes, and the lead capacitor the current that reaches cm, so neither counts what the plates and strips couple to the substrate.
+
+Cc is 2.5 pF, as the architecture asks, and Rz 2.0 kOhm. The common-mode sense is 300 kOhm a side, so a full 4 V differential swing draws 3.3 uA through it, and its 0.10 pF lead capacitor puts the zero at 5.2 MHz, with each output loaded by 5% of the bench's 2 pF. The sizing code may change all three; the generators take any count and size.
+
+The sense cell places its two capacitors below the ring, each with its pin strip under the tap it serves, and lands cm on met3 between them, 1.34 um from either capm (capm.11) and 1.2 um from either bottom plate (capm.2b). The outp and outn taps must therefore lie a capacitor's width and 3.16 um apart; a 7 um capacitor needs ten strips a side, and a narrower request is refused rather than drawn. The bottom plates are on outp and outn, so the high-impedance cm node carries only the top plates.
+
 CI timing
 ---------
 
-One run of .ci/run on a clean clone of main at commit c7095dd, with an empty HOME, under ``taskset -c 0,1``, on 2026-12-25.
+One run of .ci/run on a clean clone of main at commit ecc5b77, with an empty HOME, under ``taskset -c 0,1``, on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -207,19 +275,19 @@ One run of .ci/run on a clean clone of main at commit c7095dd, with an empty HOM
    * - Part
      - Time (s)
    * - install (venv and Python packages)
-     - 24
-   * - build (kit reference in Magic, 15 rows, 5 matched groups)
-     - 7
-   * - make check: pytest (267 tests, of which the bench tests run ngspice)
-     - 42
-   * - make check: signoff run primitives (drc, lvs, pex, spec with 3 mirror runs and 30 pair samples, two faults)
-     - 40
+     - 39
+   * - build (kit reference in Magic, 15 rows, 5 matched groups, 5 passive cells)
+     - 9
+   * - make check: pytest (333 tests and one listed miss; the bench and passive tests run ngspice, and the passive tests signoff extract)
+     - 64
+   * - make check: signoff run primitives (drc, lvs, pex, spec with 3 mirror, 30 pair, 3 capacitor and 3 resistor runs, two faults)
+     - 55
    * - make check: signoff run amplifier
-     - 1
+     - 2
    * - whole run
-     - 120
+     - 179
 
-The primitives' simulations are 33 ngspice runs, a small part of the 30 minutes allotted to simulation.
+The primitives' simulations are 39 ngspice runs, a small part of the 30 minutes allotted to simulation.
 
 Start-up bench, not built yet
 -----------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings of the review of the first plan, the cases of the second review that held, and the findings on the matched groups, each with the test or run that covers it. A row whose test belongs to a part that is not built yet says so, and its part stays on signoff/pending.
+The findings of the review of the first plan, the cases of the second review that held, and the findings on the matched groups and the passive arrays, each with the test or run that covers it. A row whose test belongs to a part that is not built yet says so, and its part stays on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,7 @@ The findings of the review of the first plan, the cases of the second review tha
    * - About 390 ngspice runs of 4 s each, with transients, layout, extraction and faults, do not fit 60 minutes on two cores.
      - high
      - 30 minutes of simulation for both configurations, short transients, a single named row per fault, and fault builds that rebuild only the layout and netlists.
-     - A full CI run under ``taskset -c 0,1`` with times per part in the design notes (CI timing). Last run at commit c7095dd, whose only simulations are the 33 ngspice runs of the primitives; it is repeated as benches land.
+     - A full CI run under ``taskset -c 0,1`` with times per part in the design notes (CI timing). Last run at commit ecc5b77 (179 s), whose only simulations are the 39 ngspice runs of the primitives; it is repeated as benches land.
    * - The ring and dummy check took a gate tied to either of its own diffusion pieces as a dummy, so a diode-connected reference unit at the end of a mirror row would pass as one.
      - medium
      - A dummy must have its gate and both diffusion pieces beside it on one net, which is how our generators draw it and how LVS drops it.
@@ -71,3 +71,19 @@ The findings of the review of the first plan, the cases of the second review tha
      - high
      - Tap bars across the ring between rows where the ring alone would not reach, and an error for a row beyond reach between two bars.
      - The group sweep's pairs of W = 20 um, tests of the reach with unequal rows in both orders, a row of W = 30 um refused, and the ring check on a ring with a bar across it.
+   * - The architecture's 358 Ohm a square for res_high_po_0p35 has the strip's ends lumped in. For Rz's 7 um strips, whose ends are 12% of each, a hand figure from it reads 9.6% low, past the 5% that is to catch a missing strip.
+     - medium
+     - Hand figures take 348 Ohm a square of body and 0.96 kOhm for both ends, fitted from two lengths of the kit's combined model.
+     - tests/test_passives.py: the fit, each extracted strip cell within 5% of it, and the lumped figure against both cells, which stays in as a listed miss for Rz.
+   * - The kit's two model libraries differ for res_high_po_0p35: the ngspice folder's legacy subcircuit reads 8 to 10% above the combined library, which signoff simulates, so a test on the former would disagree with sign-off.
+     - medium
+     - The passive tests load the combined library's tt section.
+     - The benches on the extracted cells agree with the hand figures within 1.0% in the clean-clone CI run at commit ecc5b77.
+   * - Magic counts met4 over a MiM's capm, and the fringe of its edges, as met4 to met3 capacitance, 9.2 fF on a 10 um unit under a met4 sheet (4.5%), which the capm in fact screens. The Cc array would read high by that much.
+     - low
+     - A 2 um met4 pad at each unit's centre, joined by straps, in place of a sheet.
+     - One unit extracted at 0.85 fF under the pad (a drawing tried during this work), and the Cc array's bench at 1.0% above its hand figure.
+   * - A strip of l = 0.5 um, the least that the kit's Magic generator offers for res_high_po_0p35, fails Magic's P+ poly.1a, because Magic takes the body as the marker less 80 nm at each head, 0.34 um.
+     - medium
+     - The strip generator refuses l under 0.51 um, and its rule names P+ poly.1a.
+     - The passive sweep (design notes, Passive arrays), whose strips of l = 0.51 um at every width pass, and a test that refuses l = 0.505 um and draws 0.51 um.

@@ -18,14 +18,14 @@ Technology
    * - saktile/tech/grids.py
      - the placement grid (5 nm) and laygo2 routing grids for li and met1 to met4, each pair joined by its via template
    * - saktile/tech/templates.py
-     - laygo2 templates: ``mos_template("n" | "p")`` for nfet_g5v0d10v5 and pfet_g5v0d10v5 rows (any W, L, finger and dummy count that the kit models), ``group_row_template("n" | "p")`` for a row of a matched group whose every column and gate names its net, ``tap_template("p" | "n")`` for contacted tap bars, and ``via_template`` for mcon and via1 to via3
+     - laygo2 templates: ``mos_template("n" | "p")`` for nfet_g5v0d10v5 and pfet_g5v0d10v5 rows (any W, L, finger and dummy count that the kit models), ``group_row_template("n" | "p")`` for a row of a matched group whose every column and gate names its net, ``tap_template("p" | "n")`` for contacted tap bars, ``via_template`` for mcon and via1 to via3, ``mim_template()`` for a cap_mim_m3_1 unit with its met4 pad, and ``strip_template()`` for a res_high_po strip with its two contact heads
 
-A kit name other than sky130 is refused, as are a W outside 0.42 to 1000 um, an L outside 0.5 to 20 um, a finger count that is not a whole number of at least 1, and any size off the 5 nm grid. Each error names the parameter. A row or group row that would leave diffusion more than 15 um from a tap (LU.2, LU.3), as one finger wider than about 28 um does, is refused too.
+A kit name other than sky130 is refused, as are a W outside 0.42 to 1000 um, an L outside 0.5 to 20 um, a finger count that is not a whole number of at least 1, and any size off the 5 nm grid. A MiM side outside the kit generator's 2 to 30 um is refused, as is a strip width other than the five that the kit models (0.35, 0.69, 1.41, 2.85 and 5.73 um) or a strip body under 0.51 um, which is where Magic's view of the body, 80 nm short of the marker at each head, reaches the 0.35 um of P+ poly.1a. Each error names the parameter. A row or group row that would leave diffusion more than 15 um from a tap (LU.2, LU.3), as one finger wider than about 28 um does, is refused too.
 
 Generators
 ----------
 
-Every generator returns the laygo2 design, its part of the circuit description (saktile/circuit.py) and an area report. The report gives the width, height and area of the bounding box in um and um2, the summed gate area of the active fingers, the gate area of the dummies, and the device share (active gate area over cell area).
+Every generator returns the laygo2 design, its part of the circuit description (saktile/circuit.py) and an area report. The report gives the width, height and area of the bounding box in um and um2, the summed gate area of the active fingers, the gate area of the dummies, the device area, and the device share (device area over cell area). The device area is the active gate area, plus the plate area of every active MiM unit and the body area (w times l) of every strip that is not a dummy.
 
 .. list-table::
    :header-rows: 1
@@ -48,12 +48,21 @@ Every generator returns the laygo2 design, its part of the circuit description (
    * - cascode
      - ``cascode(kind, w, l, devices=2, units=1, dummies=1, name=None)``
      - a stack of ``devices`` in series in one diffusion, M1 at ``s`` up to Mk at ``d``, gates ``g1`` to ``gk``, the inner nodes ``x1`` to ``xk-1`` as ports
+   * - capacitor
+     - ``capacitor(w, l, units, columns=None, dummy_ring=False, name=None)``
+     - ``units`` cap_mim_m3_1 units of w x l um in rows of ``columns`` from the bottom left, on one met3 bottom plate (``bot``, pin on a 1 um strip at its left) and joined by met4 straps through a 2 um pad at the centre of each unit (``top``); ``dummy_ring`` puts a ring of dummy units round them and fills the last row, each dummy tied to the bottom plate, and the top strap leaves through the ring's gap left of the first column. ``units`` may be cut to any smaller count, which is how the compensation fault will cut the Cc array to a quarter
+   * - resistor
+     - ``resistor(w, l, strips, connect="series", dummies=1, name=None)``
+     - ``strips`` res_high_po strips of width w and body length l um side by side at 0.21 um, in series (a meander that turns at alternate ends, inner nodes ``x1`` up) or in parallel, between ``r0`` and ``r1`` on met1, with ``dummies`` strips at each end shorted to a p-tap ring ``b``, which is the strips' body
+   * - sense_resistor
+     - ``sense_resistor(w, l, strips, cap, dummies=1, name=None)``
+     - the output stage's common-mode sense: ``strips`` strips in series from ``outp`` to ``cm`` and as many from ``cm`` to ``outn``, one meander in a p-tap ring (``b``), with a cap x cap um MiM lead capacitor across each side below the ring, bottom plates on ``outp`` and ``outn`` and top plates on ``cm``; ``strips`` must be even, and the meander must be wide enough to seat both capacitors and the cm landing between them, or the call is refused
 
 The pair, mirror and cascode are matched groups. Each is its own GDS cell named after the group, sits in its own guard ring, and has dummies at both ends of every row, each dummy with its gate and both columns on the row's source. The area report of a group also gives the wiring of each net (met1 to met3 lengths and the count of each kind of contact), which is equal for the two sides of a pair. A group whose rows the ring alone would leave beyond a tap's reach gets a tap bar across its ring between each two rows.
 
 saktile/checks/rings.py is our own layout check. It reads every built GDS with klayout.db and the matched groups of build/report/circuits.json, and fails when a group lacks a closed tap ring of the right type around all of its gates, or when the gate at either end of any of its rows is not a dummy (gate and both diffusion pieces on one net, traced through the layout). It also fails on a GDS, a cell or a description that it cannot read. ``make rings`` runs it, and ``make check`` runs it and prints its result.
 
-saktile/export.py writes GDS through gdstk, because laygo2's own GDS export goes through gdspy and applies no instance transforms. That is the one place so far where laygo2 does not do the job, and ``make`` lists it in build/report/fallbacks.md. The same module writes the SPICE subcircuit from the circuit description, so the netlist and the layout of a cell come from one call.
+saktile/export.py writes GDS through gdstk, because laygo2's own GDS export goes through gdspy and applies no instance transforms. That is the one place so far where laygo2 does not do the job, and ``make`` lists it in build/report/fallbacks.md. The MiM and strip templates draw only rectangles, so the passive generators add no entry there; the sense resistor places the capacitor generator's design as one laygo2 instance, which export.py flattens like any other. The same module writes the SPICE subcircuit from the circuit description, so the netlist and the layout of a cell come from one call.
 
 Signed-off cells
 ----------------
@@ -208,3 +217,47 @@ The suffix ``_d0`` or ``_d2`` gives the dummies at each end where there are not 
 The kit's cells are drawn by scripts/kit_reference.tcl (``magic::gencell`` with W = 4, L = 1, nf = 4, guard 1), written to GDS and measured by gdstk in the same way as ours, and never used in a layout. The script also records Magic's own bounding box, which gives 47.05 um2 for the NMOS cell, because the thick-oxide marker that Magic's GDS output grows lies 5 nm outside it.
 
 The kit's cell has no dummies, so the rows with ``_d0`` are the like-for-like comparison, and both meet their goal of 0.85. The rows with a dummy at each end miss their goal of 0.9, because two dummy fingers cost about 15 um2. The design notes (Unit row area) give the analysis, and both goals stay on signoff/pending.
+
+The passive cells, from build/report/areas.md and build/signoff/primitives/spec/values.csv of the clean-clone CI run at commit ecc5b77. Each value is its bench's reading on the Magic-extracted cell at tt (the capacitor bench and the resistor bench of benches/primitives), and the density is that value over the cell's area: femtofarads a square micrometre for the Cc array, and ohms or kilohms for the resistors, both sides counted for the sense resistor. The last two cells hold the generators' other options (a dummy ring round a part-filled array; a 1.41 um strip in series with two dummies at each end) and no bench reads them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width x height (um)
+     - Area (um2)
+     - Device area (um2)
+     - Value at tt
+     - Density
+   * - cc_array
+     - 43.8 x 31.96
+     - 1399.85
+     - 1200.00
+     - 2.498 pF
+     - 1.784 fF/um2
+   * - rz_array
+     - 4.82 x 12.9
+     - 62.18
+     - 9.90
+     - 1.999 kOhm
+     - 32.2 Ohm/um2
+   * - cm_sense_resistor
+     - 19.99 x 42.795
+     - 855.47
+     - 302.30
+     - 300.0 kOhm and 0.1016 pF a side
+     - 0.701 kOhm/um2
+   * - mim_w4_l4_u5_ring
+     - 25.22 x 19.38
+     - 488.76
+     - 80.00
+     - no bench
+     - no bench
+   * - hrpoly_w1p41_l4_s3_d2
+     - 12.8 x 9.83
+     - 125.82
+     - 16.92
+     - no bench
+     - no bench
+
+The resistance moves with temperature, not with the process corner, since no corner of signoff/primitives.toml sets the resistor corner: Rz reads 1.886 kOhm at ss_cold_3v0 (-40 C) and 2.130 kOhm at ff_hot_3v6 (85 C), and each sense side 282.2 and 320.6 kOhm. The capacitances do not move. The design notes (Passive arrays) give the hand figures and their agreement.

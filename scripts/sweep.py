@@ -6,10 +6,14 @@ import random
 
 from saktile import export
 from saktile.build import write_circuits
+from saktile.primitives.capacitor import capacitor, capacitor_name
 from saktile.primitives.cascode import cascode
 from saktile.primitives.mirror import mirror
 from saktile.primitives.pair import pair
+from saktile.primitives.resistor import resistor, resistor_name
 from saktile.primitives.row import row, row_name
+from saktile.primitives.sense import sense_name, sense_resistor
+from saktile.tech.templates import RES_MODELS
 
 GENERATOR = "scripts/sweep.py"
 CORNERS = {"w": (0.42, 20), "l": (0.5, 20)}
@@ -69,21 +73,55 @@ def groups(count, seed):
             for name, spec in picked.items()}
 
 
+# PASSIVES: MiM arrays at the ends of the unit range, with and without a dummy ring, every modelled strip
+# width in series and in parallel, and sense resistors; then random sizes
+def passives(count, seed):
+    picked = {}
+
+    def add_capacitor(w, l, units, columns, ring):
+        name = capacitor_name(w, l, units, ring) + f"_c{columns}"
+        picked[name] = lambda name, a=(w, l, units, columns, ring): capacitor(*a[:3], columns=a[3], dummy_ring=a[4],
+                                                                              name=name)
+
+    def add_resistor(w, l, strips, connect, dummies):
+        picked[resistor_name(w, l, strips, connect, dummies)] = (
+            lambda name, a=(w, l, strips, connect, dummies): resistor(*a[:3], connect=a[3], dummies=a[4], name=name))
+
+    for side, units, columns, ring in itertools.product((2, 30), (1, 4), (1, 2), (False, True)):
+        add_capacitor(side, side, units, columns, ring)
+    add_capacitor(3, 17.5, 7, 3, True)
+    for w, connect in itertools.product(RES_MODELS, ("series", "parallel")):
+        add_resistor(w / 1000, 0.51, 3, connect, 1)
+        add_resistor(w / 1000, 40, 2, connect, 2)
+    for w, l, strips, cap in ((0.35, 5, 12, 5), (0.69, 20, 8, 2), (1.41, 2, 10, 3)):
+        picked[sense_name(w, l, strips, cap)] = lambda name, a=(w, l, strips, cap): sense_resistor(*a, name=name)
+    count += len(picked)
+    draw = random.Random(seed)
+    while len(picked) < count:
+        if draw.random() < 0.5:
+            add_capacitor(log_uniform(draw, 2, 30), log_uniform(draw, 2, 30), draw.randint(1, 9), draw.randint(1, 4),
+                          draw.random() < 0.5)
+        else:
+            add_resistor(draw.choice(list(RES_MODELS)) / 1000, log_uniform(draw, 0.51, 50), draw.randint(1, 9),
+                         draw.choice(("series", "parallel")), draw.randint(1, 2))
+    return picked
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python scripts/sweep.py",
-        description="Draws a fixed-seed sweep of row or matched-group sizes into OUT, with a signoff "
+        description="Draws a fixed-seed sweep of row, matched-group or passive sizes into OUT, with a signoff "
                     "configuration and a circuit description for them; then run: signoff run OUT/sweep.toml "
                     "--only drc,lvs, and python -m saktile.checks.rings OUT/gds OUT/circuits.json")
-    parser.add_argument("what", choices=("rows", "groups"))
+    parser.add_argument("what", choices=("rows", "groups", "passives"))
     parser.add_argument("--count", type=int, default=40)
     parser.add_argument("--seed", type=int, default=2026)
-    parser.add_argument("--out", default=None, help="default build/sweep_rows or build/sweep_groups")
+    parser.add_argument("--out", default=None, help="default build/sweep_WHAT")
     args = parser.parse_args(argv)
     out = pathlib.Path(args.out or f"build/sweep_{args.what}")
     (out / "netlists").mkdir(parents=True, exist_ok=True)
 
-    picked = (rows if args.what == "rows" else groups)(args.count, args.seed)
+    picked = {"rows": rows, "groups": groups, "passives": passives}[args.what](args.count, args.seed)
     ports, circuits = {}, {}
     for name, draw in picked.items():
         design, circuit, _ = draw(name)

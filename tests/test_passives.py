@@ -223,9 +223,11 @@ def test_agreement_holds_to_five_percent_either_way(value, hand, ok):
     (lambda: capacitor(10, 31, 4), "l = 31 um is outside"),
     (lambda: capacitor("ten", 10, 4), "w = 'ten' is not a number"),
     (lambda: capacitor(10, 10, 4, dummy_ring="yes"), "dummy_ring = 'yes'"),
+    (lambda: capacitor(10, 10, 4, columns=0), "columns = 0"),
     (lambda: capacitor(10, 10, 4, kit="nokit"), "kit 'nokit'"),
     (lambda: resistor(0.5, 10, 4), "w = 0.5 um is not a width that the kit models"),
     (lambda: resistor(0.35, 0.4, 4), "l = 0.4 um is under"),
+    (lambda: resistor(0.35, 0.505, 4), "l = 0.505 um is under the least 0.51 um"),
     (lambda: resistor(0.35, 10, 0), "strips = 0"),
     (lambda: resistor(0.35, 10, 4, connect="ladder"), "connect = 'ladder'"),
     (lambda: resistor(0.35, 10, 4, dummies=0), "dummies = 0"),
@@ -239,6 +241,11 @@ def test_generators_refuse_bad_requests(call, message):
 
 
 # DRAWING AND DESCRIPTION
+
+def test_the_least_strip_is_drawn():
+    _, circuit, _ = resistor(0.35, 0.51, 1)
+    assert [p.l for p in circuit.passives if not p.dummy] == [0.51]
+
 
 def test_a_cut_array_draws_a_quarter_of_the_units():
     _, full, _ = capacitor(10, 10, 12, columns=4)
@@ -275,3 +282,22 @@ def test_sense_resistor_splits_at_cm_with_a_lead_capacitor_across_each_side():
     assert chain[0][0] == "outp" and chain[7][1] == "cm" and chain[8][0] == "cm" and chain[-1][1] == "outn"
     caps = [p for p in circuit.passives if p.model.endswith("cap_mim_m3_1")]
     assert sorted(p.nodes for p in caps) == [["cm", "outn"], ["cm", "outp"]]
+
+
+def test_cc_array_area_by_hand(built):
+    # four 10 um units across and three up, 0.84 um apart (capm.2a), the plate 0.14 um past them (capm.3),
+    # and the 1 um pin strip on the left
+    _, reports = built
+    report = reports["cc_array"]
+    assert report["width_um"] == pytest.approx(4 * 10 + 3 * 0.84 + 2 * 0.14 + 1.0, abs=1e-3)
+    assert report["height_um"] == pytest.approx(3 * 10 + 2 * 0.84 + 2 * 0.14, abs=1e-3)
+    assert report["device_area_um2"] == pytest.approx(1200)
+    assert report["gate_area_um2"] == 0
+
+
+def test_strip_cells_count_the_live_bodies_alone(built):
+    _, reports = built
+    assert reports["rz_array"]["device_area_um2"] == pytest.approx(4 * 0.35 * 7.07)
+    assert reports["cm_sense_resistor"]["device_area_um2"] == pytest.approx(20 * 0.35 * 29.185 + 2 * 49)
+    assert reports["rz_array"]["device_share"] == pytest.approx(
+        reports["rz_array"]["device_area_um2"] / reports["rz_array"]["area_um2"], abs=1e-4)

@@ -37,7 +37,8 @@ def sites(units, columns, dummy_ring):
 
 
 def capacitor(w, l, units, columns=None, dummy_ring=False, name=None, kit=templates.KIT):
-    """An array of cap_mim_m3_1 units of w x l um on one met3 bottom plate, joined by one met4 top plate.
+    """An array of cap_mim_m3_1 units of w x l um on one met3 bottom plate, their top plates joined on met4
+    through a pad at each unit's centre.
 
     units is the number of active units and may be cut to any smaller count; they fill rows of columns
     units from the bottom left (columns defaults to a square). dummy_ring puts a ring of dummy units around
@@ -46,7 +47,7 @@ def capacitor(w, l, units, columns=None, dummy_ring=False, name=None, kit=templa
     """
     templates.check_kit(kit)
     check_whole(units, "units", 1, " of MiM units")
-    columns = columns or math.ceil(math.sqrt(units))
+    columns = math.ceil(math.sqrt(units)) if columns is None else columns
     check_whole(columns, "columns", 1, " of MiM units")
     if not isinstance(dummy_ring, bool):
         raise ParameterError(f"dummy_ring = {dummy_ring!r} must be True or False")
@@ -89,7 +90,9 @@ def capacitor(w, l, units, columns=None, dummy_ring=False, name=None, kit=templa
         rect("met4", spine - half, y - half, box((last, r))[0] + cx, y + half, f"top_row{r}")
 
     # BOTTOM PLATE under every unit, with room for the dummies' ties, and a pin strip on its left
-    x0, y0, x1, y1 = (min(box(s)[i] for s in grid) if i < 2 else max(box(s)[i] for s in grid) for i in range(4))
+    boxes = [box(site) for site in grid]
+    x0, y0 = min(b[0] for b in boxes), min(b[1] for b in boxes)
+    x1, y1 = max(b[2] for b in boxes), max(b[3] for b in boxes)
     margin = TIE_REACH if dummy_ring else R.M3_CAPM_ENCL.value
     plate = (x0 - margin - STRIP, y0 - margin, x1 + margin, y1 + margin)
     rect("met3", *plate, "bottom")

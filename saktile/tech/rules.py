@@ -109,7 +109,7 @@ MIM_SIDE_MIN = Rule(2000, "sky130_fd_pr__cap_mim_m3_1 wmin", "pcell")
 MIM_SIDE_MAX = Rule(30000, "sky130_fd_pr__cap_mim_m3_1 wmax", "pcell")
 
 # HIGH-POLY RESISTOR res_high_po: a P+ poly strip under RPM, NPC and PSDM, with a contact head at each end
-HRPOLY_LENGTH_MIN = Rule(500, "sky130_fd_pr__res_high_po_0p35 lmin", "pcell")
+HRPOLY_BODY_MIN = Rule(350, "P+ poly.1a", "magic")            # Magic's body, 80 nm short of the marker at each head
 HRPOLY_SPACE = Rule(210, "poly.2", "magic")                   # between resistors and their heads
 HRPOLY_DIFF_SPACE = Rule(480, "poly.9", "magic")              # resistor and head to diffusion or tap
 HRPOLY_HEAD = Rule(2160, "licon.1c + li.5", "magic")          # contact head beyond the resistor body

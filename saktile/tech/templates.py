@@ -570,8 +570,12 @@ def check_strip(w, l):
     if w_nm not in RES_MODELS:
         raise ParameterError(f"w = {w} um is not a width that the kit models for res_high_po: "
                              f"{', '.join(f'{v / 1000:g}' for v in RES_MODELS)} um")
-    if l_nm < R.HRPOLY_LENGTH_MIN.value:
-        raise ParameterError(f"l = {l} um is under the kit's least length {R.HRPOLY_LENGTH_MIN.value / 1000:g} um")
+    # Magic takes the body as the marker less 80 nm at each head, and P+ poly.1a holds it to 0.35 um each way,
+    # so the kit generator's least l of 0.5 um fails Magic's own check
+    least = R.HRPOLY_BODY_MIN.value + 2 * R.HRPOLY_MARKER_INTO_HEAD.value
+    if l_nm < least:
+        raise ParameterError(f"l = {l} um is under the least {least / 1000:g} um, at which Magic's body is the "
+                             f"{R.HRPOLY_BODY_MIN.value / 1000:g} um of {R.HRPOLY_BODY_MIN.name}")
     return w_nm, l_nm
 
 

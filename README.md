@@ -2,7 +2,7 @@
 
 saktile is a Python library of laygo2 templates, grids and generators for the SKY130 thick-oxide devices nfet_g5v0d10v5 and pfet_g5v0d10v5, the MiM capacitor cap_mim_m3_1 and the poly resistor res_high_po. It will be proved by a fully differential two-stage amplifier at 3.3 V, signed off over corners and mismatch after extraction.
 
-The library holds the technology (layers, rules, grids and templates that we draw ourselves, because the kit's KLayout PCells do not load) and the generators of unit rows, guard rings, differential pairs, ratioed mirrors and cascode stacks. Fifteen rows and five matched groups are signed off, with a mirror bench and a pair mismatch bench on their extracted layouts. Everything not built yet is listed in signoff/pending.
+The library holds the technology (layers, rules, grids and templates that we draw ourselves, because the kit's KLayout PCells do not load) and the generators of unit rows, guard rings, differential pairs, ratioed mirrors, cascode stacks, MiM capacitor arrays, high-poly strip arrays and the common-mode sense resistor. Fifteen rows, five matched groups and five passive cells are signed off, with benches of the mirror ratio, the pair's mismatch offset and the passives' values on their extracted layouts. Everything not built yet is listed in signoff/pending.
 
 ## Set-up
 
@@ -38,13 +38,13 @@ The Python dependencies are laygo2 0.6.9, gdstk, numpy, klayout, pytest, pyyaml 
 | folder | contents |
 |---|---|
 | saktile/tech | layers, rules (each with the kit's rule name), grids and templates |
-| saktile/primitives | generators: row, ring, pair, mirror, cascode, and the matched-group drawing they share |
+| saktile/primitives | generators: row, ring, pair, mirror, cascode and the matched-group drawing they share; capacitor, resistor and the common-mode sense resistor |
 | saktile/checks | the ring and dummy check of every matched group |
 | saktile/circuit.py, export.py | the circuit description, GDS and SPICE writing, area reports |
-| benches/primitives | ngspice decks of the mirror ratio and the pair's mismatch offset |
+| benches/primitives | ngspice decks of the mirror ratio, the pair's mismatch offset, and the capacitance and resistance of the passive cells |
 | netlists/ | schematic netlists of the signed-off cells, generated and committed |
 | signoff/ | configurations, the copies of the locked limits, pending |
-| scripts/ | the Magic Tcl script that draws the kit reference device, and the row sweep |
+| scripts/ | the Magic Tcl script that draws the kit reference device, and the size sweeps of rows, groups and passives (outside CI) |
 | doc/ | design notes, design review, library guide |
 | tests/ | pytest tests; cases/ for inputs we write, fixtures/ for files from elsewhere, faults/ for the deliberate test bugs |
 | build/ | everything built (not committed) |
