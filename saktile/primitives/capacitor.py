@@ -1,14 +1,14 @@
 import math
 
 from laygo2.object.database import Design
-from laygo2.object.physical import Pin, Rect
+from laygo2.object.physical import Pin
 
 from saktile.circuit import Circuit, Passive
 from saktile.export import area_report
 from saktile.tech import rules as R
 from saktile.tech import templates
 from saktile.tech.grids import placement_grid
-from saktile.tech.templates import CAP_MODEL, ParameterError, check_whole
+from saktile.tech.templates import CAP_MODEL, ParameterError, add_rect, check_whole
 
 PORTS = ["top", "bot"]          # a MiM's top plate comes first, as the kit's model has it
 GAP = R.CAPM_SPACE.value        # between the plates of neighbouring units
@@ -70,10 +70,6 @@ def capacitor(w, l, units, columns=None, dummy_ring=False, name=None, kit=templa
         design.place(unit.generate(name=f"{'C' if active else 'CD'}{site[0]}_{site[1]}", params=dict(w=w, l=l)),
                      placement_grid(), [x // step, y // step])
 
-    def rect(layer, x0, y0, x1, y1, tag):
-        design.append(Rect(xy=[[int(x0), int(y0)], [int(x1), int(y1)]], layer=[layer, "drawing"],
-                           name=f"{layer}_{tag}"))
-
     # TOP PLATE: a met4 strap through the pads of each row, and one up the left that joins the rows. Without a
     # ring it runs through the first column's pads; with one, up the gap left of that column and out past the
     # ring's top row.
@@ -87,7 +83,7 @@ def capacitor(w, l, units, columns=None, dummy_ring=False, name=None, kit=templa
     for r in rows:
         last = max(c for c, rr in actives if rr == r)
         y = box((0, r))[1] + cy
-        rect("met4", spine - half, y - half, box((last, r))[0] + cx, y + half, f"top_row{r}")
+        add_rect(design, "met4", (spine - half, y - half, box((last, r))[0] + cx, y + half), f"top_row{r}")
 
     # BOTTOM PLATE under every unit, with room for the dummies' ties, and a pin strip on its left
     boxes = [box(site) for site in grid]
@@ -95,7 +91,7 @@ def capacitor(w, l, units, columns=None, dummy_ring=False, name=None, kit=templa
     x1, y1 = max(b[2] for b in boxes), max(b[3] for b in boxes)
     margin = TIE_REACH if dummy_ring else R.M3_CAPM_ENCL.value
     plate = (x0 - margin - STRIP, y0 - margin, x1 + margin, y1 + margin)
-    rect("met3", *plate, "bottom")
+    add_rect(design, "met3", plate, "bottom")
     design.append(Pin(xy=[[plate[0], plate[1]], [plate[0] + STRIP, plate[3]]], layer=["met3", "pin"],
                       netname="bot", name="bot"))
 
@@ -106,12 +102,12 @@ def capacitor(w, l, units, columns=None, dummy_ring=False, name=None, kit=templa
         rows_total = max(r for _, r in grid) + 1
         for (c, r), active in sorted(grid.items()):
             if not active:
-                _tie(rect, box((c, r)), plan["pad"], _outward(c, r, cols_total, rows_total), f"{c}_{r}")
-        rect("met4", spine - half, y_low, spine + half, plate[3], "top_spine")
+                _tie(design, box((c, r)), plan["pad"], _outward(c, r, cols_total, rows_total), f"{c}_{r}")
+        add_rect(design, "met4", (spine - half, y_low, spine + half, plate[3]), "top_spine")
         pin = (spine - half, plate[3] - STRAP, spine + half, plate[3])
     else:
         y_high = box((first[0], rows[-1]))[1] + cy + half
-        rect("met4", spine - half, y_low, spine + half, y_high, "top_spine")
+        add_rect(design, "met4", (spine - half, y_low, spine + half, y_high), "top_spine")
         pin = plan["pad"]
         pin = (box(first)[0] + pin[0], box(first)[1] + pin[1], box(first)[0] + pin[2], box(first)[1] + pin[3])
     design.append(Pin(xy=[list(pin[:2]), list(pin[2:])], layer=["met4", "pin"], netname="top", name="top"))
@@ -136,7 +132,7 @@ def _outward(c, r, columns, rows):
     return "up"
 
 
-def _tie(rect, plate, pad, side, tag):
+def _tie(design, plate, pad, side, tag):
     """A met4 strap from a dummy's pad out over the gap on one side, down through via3 to the bottom plate."""
     x0, y0, x1, y1 = plate
     cut, encl, near = R.VIA3.value, R.M4_VIA3_ENCL.value, R.CAPM_VIA3_SPACE.value
@@ -144,9 +140,9 @@ def _tie(rect, plate, pad, side, tag):
     cx, cy = x0 + (pad[0] + pad[2]) // 2, y0 + (pad[1] + pad[3]) // 2
     if side in ("left", "right"):
         vx = x0 - near - cut if side == "left" else x1 + near
-        rect("via3", vx, cy - cut // 2, vx + cut, cy + cut // 2, f"tie{tag}")
-        rect("met4", min(vx - encl, cx), cy - half, max(vx + cut + encl, cx), cy + half, f"tie{tag}")
+        add_rect(design, "via3", (vx, cy - cut // 2, vx + cut, cy + cut // 2), f"tie{tag}")
+        add_rect(design, "met4", (min(vx - encl, cx), cy - half, max(vx + cut + encl, cx), cy + half), f"tie{tag}")
     else:
         vy = y0 - near - cut if side == "down" else y1 + near
-        rect("via3", cx - cut // 2, vy, cx + cut // 2, vy + cut, f"tie{tag}")
-        rect("met4", cx - half, min(vy - encl, cy), cx + half, max(vy + cut + encl, cy), f"tie{tag}")
+        add_rect(design, "via3", (cx - cut // 2, vy, cx + cut // 2, vy + cut), f"tie{tag}")
+        add_rect(design, "met4", (cx - half, min(vy - encl, cy), cx + half, max(vy + cut + encl, cy)), f"tie{tag}")

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from laygo2.object.database import Design
-from laygo2.object.physical import Pin, Rect
+from laygo2.object.physical import Pin
 
 from saktile.circuit import Circuit, Device, Group, Row
 from saktile.export import area_report, layer_bboxes
@@ -9,7 +9,7 @@ from saktile.primitives.ring import clearances, inner_edges, ring, tap_reach
 from saktile.tech import rules as R
 from saktile.tech import templates
 from saktile.tech.grids import placement_grid
-from saktile.tech.templates import ParameterError
+from saktile.tech.templates import ParameterError, add_rect
 
 # Least space between stacked rows, layer by layer. Magic grows its own HVNTM around every n diffusion,
 # so the drawn HVNTM keeps its spacing too. The ring's thick oxide covers every row and is not listed.
@@ -175,12 +175,10 @@ def matched_group(name, kind, w, l, rows, ports, ring_net="b", join_order=(), so
         ys = [(t[2] + t[4]) // 2 for t in own]
         half_cut, half_pad, half_m3 = R.VIA2.value // 2, templates.VIA2_PAD // 2, MET3_PAD // 2
         for yc in ys:
-            design.append(Rect(xy=[[x - half_cut, yc - half_cut], [x + half_cut, yc + half_cut]],
-                               layer=["via2", "drawing"], name=f"via2_{net}_{yc}"))
-            design.append(Rect(xy=[[x - VIA2_REACH, yc - half_pad], [x + VIA2_REACH, yc + half_pad]],
-                               layer=["met2", "drawing"], name=f"via2_pad_{net}_{yc}"))
-        design.append(Rect(xy=[[x - half_m3, min(ys) - half_m3], [x + half_m3, max(ys) + half_m3]],
-                           layer=["met3", "drawing"], name=f"join_{net}"))
+            add_rect(design, "via2", (x - half_cut, yc - half_cut, x + half_cut, yc + half_cut), f"{net}_{yc}")
+            add_rect(design, "met2", (x - VIA2_REACH, yc - half_pad, x + VIA2_REACH, yc + half_pad),
+                     f"via2_pad_{net}_{yc}")
+        add_rect(design, "met3", (x - half_m3, min(ys) - half_m3, x + half_m3, max(ys) + half_m3), f"join_{net}")
         add_wire(net, "via2", len(ys))
         add_wire(net, "met3_um", (max(ys) - min(ys) + MET3_PAD) / 1000)
 
@@ -223,12 +221,10 @@ def _tie_to_ring(design, net, tracks, add_wire):
     xc = x0 + templates.TAP_BAR_WIDTH + templates.TAP_M1_OVERHANG - R.M1_VIA_ENCL.value - half_via
     pad_x0 = xc - half_via - R.M1_VIA_ENCL.value
     pad_y = half_via + R.M1_VIA_ENCL_END.value
-    design.append(Rect(xy=[[pad_x0, yc - pad_y], [x0 + templates.TAP_BAR_WIDTH + templates.TAP_M1_OVERHANG,
-                                                  yc + pad_y]], layer=["met1", "drawing"], name=f"tie_{net}_met1"))
-    design.append(Rect(xy=[[xc - half_via, yc - half_via], [xc + half_via, yc + half_via]],
-                       layer=["via", "drawing"], name=f"tie_{net}_via"))
-    design.append(Rect(xy=[[xc - templates.VIA1_REACH, ty0], [tx0, ty1]], layer=["met2", "drawing"],
-                       name=f"tie_{net}_met2"))
+    add_rect(design, "met1", (pad_x0, yc - pad_y, x0 + templates.TAP_BAR_WIDTH + templates.TAP_M1_OVERHANG, yc + pad_y),
+             f"tie_{net}")
+    add_rect(design, "via", (xc - half_via, yc - half_via, xc + half_via, yc + half_via), f"tie_{net}")
+    add_rect(design, "met2", (xc - templates.VIA1_REACH, ty0, tx0, ty1), f"tie_{net}")
     add_wire(net, "via1", 1)
     add_wire(net, "met2_um", (tx0 - xc + templates.VIA1_REACH) / 1000)
 

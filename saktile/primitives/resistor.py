@@ -1,5 +1,5 @@
 from laygo2.object.database import Design
-from laygo2.object.physical import Pin, Rect
+from laygo2.object.physical import Pin
 
 from saktile.circuit import Circuit, Passive
 from saktile.export import area_report, layer_bboxes
@@ -7,7 +7,7 @@ from saktile.primitives.ring import inner_edges, ring
 from saktile.tech import rules as R
 from saktile.tech import templates
 from saktile.tech.grids import placement_grid
-from saktile.tech.templates import TAP_BAR_WIDTH, ParameterError, check_whole
+from saktile.tech.templates import TAP_BAR_WIDTH, ParameterError, add_rect, check_whole
 
 PORTS = ["r0", "r1", "b"]       # the two ends, then the ring, which is the strips' body
 CONNECTIONS = ("series", "parallel")
@@ -41,9 +41,6 @@ def strip_array(design, w, l, heads, ring_net):
     for i in range(len(heads)):
         design.place(template.generate(name=f"strip{i}", params=params), placement_grid(), [i * pitch // step, 0])
 
-    def rect(layer, box, tag):
-        design.append(Rect(xy=[list(box[:2]), list(box[2:])], layer=[layer, "drawing"], name=f"{layer}_{tag}"))
-
     # JOINS: a net's heads in a row must sit side by side, so that one met1 bar takes them all
     boxes, ring_runs = {}, []
     for row, side in enumerate(("bottom", "top")):
@@ -62,7 +59,7 @@ def strip_array(design, w, l, heads, ring_net):
         for net, first, last in runs:
             box = (first * pitch + pad[0], pad[1], last * pitch + pad[2], pad[3])
             if last > first:
-                rect("met1", box, f"{side}_{first}")
+                add_rect(design, "met1", box, f"{side}_{first}")
             if net == ring_net:
                 ring_runs.append(box)
             else:
@@ -70,7 +67,7 @@ def strip_array(design, w, l, heads, ring_net):
 
     # RPM, NPC AND PSDM over the whole array
     for layer, box in templates.strip_covers(0, 0, (len(heads) - 1) * pitch + plan["w"], plan["length"]).items():
-        rect(layer, box, "array")
+        add_rect(design, layer, box, "array")
     return boxes, ring_runs
 
 
@@ -82,12 +79,11 @@ def ring_with_dummies(design, ring_runs, ring_net):
     """
     ix0, _, ix1, _ = inner_edges(layer_bboxes(design), "p", KEEP)
     _, part, _ = ring(design, "p", net=ring_net, keep=KEEP)
-    implant = layer_bboxes(design)["psdm"]
-    design.append(Rect(xy=[list(implant[:2]), list(implant[2:])], layer=["psdm", "drawing"], name="psdm_ring"))
+    add_rect(design, "psdm", layer_bboxes(design)["psdm"], "ring")
     middle = (ix0 + ix1) / 2
     for i, (x0, y0, x1, y1) in enumerate(ring_runs):
         box = (ix0 - TAP_BAR_WIDTH, y0, x1, y1) if (x0 + x1) / 2 < middle else (x0, y0, ix1 + TAP_BAR_WIDTH, y1)
-        design.append(Rect(xy=[list(box[:2]), list(box[2:])], layer=["met1", "drawing"], name=f"met1_dummy_tie{i}"))
+        add_rect(design, "met1", box, f"dummy_tie{i}")
     return part
 
 

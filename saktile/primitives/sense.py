@@ -1,15 +1,15 @@
 import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.physical import Pin, Rect, VirtualInstance
+from laygo2.object.physical import Pin, VirtualInstance
 
 from saktile.circuit import Circuit, Passive
-from saktile.export import area_report, bbox, layer_bboxes
+from saktile.export import area_report, bbox
 from saktile.primitives.capacitor import STRIP, capacitor
 from saktile.primitives.resistor import chain_heads, check_dummies, ringed_strips, strip_passives
 from saktile.tech import rules as R
 from saktile.tech import templates
 from saktile.tech.grids import placement_grid
-from saktile.tech.templates import TRACK_WIDTH, ParameterError, check_whole
+from saktile.tech.templates import TRACK_WIDTH, ParameterError, add_rect, check_whole
 
 PORTS = ["outp", "outn", "cm", "b"]
 CAP_SPACE = 500          # from the ring's outer edge down to the lead capacitors' plates
@@ -54,10 +54,6 @@ def sense_resistor(w, l, strips, cap, dummies=1, name=None, kit=templates.KIT):
     step = R.GRID.value
     grid = placement_grid()
 
-    def rect(layer, x0, y0, x1, y1, tag):
-        design.append(Rect(xy=[[int(x0), int(y0)], [int(x1), int(y1)]], layer=[layer, "drawing"],
-                           name=f"{layer}_{tag}"))
-
     def via(kind, x, y, tag):
         design.place(templates.via_template(kind).generate(name=f"{kind}_{tag}"), grid, [x // step, y // step])
 
@@ -91,24 +87,24 @@ def sense_resistor(w, l, strips, cap, dummies=1, name=None, kit=templates.KIT):
         x = tap_x[net]
         via("via1", x, tap_y, net)
         low = route_y if net == "cm" else strip_y
-        rect("met2", x - half, low - half, x + half, tap_y + half, f"{net}_down")
+        add_rect(design, "met2", (x - half, low - half, x + half, tap_y + half), f"{net}_down")
     # outp and outn land on their capacitors' pin strips
     for net in ("outp", "outn"):
         via("via2", tap_x[net], strip_y, net)
-    # cm runs across to the landing between the capacitors, and up to met4 over both top plates
+    # cm runs across to the landing between the capacitors, at the height of their pads, and up to the met4
+    # strap that joins both top plates
     land_x = R.snap_down((land_x0 + land_x1) / 2)
-    land_y = cap_y + cap_nm // 2
-    rect("met2", tap_x["cm"] - half, route_y - half, land_x + half, route_y + half, "cm_across")
-    rect("met2", land_x - half, land_y - half, land_x + half, route_y + half, "cm_to_landing")
+    land_y = cap_y + templates.mim_plan(cap, cap)["centre"][1]
+    add_rect(design, "met2", (tap_x["cm"] - half, route_y - half, land_x + half, route_y + half), "cm_across")
+    add_rect(design, "met2", (land_x - half, land_y - half, land_x + half, route_y + half), "cm_to_landing")
     # a quarter more than met3.6's least area, which Magic reckons less exactly than KLayout
     half_tall = R.snap_up(1.25 * R.M3_AREA.value / LANDING / 2)
-    rect("met3", land_x0, land_y - half_tall, land_x1, land_y + half_tall, "cm_landing")
+    add_rect(design, "met3", (land_x0, land_y - half_tall, land_x1, land_y + half_tall), "cm_landing")
     via("via2", land_x, land_y, "cm")
     via("via3", land_x, land_y, "cm")
-    pad_y = cap_y + templates.mim_plan(cap, cap)["centre"][1]
     top = R.M4_WIDTH.value // 2
-    rect("met4", origin["outp"] + cap_nm // 2, pad_y - top, origin["outn"] + cap_nm // 2, pad_y + top, "cm_tops")
-    rect("met4", land_x - top, pad_y - top, land_x + top, land_y + top, "cm_up")
+    add_rect(design, "met4", (origin["outp"] + cap_nm // 2, land_y - top, origin["outn"] + cap_nm // 2, land_y + top),
+             "cm_tops")
 
     for net in ("outp", "cm", "outn"):
         x = tap_x[net]

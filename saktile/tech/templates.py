@@ -81,6 +81,12 @@ class Shapes:
         return self.elements[name]
 
 
+def add_rect(design, layer, box, tag):
+    """Appends one drawn rectangle, box as (x0, y0, x1, y1) in nm, to a laygo2 design, named layer_tag."""
+    x0, y0, x1, y1 = (int(v) for v in box)
+    design.append(Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, "drawing"], name=f"{layer}_{tag}"))
+
+
 def cut_array(span0, span1, size, space, encl):
     """Centres of the cuts that fit in [span0, span1] with the given end enclosure."""
     room = span1 - span0 - 2 * encl
