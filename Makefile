@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CONFIGS := signoff/primitives.toml signoff/amplifier.toml
+CONFIGS := signoff/primitives.toml signoff/amplifier_parts.toml signoff/amplifier.toml
 
 .PHONY: all check rings netlists amplifier-netlist lookup sizing clean
 JOBS ?= 2

@@ -631,7 +631,7 @@ saktile/blocks/amplifier.py reads design/amplifier.toml and builds the amplifier
      - Contents
    * - bias
      - vdd vss pbias nbias ncas pcas
-     - the threshold reference (mn_ref, mn_fol, mp_ref, mp_core, r_ref between rtop and vss), the start-up (mp_su_inject in a plain row, mp_su_sense, r_su) and the three bias legs
+     - the threshold reference (mn_ref, mn_fol, mp_ref, mp_core, r_ref between rtop and vss), the start-up (mp_su_inject, a one-unit array with its own ring like every device of the block, mp_su_sense, r_su) and the three bias legs
    * - stage1
      - inp inn o1p o1n pbias pcas ncas nbias cm1 vdd vss
      - the tail, the input pair (the signed-off common-centroid pair, its well on the tail), and on each side the branch source, both cascodes, the fixed sink and the trimmed sink

@@ -68,8 +68,8 @@ Every generator returns the laygo2 design, its part of the circuit description (
      - ``cascode(kind, w, l, devices=2, units=1, dummies=1, name=None)``
      - a stack of ``devices`` in series in one diffusion, M1 at ``s`` up to Mk at ``d``, gates ``g1`` to ``gk``, the inner nodes ``x1`` to ``xk-1`` as ports
    * - unit_array
-     - ``unit_array(kind, w, l, units, dummies=1, diode=False, name=None)``
-     - the member of a split mirror: ``units`` two-finger units (any count from one) in one row with drains on ``d``, sources on ``s`` and gates on one met2 line ``g`` fed from outside, end dummies, and its own ring on ``b`` (a p-tap ring for NMOS, an n-well with an n-tap ring for PMOS); ``diode`` ties the gates to ``d`` for a reference member, which then has no ``g``
+     - ``unit_array(kind, w, l, units, dummies=1, diode=False, rows=1, name=None)``
+     - the member of a split mirror: ``units`` two-finger units (any count from one) in ``rows`` rows, the lower rows taking one more where the units do not share out evenly, with drains on ``d``, sources on ``s`` and gates on one met2 line ``g`` fed from outside, end dummies on every row, and its own ring on ``b`` (a p-tap ring for NMOS, an n-well with an n-tap ring for PMOS); ``diode`` ties the gates to ``d`` for a reference member, which then has no ``g``
    * - split_mirror
      - ``split_mirror(kind, w, l, ratio=6, dummies=1, name=None)``
      - a ratio:1 mirror as a split group: a reference member ``NAME_ref`` (one diode-connected unit array) and an output member ``NAME_out`` (``ratio`` units, odd counts included), each a GDS cell of its own, side by side and joined on met2 (``din``, ``s``) and met1 (``b``); ``dout`` is the output member's drain
@@ -94,7 +94,11 @@ saktile/export.py writes GDS through gdstk, because laygo2's own GDS export goes
 Blocks
 ------
 
-``saktile.blocks.amplifier.amplifier()`` reads design/amplifier.toml and returns the amplifier's circuit description: five sub-cells (bias, stage1, cmfb1, stage2_half placed once a side, cmfb2), each placing the generators' circuit parts, every device a unit array, pair, resistor, MiM array or sense resistor named ``amp_`` and its name in the design file, and the five mirrors that reach across sub-cells named as split groups. ``export.spice_file`` writes it as hierarchical subcircuits, each once, a ratio as repeated instances. The design notes (The amplifier at transistor level) give its nets and ports.
+``saktile.blocks.amplifier.amplifier()`` reads design/amplifier.toml and returns the amplifier's circuit description: five sub-cells (bias, stage1, cmfb1, stage2_half placed once a side, cmfb2), each placing the generators' circuit parts, every device a unit array, pair, resistor, MiM array or sense resistor named ``amp_`` and its name in the design file, and the five mirrors that reach across sub-cells named as split groups. The longer unit arrays are folded into two to four rows (``ROWS`` in the same module), and the start-up's mp_su_inject is a one-unit array too, so no device of the amplifier stands in a plain row. ``export.spice_file`` writes it as hierarchical subcircuits, each once, a ratio as repeated instances. The design notes (The amplifier at transistor level) give its nets and ports.
+
+``saktile.blocks.amplifier_layout`` draws the five sub-cells from the same description: ``subcells()`` returns the cells and the sub-cells' circuits, and ``draw(cells, circuit)`` places and routes one of them by its floorplan in ``FLOORPLANS``. ``make`` writes build/gds/NAME.gds and netlists/NAME.spice for each (the netlist is the amplifier's subcircuit of that name with the cells that it places), and build/report/NAME.area.json, which gives the sub-cell's area, its routing per net (``routing``: met2, met3 and met4 lengths in um and via1, via2 and via3 counts) and each net's routing together with the wiring that the placed groups draw on their ports (``wiring``). build/report/floorplan.md holds the estimate of the top cell (design notes, Sub-cells).
+
+``saktile.blocks.floorplan.subcell_layout(name, bands, partners, ports)`` is the placer and router under it, for any block. A sub-cell is a stack of bands, bottom to top; a band holds elements side by side, centred on the sub-cell's vertical axis; an element is a column of ``Place`` cells, each with the net on each of its cell's ports, the exit of each port and whether it is the mirror image (MY) of its cell. An exit is ``left`` or ``right`` (met2 along the pin's own height to the channel on that side, only from the first or last element of a band) or ``up`` or ``down`` (met3 to a met2 track in the gap above or below the band, only from the top or bottom cell of an element); ``@left`` or ``@right`` takes a vertical exit near that end of its pin, and ``>left`` or ``>right`` names its channel, which otherwise is the side of the axis where the exit lies. Each channel holds a met3 trunk for each net that reaches it, and a net with trunks on both sides gets a met2 bridge below the lowest band. Nets given as partners take mirrored trunks and runs, each partner trunk spans the heights of both, and a vertical exit whose mirror image leaves from a pin at another height runs its met3 to the farther pin, so the two nets get equal wire on every layer. ``mirrored(exits)`` gives the exits of a mirror image. Every port is labelled on its trunk in met3. The router checks its own shapes before it returns: two shapes of different nets on one layer closer than that layer's space stop it with a FloorplanError; the cells' own shapes are left to DRC and LVS.
 
 Operating-point look-up
 -----------------------

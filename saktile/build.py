@@ -6,6 +6,7 @@ import tomllib
 
 from saktile import export
 from saktile.measure import gds_area_um2
+from saktile.blocks import amplifier_layout
 from saktile.blocks.amplifier import amplifier
 from saktile.primitives.array import unit_array
 from saktile.primitives.capacitor import capacitor
@@ -63,8 +64,10 @@ PASSIVES = {
 CELLS.update(PASSIVES)
 
 
-# BLOCKS, whose netlists are built from design/amplifier.toml; their layouts come later
+# BLOCKS, whose netlists are built from design/amplifier.toml; the amplifier's top cell comes later
 BLOCKS = {"amplifier": amplifier}
+# SUB-CELLS of the amplifier, placed, routed and signed off alone
+SUBCELLS = ("stage1", "cmfb1", "stage2_half", "cmfb2", "bias")
 
 
 def build(out, names=None):
@@ -75,6 +78,9 @@ def build(out, names=None):
         (out / folder).mkdir(parents=True, exist_ok=True)
     for name in BLOCKS if names is None else [n for n in names if n in BLOCKS]:
         (out / "netlists" / f"{name}.spice").write_text(export.spice_file(BLOCKS[name](), GENERATOR))
+    wanted = [n for n in SUBCELLS if names is None or n in names]
+    if wanted:
+        reports += build_subcells(out, wanted, circuits)
     for name in CELLS if names is None else [n for n in names if n in CELLS]:
         design, circuit, report = CELLS[name](name)
         export.write_gds(design, out / "gds" / f"{name}.gds", name)
@@ -86,6 +92,41 @@ def build(out, names=None):
     export.write_fallbacks(out / "report" / "fallbacks.md")
     write_circuits(circuits, out / "report" / "circuits.json")
     return reports
+
+
+def build_subcells(out, names, circuits):
+    """Draws the amplifier's sub-cells; writes each one's GDS, netlist and report, and the floorplan estimate."""
+    cells, subcircuits = amplifier_layout.subcells()
+    reports = []
+    for name in names:
+        circuit = subcircuits[name]
+        drawn = amplifier_layout.draw(cells, circuit)
+        export.write_gds(drawn.design, out / "gds" / f"{name}.gds", name)
+        (out / "netlists" / f"{name}.spice").write_text(export.spice_file(circuit, GENERATOR))
+        report = export.area_report(drawn.design, circuit)
+        report["routing"] = drawn.wiring
+        report["wiring"] = amplifier_layout.net_wiring(cells, circuit, drawn.wiring)
+        report["partners"] = amplifier_layout.PARTNERS[name]
+        report["cells_um2"] = round(sum(cells.reports[i.cell.name]["area_um2"] for i in circuit.instances), 1)
+        export.write_report(report, out / "report")
+        reports.append(report)
+        # the ring and dummy check finds every group of the sub-cell by its cell's name in the sub-cell's GDS
+        circuits[name] = export_groups(circuit)
+    if set(names) == set(SUBCELLS):
+        estimate = amplifier_layout.estimate({r["cell"]: r for r in reports})
+        (out / "report" / "floorplan.md").write_text(amplifier_layout.estimate_table(estimate))
+        (out / "report" / "floorplan.json").write_text(json.dumps(estimate, indent=2) + "\n")
+    return reports
+
+
+def export_groups(circuit):
+    """A sub-cell's description for the ring and dummy check: the groups of every cell that it places, once."""
+    from saktile.circuit import Circuit
+    groups = {}
+    for instance in circuit.instances:
+        for group in instance.cell.groups:
+            groups.setdefault(group.name, group)
+    return Circuit(name=circuit.name, ports=circuit.ports, groups=list(groups.values()))
 
 
 def write_circuits(circuits, path):
@@ -165,9 +206,9 @@ def update_netlists(built, committed, names=None):
     built, committed = pathlib.Path(built), pathlib.Path(committed)
     committed.mkdir(parents=True, exist_ok=True)
     for stale in committed.glob("*.spice"):
-        if stale.stem not in CELLS and stale.stem not in BLOCKS:
+        if stale.stem not in CELLS and stale.stem not in BLOCKS and stale.stem not in SUBCELLS:
             stale.unlink()
-    for name in names or list(BLOCKS) + list(CELLS):
+    for name in names or list(BLOCKS) + list(SUBCELLS) + list(CELLS):
         (committed / f"{name}.spice").write_text((built / f"{name}.spice").read_text())
 
 
@@ -180,7 +221,7 @@ def main(argv=None):
                         help="compare areas with the kit generator's cells drawn into FOLDER")
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     args = parser.parse_args(argv)
-    unknown = [c for c in args.cells if c not in CELLS and c not in BLOCKS]
+    unknown = [c for c in args.cells if c not in CELLS and c not in BLOCKS and c not in SUBCELLS]
     if unknown:
         parser.error(f"unknown cell(s): {' '.join(unknown)}")
     for report in build(args.out, args.cells or None):

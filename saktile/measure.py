@@ -1,8 +1,6 @@
 import pathlib
 import re
 
-import gdstk
-
 
 class MeasureError(RuntimeError):
     pass
@@ -13,6 +11,7 @@ def gds_bbox(path, cell):
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such GDS file")
+    import gdstk                # here, so that benches which read netlists need no gdstk
     try:
         library = gdstk.read_gds(str(path))
     except Exception as error:

@@ -101,7 +101,7 @@ NUMBERS = {
     "capacitor": ["w", "l", "units", "columns"],
     "resistor": ["w", "l", "strips", "dummies"],
     "sense_resistor": ["w", "l", "strips", "cap", "dummies"],
-    "unit_array": ["w", "l", "units", "dummies"],
+    "unit_array": ["w", "l", "units", "dummies", "rows"],
     "split_mirror": ["w", "l", "ratio", "dummies"],
 }
 WORDS = {
@@ -178,6 +178,9 @@ BOUNDS = [
     # 1264 units and 2 dummies are 2530 gates; 1265 units are 2532
     ("unit_array", dict(l=0.5), "units", 1264, 1265),
     ("unit_array", dict(), "units", 1, 2 ** 40),
+    # the rows share out the units, so there may be as many rows as units and no more
+    ("unit_array", dict(units=7), "rows", 7, 8),
+    ("unit_array", dict(units=7), "rows", 1, 0),
     ("split_mirror", dict(l=0.5), "ratio", 1264, 1265),
     ("split_mirror", dict(), "ratio", 1, 2 ** 40),
 ]

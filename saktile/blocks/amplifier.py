@@ -6,7 +6,6 @@ from saktile.primitives.array import unit_array
 from saktile.primitives.capacitor import capacitor
 from saktile.primitives.pair import pair
 from saktile.primitives.resistor import resistor
-from saktile.primitives.row import row
 from saktile.primitives.sense import sense_resistor
 
 DESIGN = pathlib.Path(__file__).resolve().parents[2] / "design" / "amplifier.toml"
@@ -23,6 +22,11 @@ PAIR_PATTERNS = {
 }
 
 
+# Arrays folded into more than one row, so that a sub-cell's bands stay near one width
+ROWS = {"mp_tail": 3, "mp_src": 3, "mp_pcasc": 2, "mn_ncasc": 2, "mn_sink": 3, "mn_trim": 3, "mp_load": 4, "mn_out": 2,
+        "mn_ref": 2, "mn_fol": 2, "mn_cm2_tail": 2}
+
+
 def load(path=DESIGN):
     return tomllib.loads(pathlib.Path(path).read_text())
 
@@ -34,10 +38,15 @@ class Cells:
     def __init__(self, design):
         self.design = design
         self.made = {}
+        self.drawn = {}         # cell name: its laygo2 design
+        self.reports = {}       # cell name: its area report
 
     def _keep(self, name, make):
         if name not in self.made:
-            self.made[name] = make(PREFIX + name)[1]
+            design, circuit, report = make(PREFIX + name)
+            self.made[name] = circuit
+            self.drawn[circuit.name] = design
+            self.reports[circuit.name] = report
         return self.made[name]
 
     def array(self, name, diode=False):
@@ -47,12 +56,7 @@ class Cells:
             raise ValueError(f"{name}: the design file gives fingers of W = {mos['w_um']} um, {mos['fingers']} a "
                              f"unit, where every unit array has two of {UNIT_W} um")
         return self._keep(name, lambda cell: unit_array(mos["kind"], UNIT_W, mos["l_um"], mos["units"], diode=diode,
-                                                        name=cell))
-
-    def plain_row(self, name):
-        """A device that mirrors nothing, in a plain row: ports d g s b."""
-        mos = self.design["mos"][name]
-        return self._keep(name, lambda cell: row(mos["kind"], UNIT_W, mos["l_um"], 2 * mos["units"], name=cell))
+                                                        rows=ROWS.get(name, 1), name=cell))
 
     def pair(self, name, sides):
         """A pair whose side A is the device sides[0] of the design file and side B sides[1]."""
@@ -102,7 +106,7 @@ def bias(cells):
         ("mnfol", a("mn_fol"), "pbias refd rtop vss"),
         ("rref", cells.strips("r_ref"), "rtop vss vss"),
         # start-up: r_su pulls su down until the bias runs, mp_su_inject lifts refd meanwhile
-        ("mpsuinject", cells.plain_row("mp_su_inject"), "refd su vdd vdd"),
+        ("mpsuinject", a("mp_su_inject"), "refd su vdd vdd"),
         ("mpsusense", a("mp_su_sense"), "su pbias vdd vdd"),
         ("rsu", cells.strips("r_su"), "su vss vss"),
         # bias legs

@@ -1,0 +1,593 @@
+"""Placement and routing of one sub-cell of a block from its circuit description.
+
+A sub-cell is a stack of bands, bottom to top. A band holds elements side by side, centred on the sub-cell's
+vertical axis, and an element is a column of placed cells, bottom to top. A cell placed mirrored (MY) turns about
+its own vertical axis, so that a band of one cell and its mirror image is symmetric about the axis.
+
+Every port of every placed cell leaves the cell on an exit:
+
+- left or right: met2 along the pin's own height out to the channel on that side. Only the first and last
+  element of a band have a free side.
+- up or down: met3 from the pin to a track in the gap above or below the band, then met2 along the gap to the
+  channel on the side of the axis where the exit lies.
+
+Each channel holds one met3 trunk per net that reaches it, so met2 runs across and met3 runs along, as the plan's
+routing asks; a met2 run ends on its trunk through one via2. A net with trunks in both channels is joined by a
+met2 bridge below the lowest band. Nets named as partners (the two nets of a differential pair) take mirrored
+trunks and mirrored runs, and each partner trunk spans the height of both, so that the two nets get the same
+wire on every layer.
+
+The routing keeps met4 off, except the short strap that takes a MiM array's top plate out past its bottom plate.
+"""
+from dataclasses import dataclass, field
+
+from laygo2.object.database import Design
+from laygo2.object.physical import Pin
+
+from saktile.export import as_cell, bbox, layer_bboxes, pins, shapes
+from saktile.primitives.group import MET3_PAD
+from saktile.tech import rules as R
+from saktile.tech import templates
+from saktile.tech.grids import placement_grid
+from saktile.tech.templates import TAP_BAR_WIDTH, TAP_M1_OVERHANG, TRACK_WIDTH, VIA2_PAD, add_rect
+
+PITCH = R.snap_up(MET3_PAD + R.M3_SPACE.value)  # met3 trunks, vertical exits and met2 gap tracks
+SPACE = 2000                # between cells: nwell.8 between separate thick-oxide wells
+TRACK_MARGIN = 1000         # from a band's edge to the nearest gap track, and from the core to a channel
+VIA = R.VIA.value
+VIA2 = R.VIA2.value
+VIA3 = R.VIA3.value
+M1_PAD = (VIA + 2 * R.M1_VIA_ENCL_END.value, VIA + 2 * R.M1_VIA_ENCL.value)   # across, along a ring bar
+VIA2_REACH = VIA2 // 2 + R.M2_VIA2_ENCL_END.value
+M3_LONG = R.snap_up(R.M3_AREA.value / MET3_PAD)  # least met3 length for met3.6
+M4_PAD = VIA3 + 2 * R.M4_VIA3_ENCL.value
+M3_LANDING = VIA3 + 2 * R.M3_VIA3_ENCL_END.value
+# a met3 landing under a MiM's top-plate strap keeps capm.11 to the plates
+LANDING_CLEAR = R.CAPM_M3_SPACE.value + R.M3_CAPM_ENCL.value + 200
+
+
+class FloorplanError(Exception):
+    pass
+
+
+@dataclass
+class Place:
+    """One cell placed in a sub-cell: name is the circuit's instance name, nets the sub-cell net on each of the
+    cell's ports, exits the way out of each port (left, right, up or down, with '@left' or '@right' to take a
+    vertical exit near that end of the pin)."""
+    name: str
+    design: Design
+    nets: dict
+    exits: dict
+    flip: bool = False
+    centre: int | None = None   # x in the cell's own frame to set on its element's centre line (default: its box's)
+    x: int = 0                  # placed origin
+    y: int = 0
+    box: tuple = ()             # placed bounding box
+
+
+@dataclass
+class Exit:
+    net: str
+    place: str                  # instance.port
+    kind: str                   # left, right, up or down
+    x: int                      # where the run starts: the pin's end, or the vertical exit's x
+    y: int                      # the pin's height
+    half: int = TRACK_WIDTH // 2  # half the width of a horizontal run
+    track: int | None = None    # gap track height of a vertical exit
+    gap: int | None = None
+    channel: str = ""
+
+
+@dataclass
+class Layout:
+    design: Design
+    wiring: dict = field(default_factory=dict)      # net: {"met2_um": ..., "via2": ...}
+    places: dict = field(default_factory=dict)
+    trunks: dict = field(default_factory=dict)      # (net, side): (x, y0, y1)
+    axis: int = 0
+
+
+def mirrored(exits):
+    """The exits of a cell's mirror image: left and right swapped, in the direction and in the end chosen."""
+    swap = {"left": "right", "right": "left"}
+    out = {}
+    for port, way in exits.items():
+        way, _, channel = way.partition(">")
+        kind, _, end = way.partition("@")
+        out[port] = (swap.get(kind, kind) + (f"@{swap[end]}" if end else "") +
+                     (f">{swap[channel]}" if channel else ""))
+    return out
+
+
+def _flip_box(box, flip):
+    x0, y0, x1, y1 = box
+    return (-x1, y0, -x0, y1) if flip else (x0, y0, x1, y1)
+
+
+def _shift(box, dx, dy):
+    return (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
+
+
+class Router:
+    def __init__(self, name, partners):
+        self.design = Design(name=name, libname=templates.LIBNAME)
+        self.partners = {a: b for a, b in partners} | {b: a for a, b in partners}
+        self.wiring = {}
+        self.shapes = []        # (layer, box, net) of the routing alone, for the short check
+        self.count = 0
+
+    def rect(self, layer, box, net, wire=True):
+        x0, y0, x1, y1 = (int(v) for v in box)
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        if x1 <= x0 or y1 <= y0:
+            return
+        self.count += 1
+        add_rect(self.design, layer, (x0, y0, x1, y1), f"r{self.count}_{net}")
+        self.shapes.append((layer, (x0, y0, x1, y1), net))
+        if wire and layer.startswith("met"):
+            self.add_wire(net, f"{layer}_um", max(x1 - x0, y1 - y0) / 1000)
+
+    def add_wire(self, net, what, amount):
+        entry = self.wiring.setdefault(net, {})
+        entry[what] = round(entry.get(what, 0) + amount, 4)
+
+    def cut(self, via, x, y, net):
+        half = {"via": VIA, "via2": VIA2, "via3": VIA3}[via] // 2
+        self.rect(via, (x - half, y - half, x + half, y + half), net, wire=False)
+        self.add_wire(net, {"via": "via1", "via2": "via2", "via3": "via3"}[via], 1)
+
+    def via2(self, x, y, net, tall=False):
+        """via2 with its met3 pad and a met2 pad long in x, or in y if tall."""
+        self.cut("via2", x, y, net)
+        ax, ay = (VIA2_PAD // 2, VIA2_REACH) if tall else (VIA2_REACH, VIA2_PAD // 2)
+        self.rect("met2", (x - ax, y - ay, x + ax, y + ay), net, wire=False)
+        self.rect("met3", (x - MET3_PAD // 2, y - MET3_PAD // 2, x + MET3_PAD // 2, y + MET3_PAD // 2), net,
+                  wire=False)
+
+    def via1(self, x, y, net, m1_pad=None, wide=False):
+        """via1 with a met2 pad shaped as via2's, which a via2 above may share; m1_pad is the met1 pad's box,
+        grown outwards from a ring bar, or else a pad long in x if wide and in y if not."""
+        self.cut("via", x, y, net)
+        self.rect("met2", (x - VIA2_REACH, y - VIA2_PAD // 2, x + VIA2_REACH, y + VIA2_PAD // 2), net, wire=False)
+        if m1_pad is None:
+            ax, ay = (M1_PAD[0] // 2, M1_PAD[1] // 2) if wide else (M1_PAD[1] // 2, M1_PAD[0] // 2)
+            m1_pad = (x - ax, y - ay, x + ax, y + ay)
+        self.rect("met1", m1_pad, net, wire=False)
+
+    def check_shorts(self):
+        """Any two routing shapes of different nets on one layer that touch or come within the layer's space."""
+        space = {"met1": R.M1_SPACE.value, "met2": R.M2_SPACE.value, "met3": R.M3_SPACE.value,
+                 "met4": R.M4_SPACE.value, "via": R.VIA_SPACE.value, "via2": R.VIA2_SPACE.value,
+                 "via3": R.VIA3_SPACE.value}
+        found = []
+        by_layer = {}
+        for layer, box, net in self.shapes:
+            by_layer.setdefault(layer, []).append((box, net))
+        for layer, items in by_layer.items():
+            items.sort(key=lambda item: item[0][0])
+            gap = space[layer]
+            for i, (a, net_a) in enumerate(items):
+                for b, net_b in items[i + 1:]:
+                    if b[0] >= a[2] + gap:
+                        break
+                    if net_a != net_b and b[1] < a[3] + gap and a[1] < b[3] + gap:
+                        found.append(f"{layer}: {net_a} {a} and {net_b} {b}")
+        if found:
+            raise FloorplanError(f"{len(found)} routing shape(s) of different nets too close: " + "; ".join(found[:6]))
+
+
+# EXITS of one placed cell
+
+def _pin_boxes(place):
+    """Each port's pin in the sub-cell's frame, as (layer, box)."""
+    out = {}
+    for net, layer, x0, y0, x1, y1 in pins(place.design):
+        if net not in out:
+            out[net] = (str(layer), _shift(_flip_box((x0, y0, x1, y1), place.flip), place.x, place.y))
+    return out
+
+
+def _cell_shapes(place, layers=("met3", "via2")):
+    """Boxes of the cell's own shapes on some layers, in the sub-cell's frame."""
+    boxes = []
+    for layer, purpose, x0, y0, x1, y1 in shapes(place.design):
+        if layer in layers and purpose == "drawing":
+            boxes.append(_shift(_flip_box((x0, y0, x1, y1), place.flip), place.x, place.y))
+    return boxes
+
+
+def _ring_bars(place):
+    """The met1 of the cell's ring: bottom and top bars' met1 spans in y, and the tap ring's x span."""
+    tap = layer_bboxes(place.design).get("tap")
+    if tap is None:
+        return None
+    x0, y0, x1, y1 = _shift(_flip_box(tap, place.flip), place.x, place.y)
+    bottom = (y0 - TAP_M1_OVERHANG, y0 + TAP_BAR_WIDTH + TAP_M1_OVERHANG)
+    top = (y1 - TAP_BAR_WIDTH - TAP_M1_OVERHANG, y1 + TAP_M1_OVERHANG)
+    return (x0, x1), bottom, top
+
+
+def _vertical_x(span, end, taken, blocked, axis):
+    """An x for a vertical exit inside span, as near the given end as the cell's met3 and the other vertical
+    exits of the cell allow."""
+    x0, x1 = span
+    lo, hi = x0 + VIA2_REACH + 100, x1 - VIA2_REACH - 100
+    if end is None:
+        end = "left" if (x0 + x1) / 2 < axis else "right"
+    start, step = (R.snap_up(lo), PITCH) if end == "left" else (R.snap_down(hi), -PITCH)
+    x = start
+    keep = MET3_PAD // 2 + R.M3_SPACE.value
+    while lo <= x <= hi:
+        clear = all(abs(x - t) >= PITCH for t in taken) and all(
+            not (b[0] - keep < x < b[2] + keep) for b in blocked)
+        if clear:
+            return x
+        x += step
+    raise FloorplanError(f"no room for a vertical exit in {span}")
+
+
+def exits_of(place, router, axis):
+    """The exits of one placed cell; draws the shapes that take each pin to where its run starts."""
+    found = _exits_of(place, router, axis)
+    for ex in found:
+        ex.channel = place.exits[ex.place.rpartition(".")[2]].partition(">")[2]
+    return found
+
+
+def _spread(xs):
+    """Positions as near the given ones as keeps neighbours a pitch apart, pushed out from their middle."""
+    order = sorted(range(len(xs)), key=lambda i: xs[i])
+    out = [xs[i] for i in order]
+    for k in range(1, len(out)):
+        out[k] = max(out[k], out[k - 1] + PITCH)
+    shift = R.snap_down((sum(xs) - sum(out)) / len(out)) if out else 0
+    placed = [x + shift for x in out]
+    return {order[k]: placed[k] for k in range(len(placed))}
+
+
+def _is_bar(layer, box, bars):
+    x0, y0, x1, y1 = box
+    return (layer == "met1" and bars is not None and (x1 - x0) > 4 * (y1 - y0) and
+            y0 >= bars[1][0] - 5 and y1 <= bars[1][1] + 5)
+
+
+def _exits_of(place, router, axis):
+    found = []
+    pin_boxes = _pin_boxes(place)
+    blocked = _cell_shapes(place)
+    taken = []
+    bars = _ring_bars(place)
+    # heads (met1 pins that are no ring bar) leaving upwards or downwards move sideways on met2 first, so that
+    # heads closer than a met3 pitch get met3 exits of their own
+    heads = [port for port, way in place.exits.items() if way.partition(">")[0].partition("@")[0] in ("up", "down")
+             and port in pin_boxes and pin_boxes[port][0] == "met1"
+             and not _is_bar(pin_boxes[port][0], pin_boxes[port][1], bars)]
+    centres = [R.snap_down((pin_boxes[port][1][0] + pin_boxes[port][1][2]) / 2) for port in heads]
+    moved = {heads[i]: x for i, x in _spread(centres).items()}
+    for port, way in place.exits.items():
+        net = place.nets[port]
+        way, _, channel = way.partition(">")
+        kind, _, end = way.partition("@")
+        end = end or None
+        if port not in pin_boxes:
+            raise FloorplanError(f"{place.name}: the cell has no pin {port}")
+        layer, (x0, y0, x1, y1) = pin_boxes[port]
+        yc = R.snap_down((y0 + y1) / 2)
+        is_bar = _is_bar(layer, (x0, y0, x1, y1), bars)
+        if kind in ("left", "right"):
+            if layer == "met2":
+                start = x0 if kind == "left" else x1
+                found.append(Exit(net, f"{place.name}.{port}", kind, start, yc, half=(y1 - y0) // 2))
+            elif is_bar:
+                # via1 in the bar's outer corner, its met1 pad grown downwards out of the ring
+                bar = bars[1]
+                xv = x0 + 300 if kind == "left" else x1 - 300
+                xv = R.snap_down(xv)
+                yv = bar[1] - R.M1_VIA_ENCL.value - VIA // 2
+                pad = (xv - M1_PAD[0] // 2, yv - M1_PAD[1] // 2, xv + M1_PAD[0] // 2, bar[1])
+                router.via1(xv, yv, net, pad)
+                found.append(Exit(net, f"{place.name}.{port}", kind, xv, yv))
+            elif layer == "met1":
+                xv, yv = R.snap_down((x0 + x1) / 2), yc
+                router.via1(xv, yv, net, wide=x1 - x0 > y1 - y0)
+                found.append(Exit(net, f"{place.name}.{port}", kind, xv, yv))
+            elif layer == "met3":
+                xv = R.snap_down((x0 + x1) / 2)
+                yv = R.snap_down((y0 + y1) / 2)
+                router.via2(xv, yv, net)
+                found.append(Exit(net, f"{place.name}.{port}", kind, xv, yv))
+            else:
+                raise FloorplanError(f"{place.name}.{port}: no {kind} exit from {layer}")
+            continue
+        if kind not in ("up", "down"):
+            raise FloorplanError(f"{place.name}.{port}: exit {way!r} is not left, right, up or down")
+        if layer == "met4":
+            # a MiM's top plate: met4 from the pin up past the bottom plate, via3 to a met3 landing
+            if kind != "up":
+                raise FloorplanError(f"{place.name}.{port}: a top plate leaves upwards only")
+            xv = R.snap_down((x0 + x1) / 2)
+            top = place.box[3] + LANDING_CLEAR
+            yv = R.snap_up(top + M3_LANDING // 2)
+            router.rect("met4", (xv - M4_PAD // 2, y0, xv + M4_PAD // 2, yv + M4_PAD // 2), net)
+            router.cut("via3", xv, yv, net)
+            router.rect("met3", (xv - M3_LANDING // 2, yv - M3_LANDING // 2, xv + M3_LANDING // 2,
+                                 yv + M3_LANDING // 2), net, wire=False)
+            found.append(Exit(net, f"{place.name}.{port}", kind, xv, yv))
+            taken.append(xv)
+            continue
+        if layer == "met3":
+            # a MiM's bottom-plate strip: met3 straight on from the strip's end
+            xv = R.snap_down((x0 + x1) / 2)
+            yv = y0 if kind == "down" else y1
+            found.append(Exit(net, f"{place.name}.{port}", kind, xv, yv))
+            taken.append(xv)
+            continue
+        if is_bar:
+            bar = bars[1] if kind == "down" else bars[2]
+            xv = _vertical_x((x0, x1), end, taken, [], axis)
+            if kind == "down":
+                yv = bar[1] - R.M1_VIA_ENCL.value - VIA // 2
+                pad = (xv - M1_PAD[0] // 2, yv - M1_PAD[1] // 2, xv + M1_PAD[0] // 2, bar[1])
+            else:
+                yv = bar[0] + R.M1_VIA_ENCL.value + VIA // 2
+                pad = (xv - M1_PAD[0] // 2, bar[0], xv + M1_PAD[0] // 2, yv + M1_PAD[1] // 2)
+            router.via1(xv, yv, net, pad)
+            router.via2(xv, yv, net)
+        elif layer == "met1":
+            xh, yv = R.snap_down((x0 + x1) / 2), yc
+            xv = moved[port]
+            router.via1(xh, yv, net, wide=x1 - x0 > y1 - y0)
+            if xv != xh:
+                router.rect("met2", (min(xh, xv) - VIA2_REACH, yv - VIA2_PAD // 2, max(xh, xv) + VIA2_REACH,
+                                     yv + VIA2_PAD // 2), net)
+            router.via2(xv, yv, net)
+        elif layer == "met2" and x1 - x0 < 2 * VIA2_REACH + 200:
+            # a pin too short for a via2 (a tap's landing): the via2 goes at the far end of the cell's met2 line
+            # through the pin
+            xv = R.snap_down((x0 + x1) / 2)
+            own = [b for b in _cell_shapes(place, ("met2",)) if b[0] <= xv <= b[2] and b[1] <= y1 and b[3] >= y0]
+            if kind == "up":
+                yv = max(b[3] for b in own) - VIA2_REACH
+            else:
+                yv = min(b[1] for b in own) + VIA2_REACH
+            router.via2(xv, yv, net, tall=True)
+        elif layer == "met2":
+            try:
+                xv = _vertical_x((x0, x1), end, taken, blocked, axis)
+            except FloorplanError as error:
+                raise FloorplanError(f"{place.name}.{port}: {error}") from None
+            yv = yc
+            router.via2(xv, yv, net)
+        else:
+            raise FloorplanError(f"{place.name}.{port}: no {kind} exit from {layer}")
+        taken.append(xv)
+        found.append(Exit(net, f"{place.name}.{port}", kind, xv, yv))
+    return found
+
+
+def _channel(ex):
+    """The channel of an exit: its own side, the one it names, or the side of the axis where it lies."""
+    if ex.kind in ("left", "right"):
+        return ex.kind
+    return ex.channel or ("left" if ex.x < 0 else "right")
+
+
+def _band_exits(bands, router):
+    """Every placed cell's exits, band by band, each with its channel."""
+    out = []
+    for band in bands:
+        found = [ex for element in band for p in element for ex in exits_of(p, router, 0)]
+        for ex in found:
+            ex.channel = _channel(ex)
+        out.append(found)
+    return out
+
+
+# PLACEMENT
+
+def _size(design, flip):
+    x0, y0, x1, y1 = _flip_box(bbox(design), flip)
+    return x0, y0, x1, y1
+
+
+def subcell_layout(name, bands, partners=(), ports=()):
+    """Places and routes a sub-cell. bands lists, bottom to top, the elements of each band left to right, an
+    element being a list of Place bottom to top. Returns a Layout with the design and each net's wiring."""
+    router = Router(name, partners)
+    design = router.design
+    grid = placement_grid()
+    step = R.GRID.value
+    places = {}
+
+    # x: elements side by side, each band centred on the axis at x = 0; cells centred in their element
+    band_heights = []
+    for band in bands:
+        widths = [max(_size(p.design, p.flip)[2] - _size(p.design, p.flip)[0] for p in element)
+                  for element in band]
+        total = sum(widths) + SPACE * (len(band) - 1)
+        x = -total / 2
+        height = 0
+        for element, width in zip(band, widths):
+            y = 0
+            for p in element:
+                bx0, by0, bx1, by1 = _size(p.design, p.flip)
+                middle = (bx0 + bx1) / 2 if p.centre is None else (-p.centre if p.flip else p.centre)
+                # rounding half to even is odd-symmetric, so a cell and its mirror image land at x and -x
+                p.x = round((x + width / 2 - middle) / step) * step
+                p.y = y - by0           # relative to the band's bottom for now
+                y += by1 - by0 + SPACE
+                places[p.name] = p
+            height = max(height, y - SPACE)
+            x += width + SPACE
+        band_heights.append(height)
+
+    # exits, band by band, with the bands' y still relative to each band's bottom
+    # each exit must leave by a free side: the band's ends for left and right, an element's ends for up and down
+    for band in bands:
+        for e, element in enumerate(band):
+            for k, p in enumerate(element):
+                bx0, by0, bx1, by1 = _size(p.design, p.flip)
+                p.box = (p.x + bx0, p.y + by0, p.x + bx1, p.y + by1)
+                for port, way in p.exits.items():
+                    kind = way.partition(">")[0].partition("@")[0]
+                    if kind == "left" and e != 0 or kind == "right" and e != len(band) - 1:
+                        raise FloorplanError(f"{p.name}.{port}: a {kind} exit from an element with a neighbour "
+                                             f"on that side")
+                    if kind == "up" and k != len(element) - 1 or kind == "down" and k != 0:
+                        raise FloorplanError(f"{p.name}.{port}: {'an' if kind == 'up' else 'a'} {kind} exit from a "
+                                             f"cell with another {'above' if kind == 'up' else 'below'} it")
+
+    # gaps: count tracks first with a dry run of the exits on a scratch router
+    per_band = _band_exits(bands, Router(name, partners))
+
+    def gap_tracks(exits):
+        """Tracks of exits that go into one gap from one side, mirror images sharing a track."""
+        tracks = {}
+        count = 0
+        for ex in sorted(exits, key=lambda e: (e.x, e.net)):
+            mirror = (router.partners.get(ex.net, ex.net), -ex.x)
+            if mirror in tracks and mirror[1] != ex.x:
+                tracks[(ex.net, ex.x)] = tracks[mirror]
+            else:
+                tracks[(ex.net, ex.x)] = count
+                count += 1
+        return tracks, count
+
+    channel_nets = {"left": set(), "right": set()}
+    for exits in per_band:
+        for ex in exits:
+            channel_nets[ex.channel].add(ex.net)
+    bridged = sorted(channel_nets["left"] & channel_nets["right"])
+
+    gaps = []           # per gap: (below-band up exits' tracks, count), (above-band down exits' tracks, count)
+    for g in range(len(bands) + 1):
+        ups = [ex for ex in per_band[g - 1] if ex.kind == "up"] if g > 0 else []
+        downs = [ex for ex in per_band[g] if ex.kind == "down"] if g < len(bands) else []
+        gaps.append((gap_tracks(ups), gap_tracks(downs)))
+
+    # a gap's first track clears what an exit draws beyond its band (a MiM top plate's landing)
+    lift, drop = [], []
+    for g in range(len(bands) + 1):
+        ups = [ex.y - band_heights[g - 1] for ex in per_band[g - 1] if ex.kind == "up"] if g > 0 else []
+        downs = [-ex.y for ex in per_band[g] if ex.kind == "down"] if g < len(bands) else []
+        lift.append(max([0] + [u + PITCH - TRACK_MARGIN for u in ups]))
+        drop.append(max([0] + [d + PITCH - TRACK_MARGIN for d in downs]))
+
+    def gap_height(g):
+        (_, n_up), (_, n_down) = gaps[g]
+        n = n_up + n_down + (len(bridged) if g == 0 else 0)
+        if n == 0:
+            return SPACE if 0 < g < len(bands) else 0
+        return R.snap_up(max(SPACE, 2 * TRACK_MARGIN + lift[g] + drop[g] + (n - 1) * PITCH))
+
+    # y: bands stacked over their gaps
+    band_y = []
+    y = gap_height(0)
+    for index, height in enumerate(band_heights):
+        band_y.append(y)
+        y += height + gap_height(index + 1)
+    for index, band in enumerate(bands):
+        for element in band:
+            for p in element:
+                p.y += band_y[index]
+                bx0, by0, bx1, by1 = _size(p.design, p.flip)
+                p.box = (p.x + bx0, p.y + by0, p.x + bx1, p.y + by1)
+                if p.x % step or p.y % step:
+                    raise FloorplanError(f"{p.name} placed off the grid")
+                design.place(as_cell(p.design, p.name, "MY" if p.flip else "R0"), grid, [p.x // step, p.y // step])
+
+    # exits for real, and the tracks' heights
+    exits = _band_exits(bands, router)
+
+    bridge_y = {}
+    for g in range(len(bands) + 1):
+        base = 0 if g == 0 else band_y[g - 1] + band_heights[g - 1]
+        (up_tracks, n_up), (down_tracks, n_down) = gaps[g]
+        first = base + TRACK_MARGIN + lift[g]
+        if g == 0:
+            for k, net in enumerate(bridged):
+                bridge_y[net] = first + k * PITCH
+            first += len(bridged) * PITCH
+        if g > 0:
+            for ex in exits[g - 1]:
+                if ex.kind == "up":
+                    ex.track = first + up_tracks[(ex.net, ex.x)] * PITCH
+        if g < len(bands):
+            for ex in exits[g]:
+                if ex.kind == "down":
+                    ex.track = first + (n_up + down_tracks[(ex.net, ex.x)]) * PITCH
+
+    # channels: partner nets at mirrored slots, then the rest outwards
+    core = [p.box for p in places.values()]
+    core_x0 = min(b[0] for b in core) - TRACK_MARGIN
+    core_x1 = max(b[2] for b in core) + TRACK_MARGIN
+    edge = max(-core_x0, core_x1)
+    slots = {"left": [], "right": []}
+    for net in sorted(channel_nets["left"]):
+        mate = router.partners.get(net, net)
+        if mate in channel_nets["right"]:
+            slots["left"].append(net)
+            slots["right"].append(mate)
+    for side in ("left", "right"):
+        slots[side] += sorted(channel_nets[side] - set(slots[side]))
+    trunk_x = {}
+    for side, sign in (("left", -1), ("right", 1)):
+        for k, net in enumerate(slots[side]):
+            trunk_x[(net, side)] = sign * R.snap_up(edge + k * PITCH + MET3_PAD // 2)
+
+    # runs from each exit to its trunk
+    heights = {}
+    all_exits = [ex for band in exits for ex in band]
+    # a vertical exit and its mirror image leave from pins at unequal heights where a cell puts the two nets'
+    # tracks one above the other; both then run their met3 from the track to the farther pin
+    vertical = {(ex.net, ex.x): ex for ex in all_exits if ex.kind in ("up", "down")}
+    for ex in all_exits:
+        tx = trunk_x[(ex.net, ex.channel)]
+        if ex.kind in ("left", "right"):
+            y_run = ex.y
+            router.rect("met2", (min(tx, ex.x), y_run - ex.half, max(tx, ex.x), y_run + ex.half), ex.net)
+        else:
+            y_run = ex.track
+            mate = vertical.get((router.partners.get(ex.net), -ex.x)) if ex.net in router.partners else None
+            ys = [ex.y] + ([mate.y] if mate is not None and mate.track == ex.track else [])
+            far = max(ys) if ex.kind == "down" else min(ys)
+            router.rect("met3", (ex.x - MET3_PAD // 2, min(far, y_run), ex.x + MET3_PAD // 2, max(far, y_run)),
+                        ex.net)
+            router.via2(ex.x, y_run, ex.net)
+            router.rect("met2", (min(tx, ex.x), y_run - TRACK_WIDTH // 2, max(tx, ex.x), y_run + TRACK_WIDTH // 2),
+                        ex.net)
+        router.via2(tx, y_run, ex.net)
+        heights.setdefault((ex.net, ex.channel), []).append(y_run)
+    for net, y_b in bridge_y.items():
+        xl, xr = trunk_x[(net, "left")], trunk_x[(net, "right")]
+        router.rect("met2", (xl, y_b - TRACK_WIDTH // 2, xr, y_b + TRACK_WIDTH // 2), net)
+        for side, x in (("left", xl), ("right", xr)):
+            router.via2(x, y_b, net)
+            heights[(net, side)].append(y_b)
+
+    # trunks; a partner's trunk spans the heights of both
+    trunks = {}
+    for (net, side), ys in heights.items():
+        mate_side = "right" if side == "left" else "left"
+        mate = (router.partners.get(net, net), mate_side)
+        span = ys + (heights.get(mate, []) if net in router.partners else [])
+        y0, y1 = min(span), max(span)
+        if y1 - y0 < M3_LONG:
+            y1 = y0 + M3_LONG
+        x = trunk_x[(net, side)]
+        router.rect("met3", (x - MET3_PAD // 2, y0 - MET3_PAD // 2, x + MET3_PAD // 2, y1 + MET3_PAD // 2), net)
+        trunks[(net, side)] = (x, y0 - MET3_PAD // 2, y1 + MET3_PAD // 2)
+    router.check_shorts()
+
+    # PORTS labelled on their trunks, the left one where a net has two
+    for net in ports:
+        found = [trunks[(net, side)] for side in ("left", "right") if (net, side) in trunks]
+        if not found:
+            raise FloorplanError(f"port {net} reaches no channel")
+        x, y0, y1 = found[0]
+        design.append(Pin(xy=[[x - MET3_PAD // 2, y0], [x + MET3_PAD // 2, y1]], layer=["met3", "pin"],
+                          netname=net, name=net))
+    return Layout(design=design, wiring={n: router.wiring[n] for n in sorted(router.wiring)}, places=places,
+                  trunks=trunks)

@@ -1,0 +1,123 @@
+import pytest
+
+from saktile.blocks import amplifier_layout
+from saktile.blocks.floorplan import PITCH, FloorplanError, Place, Router, _spread, mirrored, subcell_layout
+from saktile.primitives.array import unit_array
+from saktile.tech import rules as R
+
+
+# MIRRORED EXITS
+
+def test_a_mirror_image_swaps_sides_ends_and_channels_and_keeps_vertical_exits():
+    exits = {"d": "left", "g": "right", "s": "up@left", "b": "down@right>left", "x": "up>right", "y": "down"}
+    assert mirrored(exits) == {"d": "right", "g": "left", "s": "up@right", "b": "down@left>right", "x": "up>left",
+                               "y": "down"}
+    assert mirrored(mirrored(exits)) == exits
+
+
+# SPREAD OF VERTICAL EXITS FROM HEADS
+
+@pytest.mark.parametrize("xs", [[0, 100], [100, 0]])
+def test_heads_closer_than_a_pitch_move_apart_about_their_middle_in_either_order(xs):
+    spread = _spread(xs)
+    assert abs(spread[0] - spread[1]) == PITCH
+    assert (spread[0] < spread[1]) == (xs[0] < xs[1])
+    # the middle stays within a grid step of the heads' middle
+    assert abs((spread[0] + spread[1]) / 2 - 50) <= R.GRID.value
+
+
+def test_heads_a_pitch_apart_or_more_stay_where_they_are():
+    assert _spread([0, PITCH, 5 * PITCH]) == {0: 0, 1: PITCH, 2: 5 * PITCH}
+
+
+# SHORT CHECK OF THE ROUTING
+
+def router_with(*shapes):
+    router = Router("probe", [])
+    for layer, box, net in shapes:
+        router.rect(layer, box, net)
+    return router
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("layer, space", [("met2", R.M2_SPACE.value), ("met3", R.M3_SPACE.value)])
+def test_routing_of_two_nets_at_the_layers_space_passes_and_just_closer_fails(order, layer, space):
+    a = (layer, (0, 0, 1000, 300), "a")
+    at_space = (layer, (0, 300 + space, 1000, 600 + space), "b")
+    closer = (layer, (0, 300 + space - 5, 1000, 600 + space), "b")
+    router_with(*[a, at_space][::order]).check_shorts()
+    with pytest.raises(FloorplanError, match=f"{layer}: "):
+        router_with(*[a, closer][::order]).check_shorts()
+
+
+def test_routing_shapes_of_one_net_may_overlap_and_other_layers_may_cross():
+    router_with(("met2", (0, 0, 1000, 300), "a"), ("met2", (500, 0, 2000, 300), "a"),
+                ("met3", (0, 0, 300, 3000), "b")).check_shorts()
+
+
+# PLACEMENT RULES
+
+@pytest.fixture(scope="module")
+def unit():
+    return unit_array("n", 4, 1, 1, name="probe_unit")[0]
+
+
+def place(unit, name, exits, flip=False):
+    return Place(name=name, design=unit, nets={"d": f"{name}_d", "g": "g", "s": "s", "b": "b"}, exits=exits,
+                 flip=flip)
+
+
+ALL_LEFT = {"d": "left", "g": "left", "s": "left", "b": "left"}
+
+
+def test_a_mirrored_band_routes_its_partner_nets_alike(unit):
+    left = place(unit, "ml", ALL_LEFT)
+    right = place(unit, "mr", mirrored(ALL_LEFT), flip=True)
+    layout = subcell_layout("probe", [[[left], [right]]], partners=[("ml_d", "mr_d")], ports=["g"])
+    assert layout.wiring["ml_d"] == layout.wiring["mr_d"]
+    assert left.box[0] == -right.box[2] and left.box[2] == -right.box[0]
+
+
+@pytest.mark.parametrize("exits, message", [
+    ({"d": "right", "g": "left", "s": "left", "b": "left"}, "a right exit from an element with a neighbour"),
+    ({"d": "sideways", "g": "left", "s": "left", "b": "left"}, "is not left, right, up or down"),
+])
+def test_an_exit_that_would_cross_a_neighbour_or_is_unknown_is_refused(unit, exits, message):
+    bands = [[[place(unit, "ml", exits)], [place(unit, "mr", mirrored(ALL_LEFT), flip=True)]]]
+    with pytest.raises(FloorplanError, match=message):
+        subcell_layout("probe", bands)
+
+
+def test_an_up_exit_under_another_cell_is_refused(unit):
+    lower = place(unit, "lo", {"d": "up", "g": "left", "s": "left", "b": "left"})
+    upper = place(unit, "hi", ALL_LEFT)
+    with pytest.raises(FloorplanError, match="an up exit from a cell with another above"):
+        subcell_layout("probe", [[[lower, upper]]])
+
+
+def test_a_port_that_reaches_no_channel_is_refused(unit):
+    with pytest.raises(FloorplanError, match="port vocm reaches no channel"):
+        subcell_layout("probe", [[[place(unit, "m", ALL_LEFT)]]], ports=["vocm"])
+
+
+# FLOORPLAN ESTIMATE at one point, worked out from the rule in the function's comment
+
+def test_the_estimate_adds_channels_and_ring_as_the_plan_lays_out_the_sub_cells():
+    size = {"stage1": (100, 50), "cmfb1": (60, 20), "stage2_half": (40, 90), "cmfb2": (50, 30), "bias": (300, 40)}
+    reports = {c: {"width_um": w, "height_um": h, "area_um2": w * h, "device_area_um2": 1.0, "cells_um2": 1.0}
+               for c, (w, h) in size.items()}
+    e = amplifier_layout.estimate(reports)
+    channel = (15 * 0.63 + 2 * 1.0)         # 15 top-level nets at the 0.63 um pitch, 1 um margins: 11.45 um
+    assert e["channel_um"] == pytest.approx(channel)
+    # width: two halves, the widest centre cell and two channels (80 + 100 + 22.9 = 202.9) loses to bias's 300
+    assert e["width_um"] == pytest.approx(300 + 10)
+    # height: the centre column 50 + 20 + 30 + 2 channels = 122.9 beats a half's 90; then a channel and bias
+    assert e["height_um"] == pytest.approx(100 + 2 * channel + channel + 40 + 10)
+    assert e["subcells_um2"] == 5000 + 1200 + 2 * 3600 + 1500 + 12000
+
+
+def test_a_down_exit_that_names_its_channel_is_still_refused_over_another_cell(unit):
+    lower = place(unit, "lo", ALL_LEFT)
+    upper = place(unit, "hi", {"d": "down>right", "g": "left", "s": "left", "b": "left"})
+    with pytest.raises(FloorplanError, match="a down exit from a cell with another below"):
+        subcell_layout("probe", [[[lower, upper]]])
