@@ -367,7 +367,7 @@ The extracted figures are those of the clean-clone CI run at commit ecc5b77. The
 
 Cc is 2.5 pF, as the architecture asks, and Rz 2.0 kOhm. The common-mode sense is 300 kOhm a side, so a full 4 V differential swing draws 3.3 uA through it, and its 0.10 pF lead capacitor puts the zero at 5.2 MHz, with each output loaded by 5% of the bench's 2 pF. The sizing code (Sizing below) keeps the sense and its lead capacitor and sets Cc at 13 units and Rz at four strips of 5.175 um; the generators take any count and size, and these three cells stay as signed-off examples.
 
-The sense cell places its two capacitors below the ring, each with its pin strip under the tap it serves, and lands cm on met3 between them, 1.34 um from either capm (capm.11) and 1.2 um from either bottom plate (capm.2b). The outp and outn taps must therefore lie a capacitor's width and 3.16 um apart; a 7 um capacitor needs ten strips a side, and a narrower request is refused rather than drawn. The bottom plates are on outp and outn, so the high-impedance cm node carries only the top plates.
+The sense cell places its two capacitors below the ring as mirror images about the cm tap, each with its pin strip under the tap it serves and its plate reaching outwards, and lands cm on met3 straight under its own tap, between the two strips, at least 1.2 um from either (capm.2b) and more than 1.34 um from either capm (capm.11). The bottom plates are on outp and outn, so the high-impedance cm node carries only the top plates. The landing needs the outp and cm taps 1.89 um apart, four strips of 0.35 um a side, and a meander too narrow for it is refused rather than drawn. Until the sub-cells were drawn both capacitors reached right and cm ran across to a landing beside outn's strip, so outn drew more wiring than outp; the mirrored drawing costs 266 um2 more and extracts outp and outn equal to the last attofarad (``signoff extract`` of cm_sense_resistor, one run outside CI, on the build of this change).
 
 Bad input
 ---------
@@ -947,6 +947,104 @@ The first run of the benches found the stage 1 loop at 41.8 degrees at tt, under
 
 The fault cm2_tail_one_unit draws the stage 2 loop's tail as one unit cell. In one-off runs of a patched copy, the loop is starved: cmloop2 finds no loop gain above 1 at 1 Hz and fails, and the DC gain falls to 74.8, 66.9 and 70.0 dB at ss_cold_3v0, ss_hot_3v0 and tt, against the specification's 75. The fault's entry therefore names spec:dc_gain.
 
+Sub-cells
+---------
+
+saktile/blocks/amplifier_layout.py draws the five sub-cells of the plan's hierarchy from the same circuit description as netlists/amplifier.spice, and ``make`` writes netlists/NAME.spice for each: the amplifier's subcircuit of that name with the cells that it places, which tests/test_subcells.py holds equal, text for text, to the subcircuits of netlists/amplifier.spice. signoff/amplifier_parts.toml signs each sub-cell off alone (drc, lvs, pex, rebuilt and a balance bench on its extracted netlist), and ``make rings`` checks every group that the sub-cells place.
+
+The figures of this section are from the clean-clone CI run at commit @COMMIT@ unless a sentence names another run; its build writes them to build/report/NAME.area.json and build/report/floorplan.md.
+
+Floorplans
+~~~~~~~~~~
+
+saktile/blocks/floorplan.py places a sub-cell as bands stacked bottom to top, each band's elements side by side and centred on the sub-cell's axis, an element being a column of cells (library guide, Blocks). Cells stand 2 um apart, which keeps nwell.8 between separate thick-oxide wells. The bands, bottom to top:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sub-cell
+     - Bands, bottom to top (p side left, its mirror image right)
+     - Size (um)
+     - Area (um2)
+     - Its cells' boxes (um2)
+   * - stage1
+     - trimmed sinks; fixed sinks; NMOS cascode under PMOS cascode, the input pair on the axis, and their mirror images; branch sources with the tail on the axis
+     - @stage1_size@
+     - @stage1_area@
+     - @stage1_cells@
+   * - cmfb1
+     - mn_cm1_load, the replica on the axis, mn_cm1; each side's pair with the replica's source between; each side's tail
+     - @cmfb1_size@
+     - @cmfb1_area@
+     - @cmfb1_cells@
+   * - stage2_half
+     - one band: the output NMOS under its load (outer side), the Cc array, the Rz array (inner side, towards stage1)
+     - @stage2_half_size@
+     - @stage2_half_area@
+     - @stage2_half_cells@
+   * - cmfb2
+     - the sense resistor, its cm tap on the axis; the tail; the pair on the axis; mp_cm2_load and mp_cm2 as mirror images
+     - @cmfb2_size@
+     - @cmfb2_area@
+     - @cmfb2_cells@
+   * - bias
+     - one band: the NMOS of the reference and legs stacked on the left, r_su, r_ref, r_ncas and r_pcas, the PMOS stacked on the right
+     - @bias_size@
+     - @bias_area@
+     - @bias_cells@
+
+Every device is a ringed group with end dummies, the start-up's mp_su_inject included, which the first drawing of the description had in a plain row; it is now a one-unit array like the other members, so nothing of the block escapes the ring check. The long unit arrays are folded into rows (two for the cascodes, the reference pair and the stage 2 loop's tail, three for the tail, the branch sources and both sinks, four for the stage 2 load), so that each band stays near one width. r_su, the start-up's pull-down, is now drawn as 27 strips of 39.985 um in place of 14 of 78.01 um, the sizing code's longest strip for it cut from 80 to 40 um as for the other bias resistors; the sizing solves the length for the same 1.1 MOhm at tt, and the cell is 45 um tall in place of 84.
+
+Each stage2_half is drawn for the amplifier's left edge, with the output devices on the outer side and the Cc and Rz arrays between them and the port o1, which is labelled on the inner channel; the right half is the same cell placed as its mirror image. The Cc array is the sizing's 13 units of 10 um in four columns.
+
+Routing
+~~~~~~~
+
+Every port of every placed cell leaves on an exit: met2 along the pin's own height to the channel at the sub-cell's side, or met3 up or down to a met2 track in the gap above or below its band and then along the gap. Each of the two channels holds one met3 trunk for each net that reaches it, and a net with trunks on both sides is joined by a met2 bridge below the lowest band. So met2 runs across and met3 along, and no wire crosses another on its own layer. met4 carries one wire: the strap that takes each Cc array's top plate (xz) up past its bottom plate to a met3 landing 1.68 um above the plate, clear of capm.11. The supplies are met3 trunks like every other net inside the sub-cells; the plan's met4 straps and supply ring belong to the top cell. Every port is labelled on its met3 trunk.
+
+The nets of each differential pair of a sub-cell are routed as mirror images: inp and inn, foldp and foldn, pfoldp and pfoldn, o1p and o1n in stage1; o1p and o1n, and the two tails cm1tp and cm1tn in cmfb1; outp and outn, and the pair's drains cm2l and cm2 in cmfb2. stage2_half and bias hold no pair. tests/test_subcells.py holds the two nets of each pair to the same met2, met3 and met4 length and the same via counts, for the routing alone and with the wiring that the placed groups draw on their ports, exactly.
+
+After Magic's RC extraction (the balance benches of signoff/amplifier_parts.toml, which read every capacitor of each net and its pieces):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sub-cell
+     - Pair
+     - Capacitance (fF)
+     - Apart
+@BALANCE@
+
+Every pair of stage1 and cmfb1, and cm2l and cm2, lies within the plan's 1%; tests/test_subcells.py extracts stage1 itself with ``signoff extract`` and holds each of its pairs within 1% too. outp and outn in cmfb2 miss by @outp_outn@: their routing is equal, but the sense ring's exit to vss leaves from its top left corner, 1.1 um from outp's met3, and vss and nbias have trunks in the left channel only, outside outp's; no mirror image stands beside outn. Two causes were mended on the way: the sense cell's own asymmetry (5.6% on the first drawing; Passive arrays above) and the sense's cm run along the gap beside outn's run (now cms leaves downwards from the cm landing, and a net with trunks on both sides spans the same height on both). The row that reads this pair is a stretch row until cmfb2's floorplan gives vss a mirror image. The two nets carry about 10 fF each against 2 pF of load, so the difference is some parts in ten thousand of each output's load.
+
+o1p carries @o1_stage1@ fF in stage1, @o1_cmfb1@ fF in cmfb1 and o1 @o1_half@ fF in stage2_half (``signoff extract`` of each, run once on this build, outside CI), @o1_total@ fF of the plan's 100 fF budget for a first-stage output before the top cell joins them. The top cell's wires between these sub-cells must stay within the rest.
+
+Groups and rings
+~~~~~~~~~~~~~~~~
+
+Each sub-cell's entry in build/report/circuits.json lists the groups of every cell that it places, so ``make rings`` finds each one by its cell's name in the sub-cell's GDS: 31 groups in the five sub-cells, 39 with the primitives, all passing in the CI run. Every member of the five split groups is one of these cells and is checked as such, by name. A split group as a whole names its reference and its outputs, which lie in different sub-cells, so it is checked on the top cell, where all its members meet.
+
+Area
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Area (um2)
+   * - devices: gate area, MiM plates and resistor bodies of the six placed sub-cells
+     - @devices@
+   * - the cells that hold them, with their rings, dummies, wells and internal wiring
+     - @cells@
+   * - the sub-cells, with the 2 um between cells, the empty parts of bands, the gaps, channels and bridges
+     - @subcells@
+   * - the top cell as tiles with no gap: each sub-cell grown by an 11.45 um channel (15 nets at the 0.63 um pitch and 1 um margins) on one side and one end, and a 5 um ring
+     - @tiled@
+   * - the top cell in the plan's rows: the two stage2_half beside stage1, then cmfb1, cmfb2 and bias side by side, channels between, and the ring (@rows_size@ um)
+     - @rows@
+
+The estimate passes both the plan's 20,000 um2 and the specification's 30,000 um2. The area goes in three steps. The cells are twice the devices: every member has its own ring and a dummy at each end of each row, and each PMOS member its own well; a one-unit array of W = 4 um, L = 1 um is 39.5 um2 for 8 um2 of gate. The sub-cells are twice their cells again: the 2 um between cells, bands that are narrower than the widest band of their sub-cell (in stage1, the pair's band is 112 um wide and the other bands 86 to 94 um), the routing gaps and a channel on each side of every sub-cell, which the flat routing of this floorplan needs for every net. bias keeps 2,741 um2 of cells in 7,015 um2, because its four resistors stand 45 um tall beside devices of 6 um rows. The rows estimate adds what two rows of unequal sub-cells leave empty. The specification's area row is judged on the top cell, in the next layout issue, and is on signoff/pending until then.
+
 CI timing
 ---------
 
@@ -972,7 +1070,7 @@ One run of .ci/run on a clean clone of main at commit b49a713, with an empty HOM
 
 The simulations of both configurations take 1360 s, within the 30 minutes allotted to them on two cores. The amplifier's spec took 1003 s and its three faults 238 s. One run of each bench at tt, by itself on one core: ac 4 s, supply 4 s, startup 9 s, rejection 7 s, noise 6 s, swing 8 s, settling 11 s, offset 4 s, cmloop1 and cmloop2 about 6 s each. The startup, swing and settling transients were cut to a third or a quarter of their first time by longer steps (100 ns, 50 ns and 0.5 ns), each of which read the same figure at tt as the shorter step, and the faults rebuild the amplifier's netlist alone.
 
-Start-up bench, not built yet
------------------------------
+Start-up ratio
+--------------
 
-The specification's start-up row reads one figure, ``startup.ibias_ratio``, for two runs: a 10 us supply ramp, and a start from the zero-current state at full supply. The bench will print each run's ratio under its own name (``ibias_ratio_ramp``, ``ibias_ratio_zero``) and set ``ibias_ratio`` once, to whichever of the two lies farther from 1. Taking the lesser of the two, or printing the name twice, would let a ramp that ends at 1.25 pass beside a zero-state start at 1.00. The choice will be tested with one high and one low value in each run.
+The specification's start-up row reads one figure, ``startup.ibias_ratio``, for two runs: a 10 us supply ramp, and a start from the zero-current state at full supply. benches/amplifier/startup_ratio.py prints each run's ratio under its own name (``ibias_ratio_ramp``, ``ibias_ratio_zero``) and sets ``ibias_ratio`` once, to whichever of the two lies farther from 1, so that a ramp that ends at 1.25 cannot pass beside a zero-state start at 1.00. tests/test_startup_ratio.py holds the choice with either run high or low and with one high and the other low, in both orders.

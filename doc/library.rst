@@ -81,7 +81,7 @@ Every generator returns the laygo2 design, its part of the circuit description (
      - ``strips`` res_high_po strips of width w and body length l um side by side at 0.21 um, in series (a meander that turns at alternate ends, inner nodes ``x1`` up) or in parallel, between ``r0`` and ``r1`` on met1, with ``dummies`` strips at each end shorted to a p-tap ring ``b``, which is the strips' body
    * - sense_resistor
      - ``sense_resistor(w, l, strips, cap, dummies=1, name=None)``
-     - the output stage's common-mode sense: ``strips`` strips in series from ``outp`` to ``cm`` and as many from ``cm`` to ``outn``, one meander in a p-tap ring (``b``), with a cap x cap um MiM lead capacitor across each side below the ring, bottom plates on ``outp`` and ``outn`` and top plates on ``cm``; ``strips`` must be even, and the meander must be wide enough to seat both capacitors and the cm landing between them, or the call is refused
+     - the output stage's common-mode sense: ``strips`` strips in series from ``outp`` to ``cm`` and as many from ``cm`` to ``outn``, one meander in a p-tap ring (``b``), with a cap x cap um MiM lead capacitor across each side below the ring, the two mirror images about the cm tap with their plates reaching outwards, bottom plates on ``outp`` and ``outn`` and top plates joined on met4 through a landing under the cm tap; ``strips`` must be even, and the meander must be wide enough to seat the cm landing between the two capacitors' pin strips, or the call is refused
 
 The pair, mirror, cascode and unit array are matched groups. Each is its own GDS cell named after the group, sits in its own guard ring, and has dummies at both ends of every row, each dummy with its gate and both columns on the row's source. The area report of a group also gives the wiring of each net (met1 to met3 lengths and the count of each kind of contact), which is equal for the two sides of a pair. A pair's drain tracks each lie between two tracks of its source, its gate tracks between a source track and each other, and odd rows swap the two sides' tracks, so that the two sides' extracted capacitances agree within 0.3 % on pmos_pair_cc; the one-row nmos_pair_id agrees on its drains, but its gates are 0.65 % apart, because side A's units stand at both ends of the row (design notes, Balance of a pair's sides). A group whose rows the ring alone would leave beyond a tap's reach gets a tap bar across its ring between each two rows.
 

@@ -100,20 +100,25 @@ def test_a_port_that_reaches_no_channel_is_refused(unit):
         subcell_layout("probe", [[[place(unit, "m", ALL_LEFT)]]], ports=["vocm"])
 
 
-# FLOORPLAN ESTIMATE at one point, worked out from the rule in the function's comment
+# FLOORPLAN ESTIMATE at one point, worked out from the rule in the module's comment
 
 def test_the_estimate_adds_channels_and_ring_as_the_plan_lays_out_the_sub_cells():
     size = {"stage1": (100, 50), "cmfb1": (60, 20), "stage2_half": (40, 90), "cmfb2": (50, 30), "bias": (300, 40)}
-    reports = {c: {"width_um": w, "height_um": h, "area_um2": w * h, "device_area_um2": 1.0, "cells_um2": 1.0}
+    reports = {c: {"width_um": w, "height_um": h, "area_um2": w * h, "device_area_um2": 1.0, "cells_um2": 2.0}
                for c, (w, h) in size.items()}
     e = amplifier_layout.estimate(reports)
-    channel = (15 * 0.63 + 2 * 1.0)         # 15 top-level nets at the 0.63 um pitch, 1 um margins: 11.45 um
+    channel = 15 * 0.63 + 2 * 1.0           # 15 top-level nets at the 0.63 um pitch, 1 um margins: 11.45 um
     assert e["channel_um"] == pytest.approx(channel)
-    # width: two halves, the widest centre cell and two channels (80 + 100 + 22.9 = 202.9) loses to bias's 300
-    assert e["width_um"] == pytest.approx(300 + 10)
-    # height: the centre column 50 + 20 + 30 + 2 channels = 122.9 beats a half's 90; then a channel and bias
-    assert e["height_um"] == pytest.approx(100 + 2 * channel + channel + 40 + 10)
-    assert e["subcells_um2"] == 5000 + 1200 + 2 * 3600 + 1500 + 12000
+    # rows: halves and stage1, 180 um and two channels, 90 high; then 60 + 50 + 300 and two channels, 40 high;
+    # the second row is the wider
+    assert e["width_um"] == pytest.approx(410 + 2 * channel + 10)
+    assert e["height_um"] == pytest.approx(90 + 40 + channel + 10)
+    assert e["area_um2"] == round(e["width_um"] * e["height_um"])
+    tiles = sum((w + channel) * (h + channel) for w, h in
+                [size["stage2_half"]] * 2 + [size[c] for c in ("stage1", "cmfb1", "cmfb2", "bias")])
+    assert e["tiled_um2"] == round((tiles ** 0.5 + 10) ** 2)
+    assert e["subcells_um2"] == 2 * 3600 + 5000 + 1200 + 1500 + 12000
+    assert e["cells_um2"] == 12 and e["device_area_um2"] == 6
 
 
 def test_a_down_exit_that_names_its_channel_is_still_refused_over_another_cell(unit):

@@ -95,7 +95,7 @@ def mirrored(exits):
     for port, way in exits.items():
         way, _, channel = way.partition(">")
         kind, _, end = way.partition("@")
-        out[port] = (swap.get(kind, kind) + (f"@{swap[end]}" if end else "") +
+        out[port] = (swap.get(kind, kind) + (f"@{swap.get(end, end)}" if end else "") +
                      (f">{swap[channel]}" if channel else ""))
     return out
 
@@ -281,12 +281,17 @@ def _exits_of(place, router, axis):
                 start = x0 if kind == "left" else x1
                 found.append(Exit(net, f"{place.name}.{port}", kind, start, yc, half=(y1 - y0) // 2))
             elif is_bar:
-                # via1 in the bar's outer corner, its met1 pad grown downwards out of the ring
-                bar = bars[1]
-                xv = x0 + 300 if kind == "left" else x1 - 300
-                xv = R.snap_down(xv)
-                yv = bar[1] - R.M1_VIA_ENCL.value - VIA // 2
-                pad = (xv - M1_PAD[0] // 2, yv - M1_PAD[1] // 2, xv + M1_PAD[0] // 2, bar[1])
+                # via1 in the corner of the ring's bottom bar, or of its top bar for 'left@top' or 'right@top', its
+                # met1 pad grown outwards out of the ring
+                xv = R.snap_down(x0 + 300 if kind == "left" else x1 - 300)
+                if end == "top":
+                    bar = bars[2]
+                    yv = bar[0] + R.M1_VIA_ENCL.value + VIA // 2
+                    pad = (xv - M1_PAD[0] // 2, bar[0], xv + M1_PAD[0] // 2, yv + M1_PAD[1] // 2)
+                else:
+                    bar = bars[1]
+                    yv = bar[1] - R.M1_VIA_ENCL.value - VIA // 2
+                    pad = (xv - M1_PAD[0] // 2, yv - M1_PAD[1] // 2, xv + M1_PAD[0] // 2, bar[1])
                 router.via1(xv, yv, net, pad)
                 found.append(Exit(net, f"{place.name}.{port}", kind, xv, yv))
             elif layer == "met1":
@@ -344,15 +349,18 @@ def _exits_of(place, router, axis):
                                      yv + VIA2_PAD // 2), net)
             router.via2(xv, yv, net)
         elif layer == "met2" and x1 - x0 < 2 * VIA2_REACH + 200:
-            # a pin too short for a via2 (a tap's landing): the via2 goes at the far end of the cell's met2 line
-            # through the pin
+            # a pin too short for a via2 (a tap's landing): the exit leaves from the far end of the cell's met2 line
+            # through the pin, through a new via2, or straight on from the cell's own met3 where the line ends on
+            # one (the sense resistor's cm landing)
             xv = R.snap_down((x0 + x1) / 2)
             own = [b for b in _cell_shapes(place, ("met2",)) if b[0] <= xv <= b[2] and b[1] <= y1 and b[3] >= y0]
-            if kind == "up":
-                yv = max(b[3] for b in own) - VIA2_REACH
+            end = max(b[3] for b in own) if kind == "up" else min(b[1] for b in own)
+            landing = [b for b in _cell_shapes(place, ("met3",)) if b[0] <= xv <= b[2] and b[1] <= end <= b[3]]
+            if landing:
+                yv = max(b[3] for b in landing) if kind == "up" else min(b[1] for b in landing)
             else:
-                yv = min(b[1] for b in own) + VIA2_REACH
-            router.via2(xv, yv, net, tall=True)
+                yv = end - VIA2_REACH if kind == "up" else end + VIA2_REACH
+                router.via2(xv, yv, net, tall=True)
         elif layer == "met2":
             try:
                 xv = _vertical_x((x0, x1), end, taken, blocked, axis)
@@ -567,12 +575,13 @@ def subcell_layout(name, bands, partners=(), ports=()):
             router.via2(x, y_b, net)
             heights[(net, side)].append(y_b)
 
-    # trunks; a partner's trunk spans the heights of both
+    # trunks; a partner's trunk spans the heights of both, and so do a bridged net's two trunks, so that the
+    # channels stay mirror images wherever the nets allow
     trunks = {}
     for (net, side), ys in heights.items():
         mate_side = "right" if side == "left" else "left"
         mate = (router.partners.get(net, net), mate_side)
-        span = ys + (heights.get(mate, []) if net in router.partners else [])
+        span = ys + heights.get(mate, [])
         y0, y1 = min(span), max(span)
         if y1 - y0 < M3_LONG:
             y1 = y0 + M3_LONG

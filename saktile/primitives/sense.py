@@ -13,8 +13,8 @@ from saktile.tech.templates import TRACK_WIDTH, ParameterError, add_rect, check_
 
 PORTS = ["outp", "outn", "cm", "b"]
 CAP_SPACE = 500          # from the ring's outer edge down to the lead capacitors' plates
-# The cm landing between the two capacitors keeps its met3 1.34 um from either capm (capm.11) and 1.2 um
-# from either bottom plate (capm.2b), and the plates keep 1.2 um between them.
+# The cm landing on the axis between the two capacitors' pin strips keeps its met3 1.34 um from either capm
+# (capm.11) and 1.2 um from either bottom plate (capm.2b).
 LANDING = R.VIA3.value + 2 * R.M3_VIA3_ENCL_END.value
 
 
@@ -27,8 +27,10 @@ def sense_resistor(w, l, strips, cap, dummies=1, name=None, kit=templates.KIT):
     res_high_po strips of w x l um in series, with a cap x cap um MiM lead capacitor across each.
 
     The strips form one meander from outp to outn inside a p-tap ring (b), with cm at its middle, and all three
-    taps on the bottom heads. The two MiM units sit below the ring, their bottom plates on outp and outn and
-    their top plates joined on cm, so that the high-impedance cm node carries no bottom-plate capacitance.
+    taps on the bottom heads. The two MiM units sit below the ring as mirror images about the cm tap, each with its
+    pin strip under its own tap and its plate reaching outwards, their bottom plates on outp and outn and their top
+    plates joined on cm through a landing straight under the cm tap, so that the high-impedance cm node carries no
+    bottom-plate capacitance and outp and outn see the same wiring.
     """
     templates.check_kit(kit)
     check_name(name)
@@ -52,7 +54,8 @@ def sense_resistor(w, l, strips, cap, dummies=1, name=None, kit=templates.KIT):
     def via(kind, x, y, tag):
         design.place(templates.via_template(kind).generate(name=f"{kind}_{tag}"), grid, [x // step, y // step])
 
-    # LEAD CAPACITORS below the ring, each placed so that its bottom plate's pin strip lies under its tap
+    # LEAD CAPACITORS below the ring, each placed so that its bottom plate's pin strip lies under its tap: outn's as
+    # drawn, its plate reaching right, and outp's as its mirror image (MY), its plate reaching left
     pads = {net: boxes[net][0] for net in ("outp", "cm", "outn")}
     tap_x = {net: R.snap_down((b[0] + b[2]) / 2) for net, b in pads.items()}
     tap_y = R.snap_down((pads["outp"][1] + pads["outp"][3]) / 2)
@@ -60,46 +63,41 @@ def sense_resistor(w, l, strips, cap, dummies=1, name=None, kit=templates.KIT):
     margin = R.M3_CAPM_ENCL.value
     ring_bottom = bbox(design)[1]
     cap_y = ring_bottom - CAP_SPACE - margin - cap_nm
-    origin = {}
-    for net in ("outp", "outn"):
-        # the strip spans [x - margin - STRIP, x - margin] about the capm's left edge x
-        x = tap_x[net] + margin + STRIP // 2
-        origin[net] = R.snap_down(x)
-        design.place(as_cell(cap_design, f"lead_{net}", reference=False), grid, [origin[net] // step, cap_y // step])
-    # the cm landing sits 1.34 um right of the outp capacitor's capm; left of it lies the outn capacitor's strip
-    land_x0 = origin["outp"] + cap_nm + R.CAPM_M3_SPACE.value
-    land_x1 = land_x0 + LANDING
-    strip_n = origin["outn"] - margin - STRIP
-    if land_x1 + R.M3_SPACE.value > strip_n or land_x1 + R.CAPM_M3_SPACE.value > origin["outn"]:
-        raise ParameterError(f"no room for the cm landing between the lead capacitors, {(strip_n - land_x0) / 1000:g} um "
-                             f"apart: draw more strips a side or a smaller cap")
+    # in the capacitor's own frame the strip spans [-margin - STRIP, -margin]; its centre goes under the tap
+    origin = {"outn": tap_x["outn"] + margin + STRIP // 2, "outp": tap_x["outp"] - margin - STRIP // 2}
+    for net, transform in (("outp", "MY"), ("outn", "R0")):
+        design.place(as_cell(cap_design, f"lead_{net}", transform, reference=False), grid,
+                     [origin[net] // step, cap_y // step])
+    # the cm landing sits on the cm tap, between the two strips
+    land_x = tap_x["cm"]
+    land_x0, land_x1 = land_x - LANDING // 2, land_x + LANDING // 2
+    strip_p, strip_n = tap_x["outp"] + STRIP // 2, tap_x["outn"] - STRIP // 2
+    if land_x0 - strip_p < R.CAPM_PLATE_SPACE.value or strip_n - land_x1 < R.CAPM_PLATE_SPACE.value:
+        raise ParameterError(f"no room for the cm landing between the lead capacitors' strips, "
+                             f"{(strip_n - strip_p) / 1000:g} um apart: draw more strips a side")
 
-    # TAPS: via1 from each bottom head to a met2 line that runs down past the ring
+    # TAPS: via1 from each bottom head to a met2 line that runs down past the ring; outp and outn land on their
+    # capacitors' pin strips, cm on its landing at the height of the capacitors' pads
     half = TRACK_WIDTH // 2
     route_y = ring_bottom - CAP_SPACE // 2
     strip_y = cap_y + cap_nm - 1000
+    land_y = cap_y + templates.mim_plan(cap, cap)["centre"][1]
     for net in ("outp", "cm", "outn"):
         x = tap_x[net]
         via("via1", x, tap_y, net)
-        low = route_y if net == "cm" else strip_y
+        low = land_y if net == "cm" else strip_y
         add_rect(design, "met2", (x - half, low - half, x + half, tap_y + half), f"{net}_down")
-    # outp and outn land on their capacitors' pin strips
     for net in ("outp", "outn"):
         via("via2", tap_x[net], strip_y, net)
-    # cm runs across to the landing between the capacitors, at the height of their pads, and up to the met4
-    # strap that joins both top plates
-    land_x = R.snap_down((land_x0 + land_x1) / 2)
-    land_y = cap_y + templates.mim_plan(cap, cap)["centre"][1]
-    add_rect(design, "met2", (tap_x["cm"] - half, route_y - half, land_x + half, route_y + half), "cm_across")
-    add_rect(design, "met2", (land_x - half, land_y - half, land_x + half, route_y + half), "cm_to_landing")
     # a quarter more than met3.6's least area, which Magic reckons less exactly than KLayout
     half_tall = R.snap_up(1.25 * R.M3_AREA.value / LANDING / 2)
     add_rect(design, "met3", (land_x0, land_y - half_tall, land_x1, land_y + half_tall), "cm_landing")
     via("via2", land_x, land_y, "cm")
     via("via3", land_x, land_y, "cm")
+    # met4 from one top plate's pad through the landing to the other's
+    pad_x = templates.mim_plan(cap, cap)["centre"][0]
     top = R.M4_WIDTH.value // 2
-    add_rect(design, "met4", (origin["outp"] + cap_nm // 2, land_y - top, origin["outn"] + cap_nm // 2, land_y + top),
-             "cm_tops")
+    add_rect(design, "met4", (origin["outp"] - pad_x, land_y - top, origin["outn"] + pad_x, land_y + top), "cm_tops")
 
     for net in ("outp", "cm", "outn"):
         x = tap_x[net]

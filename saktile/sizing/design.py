@@ -168,7 +168,7 @@ def size(choices=None):
     # follower's gate rather than pulling pbias down, because a device that pulls pbias down can hold the follower
     # in triode with rtop too low to switch it off again: ngspice found that state at fs, -40 C, 3.6 V.
     strips["r_su"] = strips_for(vdd / c["i_startup_ua"] * 1e6, passives, c["strip_w_um"], "series",
-                                "start-up pull-down, su to vss", longest=80)
+                                "start-up pull-down, su to vss", longest=40)
     mos["mp_su_inject"] = Mos("p", c["l_startup_um"], 1, "start-up: lifts refd while su is low", "su")
     sense_units = math.ceil(c["startup_sense_ratio"] * c["i_startup_ua"] / unit)
     mos["mp_su_sense"] = Mos("p", c["l_pbias_um"], sense_units, "start-up: holds su high once pbias is down", "pbias")
