@@ -367,7 +367,7 @@ The extracted figures are those of the clean-clone CI run at commit ecc5b77. The
 
 Cc is 2.5 pF, as the architecture asks, and Rz 2.0 kOhm. The common-mode sense is 300 kOhm a side, so a full 4 V differential swing draws 3.3 uA through it, and its 0.10 pF lead capacitor puts the zero at 5.2 MHz, with each output loaded by 5% of the bench's 2 pF. The sizing code (Sizing below) keeps the sense and its lead capacitor and sets Cc at 13 units and Rz at four strips of 5.175 um; the generators take any count and size, and these three cells stay as signed-off examples.
 
-The sense cell places its two capacitors below the ring as mirror images about the cm tap, each with its pin strip under the tap it serves and its plate reaching outwards, and lands cm on met3 straight under its own tap, between the two strips, at least 1.2 um from either (capm.2b) and more than 1.34 um from either capm (capm.11). The bottom plates are on outp and outn, so the high-impedance cm node carries only the top plates. The landing needs the outp and cm taps 1.89 um apart, four strips of 0.35 um a side, and a meander too narrow for it is refused rather than drawn. Until the sub-cells were drawn both capacitors reached right and cm ran across to a landing beside outn's strip, so outn drew more wiring than outp; the mirrored drawing costs 266 um2 more and extracts outp and outn equal to the last attofarad (``signoff extract`` of cm_sense_resistor, one run outside CI, on the build of this change).
+The sense cell places its two capacitors below the ring as mirror images about the cm tap, each with its pin strip under the tap it serves and its plate reaching outwards, and lands cm on met3 straight under its own tap, between the two strips, at least 1.2 um from either (capm.2b) and more than 1.34 um from either capm (capm.11). The bottom plates are on outp and outn, so the high-impedance cm node carries only the top plates. The landing needs the outp and cm taps 1.89 um apart, four strips of 0.35 um a side, and a meander too narrow for it is refused rather than drawn. Until the sub-cells were drawn both capacitors reached right and cm ran across to a landing beside outn's strip; the mirrored drawing costs 266 um2 more and extracts outp and outn equal to the last attofarad (``signoff extract`` of cm_sense_resistor, one run outside CI, on the build of this change).
 
 Bad input
 ---------
@@ -1015,7 +1015,7 @@ After Magic's RC extraction (the balance benches of signoff/amplifier_parts.toml
      - Apart
 @BALANCE@
 
-Every pair of stage1 and cmfb1, and cm2l and cm2, lies within the plan's 1%; tests/test_subcells.py extracts stage1 itself with ``signoff extract`` and holds each of its pairs within 1% too. outp and outn in cmfb2 miss by @outp_outn@: their routing is equal, but the sense ring's exit to vss leaves from its top left corner, 1.1 um from outp's met3, and vss and nbias have trunks in the left channel only, outside outp's; no mirror image stands beside outn. Two causes were mended on the way: the sense cell's own asymmetry (5.6% on the first drawing; Passive arrays above) and the sense's cm run along the gap beside outn's run (now cms leaves downwards from the cm landing, and a net with trunks on both sides spans the same height on both). The row that reads this pair is a stretch row until cmfb2's floorplan gives vss a mirror image. The two nets carry about 10 fF each against 2 pF of load, so the difference is some parts in ten thousand of each output's load.
+Every pair lies within the plan's 1%, and tests/test_subcells.py extracts stage1 itself with ``signoff extract`` and holds each of its pairs within 1% too. outp and outn took three mends to get there, each found by extracting cmfb2 and reading which net each one's capacitance went to (one-off runs outside CI). The first drawing read 5.6%. Mirroring the sense cell's lead capacitors left it at 5.55%. The sense's cm line ran along the gap beside outn's run, which was the largest part: with cms leaving downwards from its landing, 2.9%. The rest was vss, whose ring exit left from the sense's bottom corner and whose trunks stood in the left channel only: with the exit at the top corner and a bridged net's two trunks of one height, 1.4%; with the stage 2 loop's tail and pair tying their rings to the right channel, so that vss has a trunk beside outn's as well as outp's, 0.1%.
 
 o1p carries @o1_stage1@ fF in stage1, @o1_cmfb1@ fF in cmfb1 and o1 @o1_half@ fF in stage2_half (``signoff extract`` of each, run once on this build, outside CI), @o1_total@ fF of the plan's 100 fF budget for a first-stage output before the top cell joins them. The top cell's wires between these sub-cells must stay within the rest.
 

@@ -60,9 +60,10 @@ def _floorplans():
 
     cmfb2 = [
         [[("sense", {"outp": "up", "cm": "down", "outn": "up", "b": "left@top"}, False)]],
-        [[("mncm2tail", {"d": "up", "g": "left", "s": "left", "b": "left"}, False)]],
+        # vss leaves on both sides, so that each of outp's and outn's trunks has a vss trunk beside it
+        [[("mncm2tail", {"d": "up", "g": "left", "s": "left", "b": "right"}, False)]],
         [[("mncm2pair", {"da": "up@left", "db": "up@right", "ga": "down@left", "gb": "down@right",
-                         "s": "down@right", "b": "left"}, False)]],
+                         "s": "down@right", "b": "right"}, False)]],
         [[("mpcm2load", LEFT_DIODE, False)], [("mpcm2", mirrored(LEFT_DIODE), True)]],
     ]
 
