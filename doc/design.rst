@@ -361,9 +361,9 @@ Cells
    * - cm_sense_resistor
      - ten 0.35 x 29.185 um strips a side in series, 7 um MiM unit across each side
      - 10 x (0.96 kOhm + 83.4 squares x 348 Ohm) = 300.0 kOhm; 102.2 fF
-     - 300.0 kOhm; 101.6 and 101.7 fF (-0.5%)
+     - 300.0 kOhm; 101.5 fF a side (-0.6%)
 
-The extracted figures are those of the clean-clone CI run at commit ecc5b77. The strips' values agree so closely because Magic extracts the drawn count and length and the bench simulates the same model. What they leave out is the met1 of the heads and joins: the passive cells are extracted with capacitance only, since Magic's resistance extraction can fail on cells with no MOS, and a few ohms of met1 are below the figures' resolution. The capacitor bench reads the current that the bottom plate takes, and the lead capacitor the current that reaches cm, so neither counts what the plates and strips couple to the substrate.
+The extracted figures are those of the clean-clone CI run at commit ecc5b77, and the sense resistor's those of the run at commit 0d71294, after its lead capacitors were redrawn as mirror images (they read 101.6 and 101.7 fF before). The strips' values agree so closely because Magic extracts the drawn count and length and the bench simulates the same model. What they leave out is the met1 of the heads and joins: the passive cells are extracted with capacitance only, since Magic's resistance extraction can fail on cells with no MOS, and a few ohms of met1 are below the figures' resolution. The capacitor bench reads the current that the bottom plate takes, and the lead capacitor the current that reaches cm, so neither counts what the plates and strips couple to the substrate.
 
 Cc is 2.5 pF, as the architecture asks, and Rz 2.0 kOhm. The common-mode sense is 300 kOhm a side, so a full 4 V differential swing draws 3.3 uA through it, and its 0.10 pF lead capacitor puts the zero at 5.2 MHz, with each output loaded by 5% of the bench's 2 pF. The sizing code (Sizing below) keeps the sense and its lead capacitor and sets Cc at 13 units and Rz at four strips of 5.175 um; the generators take any count and size, and these three cells stay as signed-off examples.
 
@@ -680,12 +680,10 @@ The first netlist held o1 20 mV below vrep at tt, and stage 2 ran 21% under its 
 Figures at the 21 corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every row of the specification on the schematic, from the clean-clone CI run at commit b49a713 (``signoff run signoff/amplifier.toml``, whose run folders under build/signoff/amplifier/spec hold each figure). Every binding row is met at every corner, and each stays on signoff/pending only because the amplifier has no layout yet.
+Every row of the specification on the schematic, from the clean-clone CI run at commit 0d71294 (``signoff run signoff/amplifier.toml``, whose run folders under build/signoff/amplifier/spec hold each figure). Every binding row is met at every corner, and each stays on signoff/pending only because the amplifier has no layout yet.
 
 .. list-table::
    :header-rows: 1
-
-The stretch rows at the same corners. CMRR and PSRR of the symmetric schematic are numerical residue; the mismatch rows below carry them.
 
    * - Corner
      - DC gain (dB)
@@ -698,23 +696,23 @@ The stretch rows at the same corners. CMRR and PSRR of the symmetric schematic a
    * - tt
      - 120.7
      - 54.3
-     - 74.3
+     - 74.1
      - 61.7
      - 66.0
      - 0.584
      - 1.000
    * - tt_cold_3v0
      - 125.2
-     - 102.3
-     - 76.1
+     - 102.2
+     - 75.9
      - 63.9
      - 67.2
      - 0.662
      - 1.000
    * - tt_cold_3v6
      - 126.9
-     - 104.5
-     - 74.8
+     - 104.4
+     - 74.7
      - 63.5
      - 67.2
      - 0.661
@@ -722,7 +720,7 @@ The stretch rows at the same corners. CMRR and PSRR of the symmetric schematic a
    * - tt_hot_3v0
      - 114.7
      - 36.9
-     - 66.9
+     - 66.8
      - 61.0
      - 66.3
      - 0.513
@@ -730,23 +728,23 @@ The stretch rows at the same corners. CMRR and PSRR of the symmetric schematic a
    * - tt_hot_3v6
      - 115.9
      - 37.7
-     - 66.3
+     - 66.2
      - 60.2
      - 65.7
      - 0.515
      - 1.000
    * - ss_cold_3v0
      - 122.2
-     - 102.4
-     - 76.4
+     - 102.3
+     - 76.2
      - 63.0
      - 66.7
      - 0.694
      - 1.000
    * - ss_cold_3v6
      - 123.0
-     - 101.9
-     - 74.9
+     - 101.8
+     - 74.8
      - 62.0
      - 66.4
      - 0.685
@@ -754,7 +752,7 @@ The stretch rows at the same corners. CMRR and PSRR of the symmetric schematic a
    * - ss_hot_3v0
      - 112.7
      - 38.7
-     - 66.4
+     - 66.3
      - 60.0
      - 65.6
      - 0.547
@@ -762,23 +760,23 @@ The stretch rows at the same corners. CMRR and PSRR of the symmetric schematic a
    * - ss_hot_3v6
      - 113.0
      - 39.6
-     - 64.4
-     - 58.3
+     - 64.3
+     - 58.2
      - 64.4
      - 0.544
      - 1.000
    * - ff_cold_3v0
      - 125.1
-     - 96.9
-     - 76.4
+     - 96.8
+     - 76.3
      - 63.8
-     - 67.4
+     - 67.5
      - 0.617
      - 1.000
    * - ff_cold_3v6
      - 126.6
-     - 99.0
-     - 75.2
+     - 98.9
+     - 75.1
      - 63.2
      - 67.1
      - 0.617
@@ -786,7 +784,7 @@ The stretch rows at the same corners. CMRR and PSRR of the symmetric schematic a
    * - ff_hot_3v0
      - 114.0
      - 34.4
-     - 66.6
+     - 66.5
      - 60.8
      - 66.5
      - 0.474
@@ -794,7 +792,7 @@ The stretch rows at the same corners. CMRR and PSRR of the symmetric schematic a
    * - ff_hot_3v6
      - 115.1
      - 35.2
-     - 65.9
+     - 65.8
      - 59.9
      - 65.9
      - 0.476
@@ -802,23 +800,23 @@ The stretch rows at the same corners. CMRR and PSRR of the symmetric schematic a
    * - sf_cold_3v0
      - 124.4
      - 85.9
-     - 78.6
-     - 63.5
+     - 78.5
+     - 63.4
      - 67.2
      - 0.610
      - 1.000
    * - sf_cold_3v6
      - 125.8
-     - 88.0
-     - 77.5
-     - 62.8
+     - 87.9
+     - 77.3
+     - 62.7
      - 66.8
      - 0.610
      - 1.000
    * - sf_hot_3v0
      - 112.4
      - 32.9
-     - 64.8
+     - 64.7
      - 60.5
      - 66.6
      - 0.465
@@ -826,23 +824,23 @@ The stretch rows at the same corners. CMRR and PSRR of the symmetric schematic a
    * - sf_hot_3v6
      - 113.5
      - 33.6
-     - 64.1
+     - 64.0
      - 59.6
      - 65.9
      - 0.467
      - 1.000
    * - fs_cold_3v0
      - 125.6
-     - 121.2
-     - 71.8
+     - 121.0
+     - 71.7
      - 64.0
      - 66.8
      - 0.714
      - 1.000
    * - fs_cold_3v6
      - 127.6
-     - 123.2
-     - 70.7
+     - 123.0
+     - 70.5
      - 64.2
      - 67.6
      - 0.713
@@ -850,7 +848,7 @@ The stretch rows at the same corners. CMRR and PSRR of the symmetric schematic a
    * - fs_hot_3v0
      - 116.3
      - 41.1
-     - 68.9
+     - 68.8
      - 61.4
      - 65.9
      - 0.562
@@ -858,13 +856,153 @@ The stretch rows at the same corners. CMRR and PSRR of the symmetric schematic a
    * - fs_hot_3v6
      - 117.7
      - 42.0
-     - 68.3
+     - 68.2
      - 60.8
      - 65.7
      - 0.564
      - 1.000
 
-Over the 30 fixed-seed samples at tt: the stage 1 loop's margin from 58.9 to 65.0 degrees and the stage 2 loop's from 63.7 to 68.8, CMRR from 85.5 to 114.4 dB and PSRR from 85.1 to 127.0 dB, and the offset from -2.71 to +3.07 mV with a mean of -0.40 mV and a sigma of 1.34 mV. signoff's three sigma about the mean reads 3.63 mV on the high side against 5 mV (-4.43 mV on the low side, not judged). The servo's residue vod_mv is the same offset, within 3.1 mV in every sample.
+The stretch rows at the same corners. CMRR and PSRR of the symmetric schematic are numerical residue; the mismatch rows below carry them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Swing (V)
+     - CMRR (dB)
+     - PSRR (dB)
+     - Noise (nV/rtHz)
+     - Settling (ns)
+   * - tt
+     - 6.56
+     - 247.6
+     - 231.6
+     - 11.19
+     - 74.1
+   * - tt_cold_3v0
+     - 5.98
+     - 248.5
+     - 238.9
+     - 8.90
+     - 62.2
+   * - tt_cold_3v6
+     - 7.18
+     - 262.1
+     - 240.3
+     - 8.74
+     - 61.4
+   * - tt_hot_3v0
+     - 5.48
+     - 256.6
+     - 242.3
+     - 13.83
+     - 88.1
+   * - tt_hot_3v6
+     - 5.15
+     - 261.6
+     - 227.5
+     - 13.59
+     - 87.1
+   * - ss_cold_3v0
+     - 5.98
+     - 250.2
+     - 257.3
+     - 8.75
+     - 60.8
+   * - ss_cold_3v6
+     - 7.16
+     - 250.4
+     - 254.4
+     - 8.52
+     - 60.1
+   * - ss_hot_3v0
+     - 5.80
+     - 248.2
+     - 231.6
+     - 13.38
+     - 84.9
+   * - ss_hot_3v6
+     - 7.07
+     - 238.4
+     - 231.7
+     - 12.99
+     - 83.8
+   * - ff_cold_3v0
+     - 5.98
+     - 252.1
+     - 244.2
+     - 9.07
+     - 64.3
+   * - ff_cold_3v6
+     - 7.18
+     - 249.2
+     - 254.0
+     - 8.91
+     - 63.6
+   * - ff_hot_3v0
+     - 4.94
+     - 245.9
+     - 250.6
+     - 14.28
+     - 92.3
+   * - ff_hot_3v6
+     - 5.11
+     - 246.8
+     - 236.7
+     - 14.03
+     - 91.4
+   * - sf_cold_3v0
+     - 5.98
+     - 255.0
+     - 236.5
+     - 9.21
+     - 65.6
+   * - sf_cold_3v6
+     - 7.18
+     - 252.5
+     - 235.2
+     - 9.03
+     - 64.7
+   * - sf_hot_3v0
+     - 4.69
+     - 261.1
+     - 235.0
+     - 14.48
+     - 94.4
+   * - sf_hot_3v6
+     - 5.02
+     - 240.5
+     - 226.3
+     - 14.22
+     - 93.5
+   * - fs_cold_3v0
+     - 5.98
+     - 257.9
+     - 254.0
+     - 8.63
+     - 59.2
+   * - fs_cold_3v6
+     - 7.18
+     - 249.1
+     - 246.3
+     - 8.48
+     - 58.4
+   * - fs_hot_3v0
+     - 5.91
+     - 259.7
+     - 250.9
+     - 13.25
+     - 82.7
+   * - fs_hot_3v6
+     - 5.78
+     - 246.7
+     - 229.9
+     - 13.04
+     - 81.8
+
+Over the 30 fixed-seed samples at tt: the stage 1 loop's margin from 58.4 to 66.2 degrees and the stage 2 loop's from 63.1 to 68.7, CMRR from 82.5 to 121.9 dB and PSRR from 81.2 to 133.4 dB, and the offset from -3.49 to +3.02 mV with a mean of +0.23 mV and a sigma of 1.58 mV. signoff's three sigma about the mean reads 4.98 mV on the high side against 5 mV (-4.52 mV on the low side, not judged). The servo's residue vod_mv is the same offset, within 3.5 mV in every sample.
+
+In the CI run at commit b49a713 the same 30 samples read a sigma of 1.34 mV and three sigma of 3.63 mV. Folding the arrays into rows for the sub-cells reordered the netlist's devices, so each fixed-seed sample now draws other numbers for each device. 100 samples at tt (``signoff sim ... offset --samples 100``, one-off runs outside CI) read a sigma of 1.40 mV on the netlist of commit 0d71294 and 1.46 mV on that of commit cdc942a, so the spread itself did not grow; the 30 samples of the row are a coarse estimate of it, and the high side now stands 0.02 mV inside the stretch row's 5 mV.
 
 Against the sizing code
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -908,7 +1046,7 @@ tests/test_amplifier.py runs the netlist in ngspice at the corners that the desi
 Faults
 ~~~~~~
 
-startup_deleted removes mp_su_inject, the device that starts the reference, from a copy's bias cell; signoff rebuilds the netlist there and the startup row must fail. In a one-off run of the patched netlist at tt, both runs stayed at zero (ratios of 1.6e-4), and signoff caught it, comp_cap_quarter and cm2_tail_one_unit in the clean-clone CI run at commit b49a713. comp_cap_quarter cuts every MiM array of the amplifier to a quarter of its units, so each Cc holds 3 units in place of 13, and the phase margin row must fail; in a one-off run of the patched netlist at ss, 85 C, 3.6 V, the margin fell from 63 to 0 degrees.
+startup_deleted removes mp_su_inject, the device that starts the reference, from a copy's bias cell; signoff rebuilds the netlist there and the startup row must fail. In a one-off run of the patched netlist at tt, both runs stayed at zero (ratios of 1.6e-4), and signoff caught it, comp_cap_quarter and cm2_tail_one_unit in the clean-clone CI runs at commits b49a713 and 0d71294. comp_cap_quarter cuts every MiM array of the amplifier to a quarter of its units, so each Cc holds 3 units in place of 13, and the phase margin row must fail; in a one-off run of the patched netlist at ss, 85 C, 3.6 V, the margin fell from 63 to 0 degrees.
 
 Rejection, noise and swing
 --------------------------
@@ -928,7 +1066,7 @@ The resistors are a trade. The inputs sit 0.65 V under the outputs, so each outp
 
 The differential edges are mirror images, so the bench's differential slew rates agree by symmetry (their ratio is 1.000 at every corner) and cannot show the asymmetry that the design review feared. The deck therefore also writes outp alone, and the script prints outp's slew on each edge (slew_outp_rise_v_us, slew_outp_fall_v_us and their ratio); a synthetic case of equal differential edges and an outp that rises at 10 and falls at 5 V/us, in both orders, holds it. In ``signoff sim`` runs of the bench outp rose at 17.2 and fell at 17.8 V/us at tt (ratio 0.96) and at 13.1 and 13.3 V/us at sf, 85 C, 3.0 V (0.98), within the review's 20%, and a one-off run found the folding nodes between 0.38 and 0.53 V, so neither cascode cut off.
 
-The offset bench runs the same loop at DC, with the same servo. A 0 V source in series with inp is set to 1 mV in a second operating point, which gives the loop's gain from the amplifier's input (2.000). vos_mv is the first point's differential output over that gain, positive when outp sits above outn. Its toy, a known 1.00 mV source in series with one input, reads +1.000 mV with the source on inp and -1.000 mV on inn. The offset that the sizing code expects is compared with 30 samples of the bench in tests/test_offset.py, which holds the two within a factor of 1.5 (30 samples in the CI run at commit b49a713 gave a sigma of 1.34 mV against 1.28 mV expected). By the sizing code's model the pair gives 46% of the variance, the branch sources 27%, the trimmed sinks 20% and the fixed sinks 7%. signoff's three-sigma statistic is taken about the mean, so the row judges the mean plus three sigma against its lone maximum, and the other end of the spread is not judged.
+The offset bench runs the same loop at DC, with the same servo. A 0 V source in series with inp is set to 1 mV in a second operating point, which gives the loop's gain from the amplifier's input (2.000). vos_mv is the first point's differential output over that gain, positive when outp sits above outn. Its toy, a known 1.00 mV source in series with one input, reads +1.000 mV with the source on inp and -1.000 mV on inn. The offset that the sizing code expects is compared with 30 samples of the bench in tests/test_offset.py, which holds the two within a factor of 1.5 (30 samples in the CI run at commit 0d71294 gave a sigma of 1.58 mV against 1.28 mV expected). By the sizing code's model the pair gives 46% of the variance, the branch sources 27%, the trimmed sinks 20% and the fixed sinks 7%. signoff's three-sigma statistic is taken about the mean, so the row judges the mean plus three sigma against its lone maximum, and the other end of the spread is not judged.
 
 Common-mode loops
 -----------------
@@ -952,7 +1090,7 @@ Sub-cells
 
 saktile/blocks/amplifier_layout.py draws the five sub-cells of the plan's hierarchy from the same circuit description as netlists/amplifier.spice, and ``make`` writes netlists/NAME.spice for each: the amplifier's subcircuit of that name with the cells that it places, which tests/test_subcells.py holds equal, text for text, to the subcircuits of netlists/amplifier.spice. signoff/amplifier_parts.toml signs each sub-cell off alone (drc, lvs, pex, rebuilt and a balance bench on its extracted netlist), and ``make rings`` checks every group that the sub-cells place.
 
-The figures of this section are from the clean-clone CI run at commit @COMMIT@ unless a sentence names another run; its build writes them to build/report/NAME.area.json and build/report/floorplan.md.
+The figures of this section are from the clean-clone CI run at commit 0d71294 unless a sentence names another run; its build writes them to build/report/NAME.area.json and build/report/floorplan.md.
 
 Floorplans
 ~~~~~~~~~~
@@ -969,31 +1107,31 @@ saktile/blocks/floorplan.py places a sub-cell as bands stacked bottom to top, ea
      - Its cells' boxes (um2)
    * - stage1
      - trimmed sinks; fixed sinks; NMOS cascode under PMOS cascode, the input pair on the axis, and their mirror images; branch sources with the tail on the axis
-     - @stage1_size@
-     - @stage1_area@
-     - @stage1_cells@
+     - 131.2 x 86.5
+     - 11,353
+     - 6,890
    * - cmfb1
      - mn_cm1_load, the replica on the axis, mn_cm1; each side's pair with the replica's source between; each side's tail
-     - @cmfb1_size@
-     - @cmfb1_area@
-     - @cmfb1_cells@
+     - 71.7 x 30.4
+     - 2,179
+     - 739
    * - stage2_half
      - one band: the output NMOS under its load (outer side), the Cc array, the Rz array (inner side, towards stage1)
-     - @stage2_half_size@
-     - @stage2_half_area@
-     - @stage2_half_cells@
+     - 92.4 x 47.9
+     - 4,423
+     - 2,831
    * - cmfb2
      - the sense resistor, its cm tap on the axis; the tail; the pair on the axis; mp_cm2_load and mp_cm2 as mirror images
-     - @cmfb2_size@
-     - @cmfb2_area@
-     - @cmfb2_cells@
+     - 51.9 x 77.5
+     - 4,024
+     - 1,890
    * - bias
      - one band: the NMOS of the reference and legs stacked on the left, r_su, r_ref, r_ncas and r_pcas, the PMOS stacked on the right
-     - @bias_size@
-     - @bias_area@
-     - @bias_cells@
+     - 103.9 x 67.5
+     - 7,015
+     - 2,741
 
-Every device is a ringed group with end dummies, the start-up's mp_su_inject included, which the first drawing of the description had in a plain row; it is now a one-unit array like the other members, so nothing of the block escapes the ring check. The long unit arrays are folded into rows (two for the cascodes, the reference pair and the stage 2 loop's tail, three for the tail, the branch sources and both sinks, four for the stage 2 load), so that each band stays near one width. r_su, the start-up's pull-down, is now drawn as 27 strips of 39.985 um in place of 14 of 78.01 um, the sizing code's longest strip for it cut from 80 to 40 um as for the other bias resistors; the sizing solves the length for the same 1.1 MOhm at tt, and the cell is 45 um tall in place of 84.
+Every transistor stands in a ringed group with end dummies, the start-up's mp_su_inject included, which the first drawing of the description had in a plain row; it is now a one-unit array like the other members, so nothing of the block escapes the ring check. The long unit arrays are folded into rows (two for the cascodes, the reference pair and the stage 2 loop's tail, three for the tail, the branch sources and both sinks, four for the stage 2 load), so that each band stays near one width. r_su, the start-up's pull-down, is now drawn as 27 strips of 39.985 um in place of 14 of 78.01 um, the sizing code's longest strip for it cut from 80 to 40 um as for the other bias resistors; the sizing solves the length for the same 1.1 MOhm at tt, and the cell is 45 um tall in place of 84.
 
 Each stage2_half is drawn for the amplifier's left edge, with the output devices on the outer side and the Cc and Rz arrays between them and the port o1, which is labelled on the inner channel; the right half is the same cell placed as its mirror image. The Cc array is the sizing's 13 units of 10 um in four columns.
 
@@ -1013,11 +1151,42 @@ After Magic's RC extraction (the balance benches of signoff/amplifier_parts.toml
      - Pair
      - Capacitance (fF)
      - Apart
-@BALANCE@
+   * - stage1
+     - inp, inn
+     - 166.06, 165.97
+     - 0.06%
+   * - stage1
+     - foldp, foldn
+     - 242.93, 242.90
+     - 0.01%
+   * - stage1
+     - pfoldp, pfoldn
+     - 64.19, 64.08
+     - 0.18%
+   * - stage1
+     - o1p, o1n
+     - 48.64, 48.64
+     - 0.01%
+   * - cmfb1
+     - o1p, o1n
+     - 6.29, 6.28
+     - 0.08%
+   * - cmfb1
+     - cm1tp, cm1tn
+     - 29.83, 29.71
+     - 0.42%
+   * - cmfb2
+     - outp, outn
+     - 10.13, 10.14
+     - 0.10%
+   * - cmfb2
+     - cm2l, cm2
+     - 22.31, 22.25
+     - 0.25%
 
-Every pair lies within the plan's 1%, and tests/test_subcells.py extracts stage1 itself with ``signoff extract`` and holds each of its pairs within 1% too. outp and outn took three mends to get there, each found by extracting cmfb2 and reading which net each one's capacitance went to (one-off runs outside CI). The first drawing read 5.6%. Mirroring the sense cell's lead capacitors left it at 5.55%. The sense's cm line ran along the gap beside outn's run, which was the largest part: with cms leaving downwards from its landing, 2.9%. The rest was vss, whose ring exit left from the sense's bottom corner and whose trunks stood in the left channel only: with the exit at the top corner and a bridged net's two trunks of one height, 1.4%; with the stage 2 loop's tail and pair tying their rings to the right channel, so that vss has a trunk beside outn's as well as outp's, 0.1%.
+Every pair lies within the plan's 1%, and tests/test_subcells.py extracts stage1 itself with ``signoff extract`` and holds each of its pairs within 1% too. outp and outn took four changes to get there, each found by extracting cmfb2 and reading which net each one's capacitance went to (one-off runs outside CI). The first drawing read 5.6%. Mirroring the sense cell's lead capacitors left it at 5.55%. The sense's cm line ran along the gap beside outn's run, which was the largest part: with cms leaving downwards from its landing, 2.9%. The rest was vss, whose ring exit left from the sense's bottom corner and whose trunks stood in the left channel only: with the exit at the top corner and a bridged net's two trunks of one height, 1.4%; with the stage 2 loop's tail and pair tying their rings to the right channel, so that vss has a trunk beside outn's as well as outp's, 0.1%.
 
-o1p carries @o1_stage1@ fF in stage1, @o1_cmfb1@ fF in cmfb1 and o1 @o1_half@ fF in stage2_half (``signoff extract`` of each, run once on this build, outside CI), @o1_total@ fF of the plan's 100 fF budget for a first-stage output before the top cell joins them. The top cell's wires between these sub-cells must stay within the rest.
+o1p carries 48.6 fF in stage1 and 6.3 fF in cmfb1 (the balance benches), and o1 34.1 fF in stage2_half (``signoff extract`` of that cell, one run on the same build, outside CI): 89 fF of the plan's 100 fF budget for a first-stage output before the top cell joins them. The top cell's wires between these sub-cells must stay within the rest. In stage2_half, o1 runs from the Rz array under the Cc array to the output NMOS's gate on the outer side. A drawing with the output NMOS under Rz on the inner side read o1 at 24.3 fF in place of 34.1 fF, but cost 620 um2 a half (one-off runs outside CI); at the plan's 1.6 degrees of phase margin per 100 fF on a first-stage output, the 9.8 fF are worth 0.16 degree, so the smaller drawing stays.
 
 Groups and rings
 ~~~~~~~~~~~~~~~~
@@ -1033,22 +1202,22 @@ Area
    * - Stage
      - Area (um2)
    * - devices: gate area, MiM plates and resistor bodies of the six placed sub-cells
-     - @devices@
+     - 8,893
    * - the cells that hold them, with their rings, dummies, wells and internal wiring
-     - @cells@
+     - 17,922
    * - the sub-cells, with the 2 um between cells, the empty parts of bands, the gaps, channels and bridges
-     - @subcells@
+     - 33,417
    * - the top cell as tiles with no gap: each sub-cell grown by an 11.45 um channel (15 nets at the 0.63 um pitch and 1 um margins) on one side and one end, and a 5 um ring
-     - @tiled@
-   * - the top cell in the plan's rows: the two stage2_half beside stage1, then cmfb1, cmfb2 and bias side by side, channels between, and the ring (@rows_size@ um)
-     - @rows@
+     - 48,842
+   * - the top cell in the plan's rows: the two stage2_half beside stage1, then cmfb1, cmfb2 and bias side by side, channels between, and the ring (349 x 185 um)
+     - 64,699
 
-The estimate passes both the plan's 20,000 um2 and the specification's 30,000 um2. The area goes in three steps. The cells are twice the devices: every member has its own ring and a dummy at each end of each row, and each PMOS member its own well; a one-unit array of W = 4 um, L = 1 um is 39.5 um2 for 8 um2 of gate. The sub-cells are twice their cells again: the 2 um between cells, bands that are narrower than the widest band of their sub-cell (in stage1, the pair's band is 112 um wide and the other bands 86 to 94 um), the routing gaps and a channel on each side of every sub-cell, which the flat routing of this floorplan needs for every net. bias keeps 2,741 um2 of cells in 7,015 um2, because its four resistors stand 45 um tall beside devices of 6 um rows. The rows estimate adds what two rows of unequal sub-cells leave empty. The specification's area row is judged on the top cell, in the next layout issue, and is on signoff/pending until then.
+The estimate passes both the plan's 20,000 um2 and the specification's 30,000 um2. The area goes in three steps. The cells are twice the devices: every member has its own ring and a dummy at each end of each row, and each PMOS member its own well; a one-unit array of W = 4 um, L = 1 um is 39.5 um2 for 8 um2 of gate. The sub-cells are nearly twice their cells again: the 2 um between cells, bands that are narrower than the widest band of their sub-cell (in stage1, the pair's band is 115 um wide and the other bands 88 to 101 um), the routing gaps and a channel on each side of every sub-cell, which the flat routing of this floorplan needs for every net. bias keeps 2,741 um2 of cells in 7,015 um2: its resistors stand 45 um tall beside devices in rows of 6 um, and nine of its nets reach both channels and take a bridge each below the band. The rows estimate adds what two rows of unequal sub-cells leave empty. The specification's area row is judged on the top cell, in the next layout issue, and is on signoff/pending until then.
 
 CI timing
 ---------
 
-One run of .ci/run on a clean clone of main at commit b49a713, with an empty HOME, under ``taskset -c 0,1``, on 2026-12-25.
+One run of .ci/run on a clean clone of main at commit 0d71294, with an empty HOME, under ``taskset -c 0,1``, on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -1056,19 +1225,21 @@ One run of .ci/run on a clean clone of main at commit b49a713, with an empty HOM
    * - Part
      - Time (s)
    * - install (venv and Python packages)
-     - 17
-   * - build (kit reference in Magic, 28 signed-off cells, the amplifier's netlist, 39 ngspice sweeps of the operating-point tables, the sizing)
-     - 27
-   * - make check: pytest (1052 tests and two listed misses; the bench, passive, sizing and amplifier tests run ngspice, the passive and pair tests signoff extract, and the offset test 30 samples through signoff sim)
-     - 183
+     - 18
+   * - build (kit reference in Magic, 28 signed-off cells, the amplifier's netlist, its five sub-cells placed and routed, 39 ngspice sweeps of the operating-point tables, the sizing)
+     - 44
+   * - make check: pytest (1116 tests and two listed misses; the bench, passive, sizing and amplifier tests run ngspice, the passive, pair and sub-cell tests signoff extract, and the offset test 30 samples through signoff sim)
+     - 252
    * - make check: signoff run primitives (drc, lvs, pex, spec with 69 ngspice runs, four faults)
-     - 119
+     - 150
+   * - make check: signoff run amplifier_parts (drc, lvs, pex of the five sub-cells, rebuilt, and the three balance benches)
+     - 19
    * - make check: signoff run amplifier (rebuilt, spec of 21 corners for ac, supply, startup, swing, rejection, noise, settling, cmloop1 and cmloop2, 30 samples for cmloop1, cmloop2, rejection and offset, goals, and three faults)
-     - 1241
+     - 1187
    * - whole run
-     - 1615
+     - 1712
 
-The simulations of both configurations take 1360 s, within the 30 minutes allotted to them on two cores. The amplifier's spec took 1003 s and its three faults 238 s. One run of each bench at tt, by itself on one core: ac 4 s, supply 4 s, startup 9 s, rejection 7 s, noise 6 s, swing 8 s, settling 11 s, offset 4 s, cmloop1 and cmloop2 about 6 s each. The startup, swing and settling transients were cut to a third or a quarter of their first time by longer steps (100 ns, 50 ns and 0.5 ns), each of which read the same figure at tt as the shorter step, and the faults rebuild the amplifier's netlist alone.
+The simulations of the three configurations, spec and faults, take 1353 s (the amplifier's 988 and 198 s, the primitives' 34 and 116 s, the sub-cells' balance benches 17 s), within the 30 minutes allotted to them on two cores. One run of each bench at tt, by itself on one core, at commit b49a713: ac 4 s, supply 4 s, startup 9 s, rejection 7 s, noise 6 s, swing 8 s, settling 11 s, offset 4 s, cmloop1 and cmloop2 about 6 s each. The startup, swing and settling transients were cut to a third or a quarter of their first time by longer steps (100 ns, 50 ns and 0.5 ns), each of which read the same figure at tt as the shorter step, and the faults rebuild the amplifier's netlist alone.
 
 Start-up ratio
 --------------

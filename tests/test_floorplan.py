@@ -126,3 +126,34 @@ def test_a_down_exit_that_names_its_channel_is_still_refused_over_another_cell(u
     upper = place(unit, "hi", {"d": "down>right", "g": "left", "s": "left", "b": "left"})
     with pytest.raises(FloorplanError, match="a down exit from a cell with another below"):
         subcell_layout("probe", [[[lower, upper]]])
+
+
+# WIRING REPORT at one point, by hand: one unit cell whose drain leaves to the left
+
+def test_a_left_exits_wire_is_its_run_to_the_trunk_and_a_trunk_of_the_least_length(unit):
+    from saktile.blocks.floorplan import M3_LONG, MET3_PAD
+    from saktile.export import pins
+    cell = place(unit, "m", ALL_LEFT)
+    layout = subcell_layout("probe", [[[cell]]])
+    d_pin = [p for p in pins(unit) if p[0] == "d"][0]
+    pin_left = cell.x + d_pin[2]                       # the cell is drawn as is, so its pin's left end moves by x
+    trunk_x = layout.trunks[("m_d", "left")][0]
+    # the run from the trunk's centre to the pin's end, one via2, and a trunk that holds only that via, stretched
+    # to met3.6's least length and capped by half a pad at each end
+    assert layout.wiring["m_d"] == {"met2_um": round((pin_left - trunk_x) / 1000, 4), "via2": 1,
+                                    "met3_um": round((M3_LONG + MET3_PAD) / 1000, 4)}
+
+
+def test_a_nets_wiring_adds_the_cells_wiring_on_its_ports_and_leaves_their_inner_nets_out():
+    from types import SimpleNamespace as NS
+    inner = NS(name="inner", ports=["a", "b"])
+    circuit = NS(instances=[NS(cell=inner, nets=["x", "y"]), NS(cell=inner, nets=["y", "z"])])
+    cells = NS(reports={"inner": {"wiring": {"a": {"met2_um": 1.5, "via1": 2}, "b": {"met3_um": 0.25},
+                                             "hidden": {"met2_um": 9.0}}}})
+    routing = {"y": {"met2_um": 1.0}, "w": {"via2": 1}}
+    assert amplifier_layout.net_wiring(cells, circuit, routing) == {
+        "w": {"via2": 1},
+        "x": {"met2_um": 1.5, "via1": 2},
+        "y": {"met2_um": 2.5, "met3_um": 0.25, "via1": 2},
+        "z": {"met3_um": 0.25},
+    }

@@ -11,6 +11,7 @@ import pytest
 from saktile.primitives.capacitor import capacitor, sites
 from saktile.primitives.resistor import chain_heads, resistor
 from saktile.primitives.sense import sense_resistor
+from saktile.tech import templates
 from saktile.tech.templates import ParameterError
 
 from conftest import ROOT, ngspice, signoff_extract, tt_library
@@ -218,7 +219,8 @@ def test_agreement_holds_to_five_percent_either_way(value, hand, ok):
     (lambda: resistor(0.35, 10, 4, dummies=0), "dummies = 0"),
     (lambda: resistor(0.35, 10.001, 4), "off the 5 nm grid"),
     (lambda: sense_resistor(0.35, 10, 3, 7), "must be even"),
-    (lambda: sense_resistor(0.35, 10, 2, 30), "no room for the cm landing"),
+    # two strips a side put the cm tap 1.12 um from each side's tap, under the 1.89 um that the landing needs
+    (lambda: sense_resistor(0.35, 10, 2, 7), "no room for the cm landing"),
 ])
 def test_generators_refuse_bad_requests(call, message):
     with pytest.raises(ParameterError, match=re.escape(message)):
@@ -226,6 +228,13 @@ def test_generators_refuse_bad_requests(call, message):
 
 
 # DRAWING AND DESCRIPTION
+
+@pytest.mark.parametrize("cap", [7, 30])
+def test_four_strips_a_side_seat_the_cm_landing_whatever_the_lead_capacitors_size(cap):
+    # the cm tap 2.24 um from each side's tap: half a pin strip, capm.2b's 1.2 um and half the landing fit in it
+    _, circuit, _ = sense_resistor(0.35, 10, 4, cap)
+    assert sorted(p.nodes for p in circuit.passives if p.model == templates.CAP_MODEL) == [["cm", "outn"],
+                                                                                             ["cm", "outp"]]
 
 def test_the_least_strip_is_drawn():
     _, circuit, _ = resistor(0.35, 0.51, 1)
