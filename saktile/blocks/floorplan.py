@@ -13,9 +13,9 @@ Every port of every placed cell leaves the cell on an exit:
 
 Each channel holds one met3 trunk per net that reaches it, so met2 runs across and met3 runs along, as the plan's
 routing asks; a met2 run ends on its trunk through one via2. A net with trunks in both channels is joined by a
-met2 bridge below the lowest band. Nets named as partners (the two nets of a differential pair) take mirrored
-trunks and mirrored runs, and each partner trunk spans the height of both, so that the two nets get the same
-wire on every layer.
+met2 bridge below the lowest band, and its two trunks span one height. Nets named as partners (the two nets of a
+differential pair) take mirrored trunks and mirrored runs, and each partner trunk spans the height of both, so
+that the two nets get the same wire on every layer.
 
 The routing keeps met4 off, except the short strap that takes a MiM array's top plate out past its bottom plate.
 """
@@ -53,8 +53,9 @@ class FloorplanError(Exception):
 @dataclass
 class Place:
     """One cell placed in a sub-cell: name is the circuit's instance name, nets the sub-cell net on each of the
-    cell's ports, exits the way out of each port (left, right, up or down, with '@left' or '@right' to take a
-    vertical exit near that end of the pin)."""
+    cell's ports, exits the way out of each port: left, right, up or down; '@left' or '@right' takes a vertical
+    exit near that end of its pin, '@top' a horizontal exit from a ring's top bar in place of its bottom bar, and
+    '>left' or '>right' names the channel of a vertical exit."""
     name: str
     design: Design
     nets: dict
@@ -75,7 +76,6 @@ class Exit:
     y: int                      # the pin's height
     half: int = TRACK_WIDTH // 2  # half the width of a horizontal run
     track: int | None = None    # gap track height of a vertical exit
-    gap: int | None = None
     channel: str = ""
 
 
@@ -85,7 +85,6 @@ class Layout:
     wiring: dict = field(default_factory=dict)      # net: {"met2_um": ..., "via2": ...}
     places: dict = field(default_factory=dict)
     trunks: dict = field(default_factory=dict)      # (net, side): (x, y0, y1)
-    axis: int = 0
 
 
 def mirrored(exits):
