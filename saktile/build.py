@@ -7,7 +7,8 @@ import tomllib
 from saktile import export
 from saktile.measure import gds_area_um2
 from saktile.blocks import amplifier_layout
-from saktile.blocks.amplifier import amplifier
+from saktile.blocks.amplifier import Cells as amplifier_cells, amplifier, load as load_design
+from saktile.circuit import Circuit
 from saktile.primitives.array import unit_array
 from saktile.primitives.capacitor import capacitor
 from saktile.primitives.cascode import cascode
@@ -76,11 +77,14 @@ def build(out, names=None):
     circuits = {}
     for folder in ("netlists", "report"):
         (out / folder).mkdir(parents=True, exist_ok=True)
-    for name in BLOCKS if names is None else [n for n in names if n in BLOCKS]:
-        (out / "netlists" / f"{name}.spice").write_text(export.spice_file(BLOCKS[name](), GENERATOR))
+    blocks = list(BLOCKS) if names is None else [n for n in names if n in BLOCKS]
     wanted = [n for n in SUBCELLS if names is None or n in names]
+    # the amplifier's cells are drawn once, for its netlist and for its sub-cells' layouts alike
+    cells = amplifier_cells(load_design()) if blocks or wanted else None
+    for name in blocks:
+        (out / "netlists" / f"{name}.spice").write_text(export.spice_file(BLOCKS[name](cells=cells), GENERATOR))
     if wanted:
-        reports += build_subcells(out, wanted, circuits)
+        reports += build_subcells(out, wanted, circuits, cells)
     for name in CELLS if names is None else [n for n in names if n in CELLS]:
         design, circuit, report = CELLS[name](name)
         export.write_gds(design, out / "gds" / f"{name}.gds", name)
@@ -94,9 +98,10 @@ def build(out, names=None):
     return reports
 
 
-def build_subcells(out, names, circuits):
-    """Draws the amplifier's sub-cells; writes each one's GDS, netlist and report, and the floorplan estimate."""
-    cells, subcircuits = amplifier_layout.subcells()
+def build_subcells(out, names, circuits, cells):
+    """Draws the amplifier's sub-cells from its cells; writes each one's GDS, netlist and report, and the floorplan
+    estimate."""
+    cells, subcircuits = amplifier_layout.subcells(cells=cells)
     reports = []
     for name in names:
         circuit = subcircuits[name]
@@ -121,7 +126,6 @@ def build_subcells(out, names, circuits):
 
 def export_groups(circuit):
     """A sub-cell's description for the ring and dummy check: the groups of every cell that it places, once."""
-    from saktile.circuit import Circuit
     groups = {}
     for instance in circuit.instances:
         for group in instance.cell.groups:

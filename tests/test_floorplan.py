@@ -128,7 +128,7 @@ def test_a_down_exit_that_names_its_channel_is_still_refused_over_another_cell(u
         subcell_layout("probe", [[[lower, upper]]])
 
 
-# WIRING REPORT at one point, by hand: one unit cell whose drain leaves to the left
+# WIRING REPORT at one point, worked out from the exit rule: one unit cell whose drain leaves to the left
 
 def test_a_left_exits_wire_is_its_run_to_the_trunk_and_a_trunk_of_the_least_length(unit):
     from saktile.blocks.floorplan import M3_LONG, MET3_PAD

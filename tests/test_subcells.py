@@ -114,7 +114,7 @@ def test_balance_prints_each_net_and_the_pairs_difference_over_their_mean(case):
     assert status == 0
     da, db = (100.30, 100.0) if case == "inside_da_larger" else (100.0, 100.30)
     assert figures["da_ff"] == pytest.approx(da) and figures["db_ff"] == pytest.approx(db)
-    # hand figure: 0.30 fF over a mean of 100.15 fF
+    # worked out: 0.30 fF over a mean of 100.15 fF
     assert figures["da_db_pct"] == pytest.approx(100 * 0.30 / 100.15, rel=1e-5)
     assert figures["ga_gb_pct"] == pytest.approx(0)
 

@@ -194,17 +194,24 @@ SPLIT = {
 }
 
 
-def amplifier(design=None):
-    """The amplifier's circuit description: five sub-cells, stage2_half placed once a side."""
-    cells = Cells(design or load())
-    half = stage2_half(cells)
+def subcircuits(cells):
+    """The five sub-cells' circuits, placing the cells made by cells."""
+    return {"bias": bias(cells), "stage1": stage1(cells), "cmfb1": cmfb1(cells), "stage2_half": stage2_half(cells),
+            "cmfb2": cmfb2(cells)}
+
+
+def amplifier(design=None, cells=None):
+    """The amplifier's circuit description: five sub-cells, stage2_half placed once a side. cells, if given, are
+    the cells to place, such as those that the sub-cells' layout draws."""
+    cells = cells or Cells(design or load())
+    parts = subcircuits(cells)
     top = subcell("amplifier", PINS, [
-        ("bias", bias(cells), "vdd vss pbias nbias ncas pcas"),
-        ("stage1", stage1(cells), "inp inn o1p o1n pbias pcas ncas nbias cm1 vdd vss"),
-        ("cmfb1", cmfb1(cells), "o1p o1n cm1 pbias vdd vss"),
-        ("halfp", half, "o1p outp cm2 vdd vss"),
-        ("halfn", half, "o1n outn cm2 vdd vss"),
-        ("cmfb2", cmfb2(cells), "outp outn vocm cm2 nbias vdd vss"),
+        ("bias", parts["bias"], "vdd vss pbias nbias ncas pcas"),
+        ("stage1", parts["stage1"], "inp inn o1p o1n pbias pcas ncas nbias cm1 vdd vss"),
+        ("cmfb1", parts["cmfb1"], "o1p o1n cm1 pbias vdd vss"),
+        ("halfp", parts["stage2_half"], "o1p outp cm2 vdd vss"),
+        ("halfn", parts["stage2_half"], "o1n outn cm2 vdd vss"),
+        ("cmfb2", parts["cmfb2"], "outp outn vocm cm2 nbias vdd vss"),
     ])
     for name, (kind, reference, outputs) in SPLIT.items():
         members = [(reference, "reference")] + [(output, "output") for output in outputs]

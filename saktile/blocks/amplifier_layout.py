@@ -88,13 +88,10 @@ FLOORPLANS = _floorplans()
 CENTRES = {"sense": 6055}       # the sense's cm tap, between its outp and outn taps, on the axis
 
 
-def subcells(design=None):
-    """The five sub-cells' circuits, each with the cells that it places, made once."""
-    cells = amp.Cells(design or amp.load())
-    half = amp.stage2_half(cells)
-    circuits = {"bias": amp.bias(cells), "stage1": amp.stage1(cells), "cmfb1": amp.cmfb1(cells),
-                "stage2_half": half, "cmfb2": amp.cmfb2(cells)}
-    return cells, circuits
+def subcells(design=None, cells=None):
+    """The cells that the sub-cells place, made once (or those given), and the five sub-cells' circuits."""
+    cells = cells or amp.Cells(design or amp.load())
+    return cells, amp.subcircuits(cells)
 
 
 def draw(cells, circuit):

@@ -87,13 +87,19 @@ class Layout:
     trunks: dict = field(default_factory=dict)      # (net, side): (x, y0, y1)
 
 
+def parse(way):
+    """An exit's spelling 'KIND@END>CHANNEL' as (kind, end, channel), each but kind '' where not given."""
+    way, _, channel = way.partition(">")
+    kind, _, end = way.partition("@")
+    return kind, end, channel
+
+
 def mirrored(exits):
     """The exits of a cell's mirror image: left and right swapped, in the direction and in the end chosen."""
     swap = {"left": "right", "right": "left"}
     out = {}
     for port, way in exits.items():
-        way, _, channel = way.partition(">")
-        kind, _, end = way.partition("@")
+        kind, end, channel = parse(way)
         out[port] = (swap.get(kind, kind) + (f"@{swap.get(end, end)}" if end else "") +
                      (f">{swap[channel]}" if channel else ""))
     return out
@@ -227,14 +233,6 @@ def _vertical_x(span, end, taken, blocked, axis):
     raise FloorplanError(f"no room for a vertical exit in {span}")
 
 
-def exits_of(place, router, axis):
-    """The exits of one placed cell; draws the shapes that take each pin to where its run starts."""
-    found = _exits_of(place, router, axis)
-    for ex in found:
-        ex.channel = place.exits[ex.place.rpartition(".")[2]].partition(">")[2]
-    return found
-
-
 def _spread(xs):
     """Positions as near the given ones as keeps neighbours a pitch apart, pushed out from their middle."""
     order = sorted(range(len(xs)), key=lambda i: xs[i])
@@ -246,29 +244,46 @@ def _spread(xs):
     return {order[k]: placed[k] for k in range(len(placed))}
 
 
+def _bar_via(bar, x, top, router, net):
+    """via1 on a ring's bar at x, the top bar's if top, its met1 pad grown outwards out of the ring. Returns
+    the via's height."""
+    if top:
+        y = bar[0] + R.M1_VIA_ENCL.value + VIA // 2
+        pad = (x - M1_PAD[0] // 2, bar[0], x + M1_PAD[0] // 2, y + M1_PAD[1] // 2)
+    else:
+        y = bar[1] - R.M1_VIA_ENCL.value - VIA // 2
+        pad = (x - M1_PAD[0] // 2, y - M1_PAD[1] // 2, x + M1_PAD[0] // 2, bar[1])
+    router.via1(x, y, net, pad)
+    return y
+
+
 def _is_bar(layer, box, bars):
     x0, y0, x1, y1 = box
     return (layer == "met1" and bars is not None and (x1 - x0) > 4 * (y1 - y0) and
             y0 >= bars[1][0] - 5 and y1 <= bars[1][1] + 5)
 
 
-def _exits_of(place, router, axis):
+def exits_of(place, router, axis):
+    """The exits of one placed cell; draws the shapes that take each pin to where its run starts."""
     found = []
+
+    def leave(kind, x, y, **more):
+        found.append(Exit(net, f"{place.name}.{port}", kind, x, y, channel=channel, **more))
+
     pin_boxes = _pin_boxes(place)
     blocked = _cell_shapes(place)
     taken = []
     bars = _ring_bars(place)
     # heads (met1 pins that are no ring bar) leaving upwards or downwards move sideways on met2 first, so that
     # heads closer than a met3 pitch get met3 exits of their own
-    heads = [port for port, way in place.exits.items() if way.partition(">")[0].partition("@")[0] in ("up", "down")
+    heads = [port for port, way in place.exits.items() if parse(way)[0] in ("up", "down")
              and port in pin_boxes and pin_boxes[port][0] == "met1"
              and not _is_bar(pin_boxes[port][0], pin_boxes[port][1], bars)]
     centres = [R.snap_down((pin_boxes[port][1][0] + pin_boxes[port][1][2]) / 2) for port in heads]
     moved = {heads[i]: x for i, x in _spread(centres).items()}
     for port, way in place.exits.items():
         net = place.nets[port]
-        way, _, channel = way.partition(">")
-        kind, _, end = way.partition("@")
+        kind, end, channel = parse(way)
         end = end or None
         if port not in pin_boxes:
             raise FloorplanError(f"{place.name}: the cell has no pin {port}")
@@ -278,30 +293,21 @@ def _exits_of(place, router, axis):
         if kind in ("left", "right"):
             if layer == "met2":
                 start = x0 if kind == "left" else x1
-                found.append(Exit(net, f"{place.name}.{port}", kind, start, yc, half=(y1 - y0) // 2))
+                leave(kind, start, yc, half=(y1 - y0) // 2)
             elif is_bar:
-                # via1 in the corner of the ring's bottom bar, or of its top bar for 'left@top' or 'right@top', its
-                # met1 pad grown outwards out of the ring
+                # via1 in the corner of the ring's bottom bar, or of its top bar for 'left@top' or 'right@top'
                 xv = R.snap_down(x0 + 300 if kind == "left" else x1 - 300)
-                if end == "top":
-                    bar = bars[2]
-                    yv = bar[0] + R.M1_VIA_ENCL.value + VIA // 2
-                    pad = (xv - M1_PAD[0] // 2, bar[0], xv + M1_PAD[0] // 2, yv + M1_PAD[1] // 2)
-                else:
-                    bar = bars[1]
-                    yv = bar[1] - R.M1_VIA_ENCL.value - VIA // 2
-                    pad = (xv - M1_PAD[0] // 2, yv - M1_PAD[1] // 2, xv + M1_PAD[0] // 2, bar[1])
-                router.via1(xv, yv, net, pad)
-                found.append(Exit(net, f"{place.name}.{port}", kind, xv, yv))
+                top = end == "top"
+                leave(kind, xv, _bar_via(bars[2] if top else bars[1], xv, top, router, net))
             elif layer == "met1":
                 xv, yv = R.snap_down((x0 + x1) / 2), yc
                 router.via1(xv, yv, net, wide=x1 - x0 > y1 - y0)
-                found.append(Exit(net, f"{place.name}.{port}", kind, xv, yv))
+                leave(kind, xv, yv)
             elif layer == "met3":
                 xv = R.snap_down((x0 + x1) / 2)
                 yv = R.snap_down((y0 + y1) / 2)
                 router.via2(xv, yv, net)
-                found.append(Exit(net, f"{place.name}.{port}", kind, xv, yv))
+                leave(kind, xv, yv)
             else:
                 raise FloorplanError(f"{place.name}.{port}: no {kind} exit from {layer}")
             continue
@@ -318,26 +324,19 @@ def _exits_of(place, router, axis):
             router.cut("via3", xv, yv, net)
             router.rect("met3", (xv - M3_LANDING // 2, yv - M3_LANDING // 2, xv + M3_LANDING // 2,
                                  yv + M3_LANDING // 2), net, wire=False)
-            found.append(Exit(net, f"{place.name}.{port}", kind, xv, yv))
+            leave(kind, xv, yv)
             taken.append(xv)
             continue
         if layer == "met3":
             # a MiM's bottom-plate strip: met3 straight on from the strip's end
             xv = R.snap_down((x0 + x1) / 2)
             yv = y0 if kind == "down" else y1
-            found.append(Exit(net, f"{place.name}.{port}", kind, xv, yv))
+            leave(kind, xv, yv)
             taken.append(xv)
             continue
         if is_bar:
-            bar = bars[1] if kind == "down" else bars[2]
             xv = _vertical_x((x0, x1), end, taken, [], axis)
-            if kind == "down":
-                yv = bar[1] - R.M1_VIA_ENCL.value - VIA // 2
-                pad = (xv - M1_PAD[0] // 2, yv - M1_PAD[1] // 2, xv + M1_PAD[0] // 2, bar[1])
-            else:
-                yv = bar[0] + R.M1_VIA_ENCL.value + VIA // 2
-                pad = (xv - M1_PAD[0] // 2, bar[0], xv + M1_PAD[0] // 2, yv + M1_PAD[1] // 2)
-            router.via1(xv, yv, net, pad)
+            yv = _bar_via(bars[1] if kind == "down" else bars[2], xv, kind == "up", router, net)
             router.via2(xv, yv, net)
         elif layer == "met1":
             xh, yv = R.snap_down((x0 + x1) / 2), yc
@@ -370,7 +369,7 @@ def _exits_of(place, router, axis):
         else:
             raise FloorplanError(f"{place.name}.{port}: no {kind} exit from {layer}")
         taken.append(xv)
-        found.append(Exit(net, f"{place.name}.{port}", kind, xv, yv))
+        leave(kind, xv, yv)
     return found
 
 
@@ -394,9 +393,6 @@ def _band_exits(bands, router):
 
 # PLACEMENT
 
-def _size(design, flip):
-    x0, y0, x1, y1 = _flip_box(bbox(design), flip)
-    return x0, y0, x1, y1
 
 
 def subcell_layout(name, bands, partners=(), ports=()):
@@ -407,19 +403,19 @@ def subcell_layout(name, bands, partners=(), ports=()):
     grid = placement_grid()
     step = R.GRID.value
     places = {}
+    size = {p.name: _flip_box(bbox(p.design), p.flip) for band in bands for element in band for p in element}
 
     # x: elements side by side, each band centred on the axis at x = 0; cells centred in their element
     band_heights = []
     for band in bands:
-        widths = [max(_size(p.design, p.flip)[2] - _size(p.design, p.flip)[0] for p in element)
-                  for element in band]
+        widths = [max(size[p.name][2] - size[p.name][0] for p in element) for element in band]
         total = sum(widths) + SPACE * (len(band) - 1)
         x = -total / 2
         height = 0
         for element, width in zip(band, widths):
             y = 0
             for p in element:
-                bx0, by0, bx1, by1 = _size(p.design, p.flip)
+                bx0, by0, bx1, by1 = size[p.name]
                 middle = (bx0 + bx1) / 2 if p.centre is None else (-p.centre if p.flip else p.centre)
                 # rounding half to even is odd-symmetric, so a cell and its mirror image land at x and -x
                 p.x = round((x + width / 2 - middle) / step) * step
@@ -435,10 +431,10 @@ def subcell_layout(name, bands, partners=(), ports=()):
     for band in bands:
         for e, element in enumerate(band):
             for k, p in enumerate(element):
-                bx0, by0, bx1, by1 = _size(p.design, p.flip)
+                bx0, by0, bx1, by1 = size[p.name]
                 p.box = (p.x + bx0, p.y + by0, p.x + bx1, p.y + by1)
                 for port, way in p.exits.items():
-                    kind = way.partition(">")[0].partition("@")[0]
+                    kind = parse(way)[0]
                     if kind == "left" and e != 0 or kind == "right" and e != len(band) - 1:
                         raise FloorplanError(f"{p.name}.{port}: a {kind} exit from an element with a neighbour "
                                              f"on that side")
@@ -499,7 +495,7 @@ def subcell_layout(name, bands, partners=(), ports=()):
         for element in band:
             for p in element:
                 p.y += band_y[index]
-                bx0, by0, bx1, by1 = _size(p.design, p.flip)
+                bx0, by0, bx1, by1 = size[p.name]
                 p.box = (p.x + bx0, p.y + by0, p.x + bx1, p.y + by1)
                 if p.x % step or p.y % step:
                     raise FloorplanError(f"{p.name} placed off the grid")

@@ -81,7 +81,8 @@ def sense_resistor(w, l, strips, cap, dummies=1, name=None, kit=templates.KIT):
     half = TRACK_WIDTH // 2
     route_y = ring_bottom - CAP_SPACE // 2
     strip_y = cap_y + cap_nm - 1000
-    land_y = cap_y + templates.mim_plan(cap, cap)["centre"][1]
+    pad_x, pad_y = templates.mim_plan(cap, cap)["centre"]     # a unit's top-plate pad, in its own frame
+    land_y = cap_y + pad_y
     for net in ("outp", "cm", "outn"):
         x = tap_x[net]
         via("via1", x, tap_y, net)
@@ -95,7 +96,6 @@ def sense_resistor(w, l, strips, cap, dummies=1, name=None, kit=templates.KIT):
     via("via2", land_x, land_y, "cm")
     via("via3", land_x, land_y, "cm")
     # met4 from one top plate's pad through the landing to the other's
-    pad_x = templates.mim_plan(cap, cap)["centre"][0]
     top = R.M4_WIDTH.value // 2
     add_rect(design, "met4", (origin["outp"] - pad_x, land_y - top, origin["outn"] + pad_x, land_y + top), "cm_tops")
 
