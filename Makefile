@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := signoff/primitives.toml signoff/amplifier_parts.toml signoff/amplifier.toml
 
-.PHONY: all check rings netlists amplifier-netlist lookup sizing clean
+.PHONY: all check rings netlists amplifier-netlist lookup sizing stitched clean
 JOBS ?= 2
 
 # BUILD: every netlist, layout and report from source
@@ -18,6 +18,7 @@ all: $(VENV)/.installed
 	$(PY) -m saktile.build --out build --reference build/reference
 	$(PY) -m saktile.sizing.sweep --out build/lookup --runs build/lookup/runs --jobs $(JOBS)
 	$(PY) -m saktile.sizing --out build/design/amplifier.toml --report build/report/sizing.rst
+	$(MAKE) --no-print-directory stitched
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -39,6 +40,26 @@ lookup: $(VENV)/.installed
 
 sizing: $(VENV)/.installed
 	$(PY) -m saktile.sizing --out design/amplifier.toml --report build/report/sizing.rst
+
+# STITCHED NETLISTS: the amplifier with its five sub-cells extracted, capacitance only (c), signoff's RC (rc) and
+# the project's RC view (view); a bench runs on one with -D netlist=build/stitched/amplifier_view.spice
+SUBCELLS := stage1 cmfb1 stage2_half cmfb2 bias
+comma := ,
+empty :=
+space := $(empty) $(empty)
+stitched: $(VENV)/.installed
+	rm -rf build/stitched
+	mkdir -p build/stitched
+	for form in c rc; do \
+		signoff extract signoff/amplifier_parts.toml -D parasitics=$$form -j $(JOBS) --out build/stitched/logs_$$form \
+			--to build/stitched/$$form $(SUBCELLS) > build/stitched/extract_$$form.log 2>&1 \
+			|| { tail -20 build/stitched/extract_$$form.log; exit 1; }; \
+	done
+	$(PY) -m saktile.view --out build/stitched/view --jobs $(JOBS)
+	for form in c rc view; do \
+		$(PY) -m saktile.stitch --schematic netlists/amplifier.spice --extracted build/stitched/$$form \
+			--cells $(subst $(space),$(comma),$(SUBCELLS)) --out build/stitched/amplifier_$$form.spice || exit 1; \
+	done
 
 # RING AND DUMMY CHECK of every matched group in the built GDS
 rings:

@@ -666,9 +666,9 @@ The benches in benches/amplifier load 2 pF on each output, drive vocm at VDD/2 a
      - idd_ma, the whole current from vdd
    * - startup
      - the operating point, then a 10 us supply ramp from 0 V and a start from the zero state at full supply, 30 us each; the reference current is read as the voltage on rtop
-     - ibias_ratio_ramp 20 us after the ramp ends, ibias_ratio_zero 20 us after the start, ibias_zero_start just after it, startup_leg_ua, and ibias_ratio from benches/amplifier/startup_ratio.py
+     - ibias_ratio_ramp 20 us after the ramp ends, ibias_ratio_zero 20 us after the start, ibias_zero_start just after it, startup_su_v, and ibias_ratio from benches/amplifier/startup_ratio.py
 
-The zero state is made by ``.ic`` on refd (the follower's gate) and rtop, without uic, so ngspice finds each run's initial solution with both held at 0 V. In the ramp both nodes are at 0 V anyway. The second run starts the supply at its full value: the source's first point is a parameter that ``alterparam`` and ``reset`` raise from 0 to vdd. The bench first did this with ``alter`` on the source's PWL points, which ngspice ignored without a word, so the second run was a second ramp; the bench now prints the supply at the start of that run. The script after the deck sets ibias_ratio to whichever run lies farther from 1, and it fails the run when a figure is missing, printed twice or no number, when the zero-state run starts away from the operating point's supply by more than 1%, or when its current at the start is 1% of the DC current or more, which would show that the held nodes did not exist. Steps of 100 ns read the same ratios as steps of 20 ns at tt, in a third of the time. ngspice's ``ic`` command is not available in the ngspice that signoff runs, so the deck holds the nodes with ``.ic``. startup_leg_ua reads mp_su_sense's current by its instance name, which holds on the schematic only, and the layout issue must read it otherwise.
+The zero state is made by ``.ic`` on refd (the follower's gate) and rtop, without uic, so ngspice finds each run's initial solution with both held at 0 V. In the ramp both nodes are at 0 V anyway. The second run starts the supply at its full value: the source's first point is a parameter that ``alterparam`` and ``reset`` raise from 0 to vdd. The bench first did this with ``alter`` on the source's PWL points, which ngspice ignored without a word, so the second run was a second ramp; the bench now prints the supply at the start of that run. The script after the deck sets ibias_ratio to whichever run lies farther from 1, and it fails the run when a figure is missing, printed twice or no number, when the zero-state run starts away from the operating point's supply by more than 1%, or when its current at the start is 1% of the DC current or more, which would show that the held nodes did not exist. Steps of 100 ns read the same ratios as steps of 20 ns at tt, in a third of the time. ngspice's ``ic`` command is not available in the ngspice that signoff runs, so the deck holds the nodes with ``.ic``. startup_su_v is the start-up leg's sense node (su), which holds the injector off near vdd; it was first the leg's current read by the instance name of mp_su_sense, which an extracted netlist renumbers, so the bench failed on every stitched netlist of the extraction study.
 
 Every deck of ours runs in the kit's compatibility mode (``set ngbehavior=hsa``), as signoff does. The same netlist gave a phase margin of 66 degrees without that mode and 47 degrees with it at ss, 85 C, 3.6 V, before the change below.
 
@@ -1055,7 +1055,7 @@ Each of these benches holds the amplifier as the ac bench does (2 pF on each out
 
 - rejection: three AC runs at 1 kHz, each driving one source at 1 V: the differential input, both inputs together, and a source in series between the supply and the amplifier's vdd pin. cmrr_db and psrr_db are the differential gain over the common-mode-to-differential and supply-to-differential gains, and psrr_cm_db the differential gain over the supply-to-output-common-mode gain, for the datasheet. Each gain goes through ``db`` on its own before the difference is taken, so a zero or a nan gain stops ngspice with an error and voids the run rather than printing an infinite figure. On the symmetric schematic the common-mode and supply paths to the differential output are numerical residue (over 200 dB), so the mismatch rows carry the specification. Its toy, of known gains with a pole at 1 kHz, reads all three figures within 0.001 dB, and a toy whose common mode gains more than its differential reads negative figures.
 - noise: one source drives both inputs through noiseless behavioural sources, half each in antiphase, and ``.noise`` of v(outp, outn) runs at 1 MHz with ``sqrnoise`` set, so each element's share prints in V2/Hz. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, which without ``sqrnoise`` shows only as a nan in its own line while the total reads low. benches/amplifier/noise_density.py therefore fails the run and names every element whose share or part is negative or not finite, and it also checks that the run is at 1 MHz, that the shares add up to the total, and that nothing outside the amplifier adds more than a millionth of the output noise power (the servo's 1 GOhm resistor adds about 3e-27 of it). vn_nv is the square root of the input-referred density. At tt stage 1's sinks set most of it (the trimmed sinks about 44%, the fixed sinks 28%, the input pair 16% and the PMOS sources 12%). Its toy, 10 kOhm in series with each input of a noiseless gain, reads the hand figure of sqrt(8kTR), 18.21 nV/rtHz, to 2e-7, and the same toy driven on one side only reads twice that.
-- swing: a 10 mV sine at 100 kHz across the inputs, one and a half periods from the operating point; vpp_diff_v is the peak to peak of v(outp) - v(outn) from 5 to 15 us. Its toy clips each output at known levels and reads them within 1%. Two things about the figure: where the amplifier is fully overdriven (tt and the cold corners) it reads where the outputs clip, within 10 mV of the rails, and says nothing about the swing over which the tails keep their headroom; and at 85 C the 10 mV input barely overdrives the amplifier, whose integrator leaves the outputs offset by one amplitude from a start at the operating point, so the outputs do not reach the lower rail within the window. A run of four and a half periods, read over the last, gave 5.46 V at sf_hot_3v0 against the bench's 4.69 V. The method is the specification's and is kept.
+- swing: a 50 mV sine at 100 kHz across the inputs, one and a half periods from the operating point; vpp_diff_v is the peak to peak of v(outp) - v(outn) from 5 to 15 us. The figure is the clip's only where the amplifier is overdriven, so the bench first runs one AC point at 100 kHz with the sine's amplitude as its drive and prints vsmall_v, the peak to peak that the gain alone would give, and the run fails unless vsmall_v is at least twice vpp_diff_v: a measurement looks for the sine reaching vtwice_mv, the input at which the gain alone would span twice the swing, and a later line uses it. The drive was 10 mV, which overdrives the amplifier only where the differential gain at 100 kHz exceeds about 250; on a stand-in of 12 MHz unity-gain frequency the bench read the gain-limited 2.52 V, not the clip. At 50 mV the check holds down to a unity-gain frequency of about 9 to 13 MHz, under the specification's 20 MHz. At tt (signoff sim, one run on this change) it read vpp_diff_v 6.58 V with vsmall_v 48.9 V, 7.4 times the swing. Its toy clips each output at known levels and reads them within 1%, and two toys with the same clip behind a 200 kHz pole, at 1.98 and 2.02 times the swing, must fail and pass. Where the amplifier is fully overdriven the figure reads where the outputs clip, within 10 mV of the rails, and says nothing about the swing over which the tails keep their headroom. The method is the specification's and is kept.
 
 Settling and offset
 -------------------
@@ -1212,7 +1212,502 @@ Area
    * - the top cell in the plan's rows: the two stage2_half beside stage1, then cmfb1, cmfb2 and bias side by side, channels between, and the ring (349 x 185 um)
      - 64,699
 
-The estimate passes both the plan's 20,000 um2 and the specification's 30,000 um2. The area goes in three steps. The cells are twice the devices: every member has its own ring and a dummy at each end of each row, and each PMOS member its own well; a one-unit array of W = 4 um, L = 1 um is 39.5 um2 for 8 um2 of gate. The sub-cells are nearly twice their cells again: the 2 um between cells, bands that are narrower than the widest band of their sub-cell (in stage1, the pair's band is 115 um wide and the other bands 88 to 101 um), the routing gaps and a channel on each side of every sub-cell, which the flat routing of this floorplan needs for every net. bias keeps 2,741 um2 of cells in 7,015 um2: its resistors stand 45 um tall beside devices in rows of 6 um, and nine of its nets reach both channels and take a bridge each below the band. The rows estimate adds what two rows of unequal sub-cells leave empty. The specification's area row is judged on the top cell, in the next layout issue, and is on signoff/pending until then.
+Both estimates exceed the plan's 20,000 um2 and the specification's 30,000 um2. The area goes in three steps. The cells are twice the devices: every member has its own ring and a dummy at each end of each row, and each PMOS member its own well; a one-unit array of W = 4 um, L = 1 um is 39.5 um2 for 8 um2 of gate. The sub-cells are nearly twice their cells again: the 2 um between cells, bands that are narrower than the widest band of their sub-cell (in stage1, the pair's band is 115 um wide and the other bands 88 to 101 um), the routing gaps and a channel on each side of every sub-cell, which the flat routing of this floorplan needs for every net. bias keeps 2,741 um2 of cells in 7,015 um2: its resistors stand 45 um tall beside devices in rows of 6 um, and nine of its nets reach both channels and take a bridge each below the band. The rows estimate adds what two rows of unequal sub-cells leave empty. The specification's area row is judged on the top cell, in the next layout issue, and is on signoff/pending until then.
+
+Extraction study
+----------------
+
+The block is signed off after extraction, so we measured what extraction does to it before the top cell exists. ``make`` (its target ``stitched``) extracts the five sub-cells and writes, in build/stitched, the amplifier's netlist with each sub-cell's subcircuit replaced by its extracted netlist, in three forms:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - Sub-cells from
+     - Resistors
+   * - amplifier_c.spice
+     - ``signoff extract`` with ``parasitics = "c"`` (capacitance only)
+     - 0
+   * - amplifier_rc.spice
+     - ``signoff extract`` with ``parasitics = "rc"``, as signoff signs the sub-cells off
+     - 29,014
+   * - amplifier_view.spice
+     - the project's RC view (saktile/view.py and scripts/extract_view.tcl, below)
+     - 2,649
+
+saktile/stitch.py does the replacing. It fails when a sub-cell is not in the schematic or has no extracted file, when the extracted subcircuit's ports differ from the schematic's in name or order, and on a card it cannot read (tests/test_stitch.py). Every bench of the amplifier runs on each form through signoff, for example ``signoff sim signoff/amplifier.toml ac --corner ff_hot_3v6 -D netlist=build/stitched/amplifier_rc.spice``, since the schematic path of signoff/amplifier.toml is the entry ``netlist`` of its ``[vars]``. Nothing under build/stitched is committed.
+
+Two benches had to change to run on an extracted netlist. The startup bench read the start-up leg's current by a device's schematic name, which extraction renumbers, so it failed on all three forms; it now prints the leg's sense node. cmloop.py gave a piece of a sub-cell's port net (cm1__t3 inside stage1) the instance's path, so the splice found no finger on the control net; a piece of a port net now stays a piece of the net that the port is on (tests/test_cmloop.py).
+
+The figures of this section are from runs of scripts/extraction_study.py on 2026-12-25, on the build that this change commits. Each run is one ``signoff sim`` of one bench at one corner with no mismatch samples, on one core, and the script writes the figures and times to build/study/results.json.
+
+Figures on the three forms
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Schematic
+     - C only
+     - Signoff's RC
+     - Project's view
+   * - DC gain (dB)
+     - tt
+     - 120.65
+     - 120.65
+     - 120.39
+     - 120.56
+   * - 
+     - ff_hot_3v6
+     - 115.10
+     - 115.10
+     - 114.57
+     - 114.72
+   * - unity-gain frequency (MHz)
+     - tt
+     - 54.31
+     - 52.27
+     - 44.69
+     - 43.92
+   * - 
+     - ff_hot_3v6
+     - 35.16
+     - 34.08
+     - 30.28
+     - 29.80
+   * - phase margin (deg)
+     - tt
+     - 74.13
+     - 67.50
+     - 65.75
+     - 65.42
+   * - 
+     - ff_hot_3v6
+     - 65.81
+     - 60.19
+     - 58.09
+     - 57.60
+   * - stage 1 loop margin (deg)
+     - tt
+     - 61.69
+     - 58.87
+     - 58.80
+     - 58.15
+   * - 
+     - ff_hot_3v6
+     - 59.90
+     - 57.17
+     - 56.87
+     - 56.39
+   * - stage 2 loop margin (deg)
+     - tt
+     - 65.99
+     - 61.43
+     - 61.83
+     - 61.45
+   * - 
+     - ff_hot_3v6
+     - 65.89
+     - 61.19
+     - 61.37
+     - 61.11
+   * - supply current (mA)
+     - tt
+     - 0.5845
+     - 0.5845
+     - 0.5242
+     - 0.5200
+   * - 
+     - ff_hot_3v6
+     - 0.4757
+     - 0.4757
+     - 0.4320
+     - 0.4293
+   * - offset with no mismatch (mV)
+     - tt
+     - 0.00
+     - 0.00
+     - 2.12
+     - 3.51
+   * - 
+     - ff_hot_3v6
+     - 0.00
+     - 0.00
+     - 1.17
+     - 2.28
+   * - 1% settling (ns)
+     - tt
+     - 74.1
+     - 104.7
+     - 112.5
+     - 113.4
+   * - 
+     - ff_hot_3v6
+     - 91.4
+     - 127.0
+     - 134.3
+     - 136.1
+   * - CMRR, PSRR at 1 kHz with no mismatch (dB)
+     - tt
+     - 248, 232
+     - 177, 180
+     - 90.6, 90.4
+     - 87.1, 85.6
+   * - start-up ratio
+     - tt, ff_hot_3v6
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+
+Capacitance alone costs 6.6 degrees of phase margin at tt and 5.6 at ff_hot_3v6, and the resistance of signoff's RC netlist 1.8 and 2.1 more, leaving 58.1 degrees at ff_hot_3v6 against the specification's 55 before the top cell adds a wire. The resistance also takes 10.3% of the supply current at tt and 9.2% at ff_hot_3v6, 14.5% and 11.1% of the unity-gain frequency, and puts 2.1 mV of systematic offset on a netlist with no mismatch. CMRR and PSRR with no mismatch fall from numerical residue to about 90 dB. The loop margins move by less than half a degree.
+
+What moves them
+~~~~~~~~~~~~~~~
+
+We split signoff's RC netlist by net and by sub-cell: each variant keeps the resistance of some nets and shorts the rest, every piece of a shorted net joined on one node (``short_nets`` in saktile/stitch.py).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistance kept
+     - Corner
+     - Unity-gain frequency (MHz)
+     - Phase margin (deg)
+     - Supply current (mA)
+     - Offset (mV)
+   * - none (C only)
+     - tt
+     - 52.27
+     - 67.50
+     - 0.5845
+     - 0.00
+   * - every net (signoff's RC)
+     - tt
+     - 44.69
+     - 65.75
+     - 0.5242
+     - 2.12
+   * - vdd and vss only, every sub-cell
+     - tt
+     - 42.98
+     - 64.80
+     - 0.5218
+     - 2.11
+   * - every net but vdd and vss
+     - tt
+     - 55.75
+     - 68.29
+     - 0.5870
+     - 0.00
+   * - every net of stage1, C only elsewhere
+     - tt
+     - 43.78
+     - 65.79
+     - 0.5286
+     - 2.10
+   * - vdd of stage1 only
+     - tt
+     - 40.23
+     - 59.00
+     - 0.4798
+     - -7.90
+   * - vss of stage1 only
+     - tt
+     - 58.12
+     - 74.38
+     - 0.6607
+     - 10.55
+   * - every net of stage2_half but vdd and vss
+     - tt
+     - 55.32
+     - 68.44
+     - 0.5844
+     - 0.00
+   * - vdd and vss, and o1, xz and out of stage2_half
+     - tt
+     - 44.56
+     - 66.60
+     - 0.5217
+     - 2.11
+   * - every net of stage1 but vdd and vss, C only elsewhere
+     - tt
+     - 52.34
+     - 67.24
+     - 0.5844
+     - 0.00
+   * - every net of cmfb1, cmfb2 and bias but vdd and vss, C only elsewhere
+     - tt
+     - 52.58
+     - 67.66
+     - 0.5871
+     - 0.00
+   * - vdd and vss only, every sub-cell
+     - ff_hot_3v6
+     - 29.76
+     - 56.75
+     - 0.4304
+     - 1.16
+   * - every net but vdd and vss
+     - ff_hot_3v6
+     - 35.03
+     - 62.09
+     - 0.4774
+     - 0.00
+   * - every net of stage2_half but vdd and vss
+     - ff_hot_3v6
+     - 34.88
+     - 61.98
+     - 0.4757
+     - 0.00
+   * - vdd and vss, and o1, xz and out of stage2_half
+     - ff_hot_3v6
+     - 30.24
+     - 58.62
+     - 0.4304
+     - 1.16
+
+Two things move the figures.
+
+- The supply wiring of stage1. Its vdd and vss are met3 trunks in one side channel, fed at the port label, and the sources of its tail, branch sources and sinks sit up to 212 ohm (vdd) and 129 ohm (vss) from that label (scripts/net_resistance.py on signoff's RC netlist). An ``op`` of the stitched RC netlist at tt (one ngspice run outside CI) put the farthest piece of stage1's vdd 17 mV below the pin and of its vss 8 mV above it, against at most 2.1 mV in the other sub-cells. With pbias and nbias made in bias, whose supplies barely drop, the PMOS in stage1 see 17 mV less source-gate voltage and the NMOS 8 mV less, so the tail and the branches run 10% short, and the unity-gain frequency, which follows the input pair's gm, falls by 14.5%. vdd alone and vss alone move the current in opposite senses and the offset by -7.9 and +10.6 mV; together they leave 2.1 mV, because the drops differ between the two sides of the folding branches, which are mirror images about the axis while the port pins of both supplies stand in the left channel. The supplies' resistance alone gives the whole current drop and the offset, and a unity-gain frequency 1.7 MHz under the full RC netlist's, which the Rz path gives back.
+- The wiring of the Rz and Cc path in stage2_half (o1, xz and out): it puts about 100 ohm in series with Rz's 1,528 ohm (27 ohm from o1's port to the resistor's head and 71 ohm from its other head to xz's), which moves the zero down and raises the unity-gain frequency by 3 MHz (5.8%) and the phase margin by 0.9 degrees on its own. That is why the signal nets raise the unity-gain frequency while the supplies lower it.
+
+The resistance of every other net (the gates, the folding nodes, the bias lines and the loops' nets) moves the unity-gain frequency by at most 0.6%, the supply current by at most 0.5%, the phase margin by at most 0.3 degrees and each loop margin by at most 0.1 degrees (the last rows: the signal nets of stage1 and of cmfb1, cmfb2 and bias with ac and supply alone, and every net but the supplies against stage2_half's signal nets).
+
+Signoff's RC netlist
+~~~~~~~~~~~~~~~~~~~~
+
+Signoff's RC netlists of the five sub-cells hold 29,014 resistors with stage2_half counted twice, and 6,139 of them are above 1 MOhm, up to 7.2e14 Ohm, 5,719 of those on vss. They are not bodies hanging on near-open resistors. Magic's own network (build/stitched/logs_rc/cells/NAME/rc/flat.spice) tops out at 73 kOhm; signoff takes out its inner nodes, and the values above 1 MOhm are the meshes that this leaves between terminals, each in parallel with a path of a few hundred ohm. scripts/net_resistance.py solves each net's network and gives the greatest resistance from each kind of terminal to the net's port node:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sub-cell
+     - Net
+     - Sources (ohm)
+     - Bodies (ohm)
+     - Gates (ohm)
+   * - stage1
+     - vdd, vss
+     - 212, 129
+     - 165, 211
+     - 500, 499
+   * - cmfb1
+     - vdd, vss
+     - 141, 96
+     - 127, 188
+     - 429, 434
+   * - stage2_half
+     - vdd, vss
+     - 94, 50
+     - 46, 137
+     - 382, 389
+   * - cmfb2
+     - vdd, vss
+     - 125, 58
+     - 111, 80
+     - 413, 429
+   * - bias
+     - vdd, vss
+     - 83, 55
+     - 71, 125
+     - 384, 414
+
+Every body reaches its tap net through at most 211 ohm, and no terminal of any net is farther than 630 ohm from its port (the gate of vrep in cmfb1). Shorting every resistor above 1 MOhm, as the review did, shorts parts of the supply meshes and takes out a part of the drop, which is why the current rose halfway back. The netlist is physically right as far as we could measure it, so it needs no 'tool:' row. Its fault is its cost: 8 to 12 times the capacitance-only time per run (below).
+
+The project's RC view
+~~~~~~~~~~~~~~~~~~~~~
+
+saktile/view.py runs scripts/extract_view.tcl in Magic on each sub-cell's GDS and reduces the netlist that it writes. The Magic script flattens the cell, drops its cells' own pin labels and labels every net once with its schematic name, from build/view/NAME.labels, which the build writes from the floorplan: a port over its own met3 pin, as the GDS labels it, and an inner net at a point on the first cell pin on it. Magic then names the nets as the schematic does, and the view writes a piece n.t3 as n__t3, as signoff does. A net labelled twice would lose its resistance between the two labels, since Magic joins them into one node; a first try with a label at every cell pin put the whole supply drop of stage1 on the port node. The script gives resistance (``extresist include``) only to the nets where it moves a figure: vdd and vss in every sub-cell, and o1, xz and out in stage2_half. The reduction then, on each resistive net:
+
+- moves every terminal that carries no current to the port node: the gates and bodies on a supply, every terminal of a dummy wholly on it, and a resistor's body;
+- joins the two pieces of every resistor under 10 ohm;
+- takes out every piece that no device terminal holds (and on a signal net every piece with a capacitor stays), fewest neighbours first, each by the exact star-to-mesh step, leaving out a fill-in under a millionth of both ends' conductance, so the resistance between the pieces that stay is kept;
+- moves the capacitors of a piece taken out to its best-joined neighbour and adds the capacitors between the same two pieces into one.
+
+tests/test_view.py holds the reduction exact on a small network, the moves of bodies, gates and dummies, the 10 ohm edge, and a refusal of each garbled card. The view holds 2,649 resistors, 11.0 times fewer than signoff's 29,014, and 685 capacitors against 1,565; stage1 takes 2,305 of the resistors, as meshes among the sources of each trunk. A copy of the sub-cells' configuration with ``extracted = "build/stitched/view/{cell}.spice"`` passed signoff's pex on all five sub-cells (one run outside CI), which holds a view to the schematic and to at least half of Magic's capacitance.
+
+Against signoff's RC netlist, the view lies within the bounds that the plan sets at both corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bound
+     - tt
+     - ff_hot_3v6
+   * - DC gain
+     - 0.5 dB
+     - +0.17 dB
+     - +0.15 dB
+   * - unity-gain frequency
+     - 3%
+     - -1.7%
+     - -1.6%
+   * - phase margin
+     - 1 degree
+     - -0.33
+     - -0.49
+   * - stage 1 loop margin
+     - 1 degree
+     - -0.65
+     - -0.48
+   * - stage 2 loop margin
+     - 1 degree
+     - -0.38
+     - -0.26
+   * - supply current
+     - 1%
+     - -0.8%
+     - -0.6%
+
+The offset with no mismatch is not within such a bound: 3.5 mV on the view against 2.1 mV at tt, and 2.3 against 1.2 mV at ff_hot_3v6. It is the difference of two drops of 8 to 17 mV on the two sides of stage1, so a small difference in the supply networks shows in it several times larger: the view joins pieces under 10 ohm and puts quiet terminals on the port, and Magic's network for the view is simplified where signoff's is not. Both forms say the same thing: stage1's supplies must be fed symmetrically before the offset row can be judged after extraction. With the 30-sample three sigma of 4.7 mV about the mean from the schematic, a mean of 2.1 mV would put the offset's upper side at 6.9 mV, over the specification's 5 mV.
+
+tests/test_view.py runs ac and supply at tt on the view and on signoff's RC netlist and holds the four figures of the plan within their bounds, and shows that the comparison catches what it must: the capacitance-only netlist, which is the view with every resistor network lost, misses on the supply current, and the view with every capacitance doubled misses on the unity-gain frequency or the phase margin.
+
+Run times
+~~~~~~~~~
+
+One run of scripts/extraction_study.py at tt, every bench on the three forms in turn on one core (``--cores 2``), no other simulation on that core, gives each bench's time, model loading included:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - C only (s)
+     - Project's view (s)
+     - Signoff's RC (s)
+     - View / C
+     - RC / C
+   * - ac
+     - 4.6
+     - 6.2
+     - 44.3
+     - 1.35
+     - 9.6
+   * - supply
+     - 3.5
+     - 4.3
+     - 19.6
+     - 1.23
+     - 5.6
+   * - noise
+     - 4.8
+     - 6.7
+     - 36.2
+     - 1.40
+     - 7.5
+   * - offset
+     - 3.9
+     - 5.8
+     - 54.1
+     - 1.49
+     - 13.9
+   * - rejection
+     - 6.8
+     - 8.4
+     - 62.5
+     - 1.24
+     - 9.2
+   * - cmloop1
+     - 5.9
+     - 8.0
+     - 61.3
+     - 1.36
+     - 10.4
+   * - cmloop2
+     - 5.9
+     - 8.0
+     - 57.3
+     - 1.36
+     - 9.7
+   * - startup (transient)
+     - 10.4
+     - 13.5
+     - 106.1
+     - 1.30
+     - 10.2
+   * - swing (transient)
+     - 7.9
+     - 11.7
+     - 99.3
+     - 1.48
+     - 12.6
+   * - settling (transient)
+     - 12.2
+     - 14.1
+     - 148.6
+     - 1.16
+     - 12.2
+
+Every AC, DC and noise bench on the view lies within the plan's 1.5 times its capacitance-only time in this run, the offset bench at the edge: five paired runs of the offset bench alone under farm-bench (view and C only in turn on one core) read 1.57 at the median, 1.52 to 1.65, so it stays on signoff/pending. The cost is the operating point, not the resistors' share of each solve: the view's takes about 1,300 Newton iterations at tt against about 770 on the capacitance-only netlist (one ngspice run of the offset deck each), and every bench pays it once; with stage1's view alone it took 1,240 and with stage2_half's alone 1,020. The offset bench, one operating point and one AC point, pays it most. Its second operating point, which gave the loop's gain from a 1 mV step, is now an AC point at 1 mHz from the first one's small signal, which read the same offset on both forms and took the view's ratio from 1.75 to 1.49 in the same kind of run. The ceiling that we set for each transient on the view is 1.5 times its capacitance-only time and 15 s a run at tt on one core; startup, swing and settling meet it. Signoff's RC netlist costs 5.6 to 13.9 times the capacitance-only time.
+
+Not timed here: the 21 corners and the mismatch samples, which the projection below takes from these runs, and ``make stitched`` itself, which took 18 to 25 s on two cores (two ``signoff extract`` runs and the view's five Magic runs).
+
+The decision
+~~~~~~~~~~~~
+
+The top cell will be signed off on the project's view. Its configuration will name the view that saktile.view writes from the top cell's GDS with ``extracted = "path"``, which signoff holds to the schematic and to at least half of Magic's capacitance; the five sub-cells' views already pass that check. Signoff's own RC netlist is physically right, and it stays the reference that the view is compared with (tests/test_view.py at tt, and the study at two corners), but it does not fit: the amplifier's sign-off on it would take about 3.4 hours on two cores.
+
+The projection takes the runs of the amplifier's last sign-off on the schematic (signoff run signoff/amplifier.toml on this change, outside CI: 309 runs of spec and 63 of the three faults, each fault 21 corners of its row's bench) and the times per run of the table above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - On the view (core-s)
+     - On signoff's RC (core-s)
+   * - ac (21 corners, and the faults comp_cap_quarter and cm2_tail_one_unit)
+     - 63
+     - 391
+     - 2,791
+   * - supply
+     - 21
+     - 90
+     - 412
+   * - startup (21 corners, and the fault startup_deleted)
+     - 42
+     - 567
+     - 4,456
+   * - rejection (21 corners, 30 samples)
+     - 51
+     - 428
+     - 3,188
+   * - noise
+     - 21
+     - 141
+     - 760
+   * - swing
+     - 21
+     - 246
+     - 2,085
+   * - settling
+     - 21
+     - 296
+     - 3,121
+   * - offset (30 samples)
+     - 30
+     - 174
+     - 1,623
+   * - cmloop1 (21 corners, 30 samples)
+     - 51
+     - 408
+     - 3,126
+   * - cmloop2 (21 corners, 30 samples)
+     - 51
+     - 408
+     - 2,922
+   * - all
+     - 372
+     - 3,149 (26 minutes on two cores)
+     - 24,484 (3.4 hours)
+
+With the primitives' and the sub-cells' simulations (150 s and 17 s in the last CI run) the amplifier on the view comes to about 29 minutes of the 40 that the plan allows every simulation on two cores, before the top cell's own wires, which will add resistors to the view and about as much again to each run as stage1's networks do. No bench needs a shorter form on the view. On signoff's RC netlist every bench would need one. The figure to hold is the full CI run under ``taskset -c 0,1`` on the top cell, before the view is adopted (design review, finding 14).
+
+Each fault of the amplifier patches its circuit, so on the top cell each must simulate a view of its own patched layout (design review, finding 17). Today the faults build with ``make amplifier-netlist`` and run on the schematic. With the top cell, the build of each fault becomes a target that remakes the amplifier's netlist, the layouts of the sub-cells and of the top, and then the view, from the patched copy, so that signoff's run of the fault finds a view extracted from what the patch drew. The view's Magic runs took about 4 s for the five sub-cells in ``make stitched``, so the three faults add about 15 s of extraction to CI on top of their rebuilds. The test that a fault copy's view differs from the clean view in the patched devices, and keeps the net naming (NET__* pieces, the labelled nets, x1_n for an inner net of the top), comes with the top cell.
 
 CI timing
 ---------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings of the review of the first plan, the cases of the second review that held, and the findings on the matched groups, the passive arrays and the sizing code, each with the test or run that covers it. A row whose test belongs to a part that is not built yet says so, and its part stays on signoff/pending.
+The findings of the review of the first plan, the cases of the second review that held, the findings on the matched groups, the passive arrays and the sizing code, and those of the review of the area, parasitics and extraction plan, each with the test or run that covers it. A row whose test belongs to a part that is not built yet says so, and its part stays on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The findings of the review of the first plan, the cases of the second review tha
      - The ac, cmloop1 and cmloop2 benches print ``vod_mv``; stretch rows of signoff/amplifier.toml record it at all 21 corners and over the 30 mismatch samples of both loops, and a goal bounds each to 20 mV. In the run before the layout the samples left 3.1 mV at most.
    * - Both the operating point and a slow supply ramp land in the on state without any start-up circuit, so the start-up row cannot see it missing.
      - high
-     - The startup bench also starts from the zero state at full supply (bias gates forced off by ``.ic`` without ``uic``) and prints the start-up leg's current. The fault startup_deleted must fail the startup row.
+     - The startup bench also starts from the zero state at full supply (bias gates forced off by ``.ic`` without ``uic``) and prints the start-up leg's sense node. The fault startup_deleted must fail the startup row.
      - The fault startup_deleted in signoff/amplifier.toml, run by signoff on the schematic (design notes, The amplifier at transistor level); in a one-off run at tt both runs of the patched netlist stayed at zero. The run also checks itself: it is void unless the zero-state run starts at the operating point's supply, within 1%, with its current under 1% of DC.
    * - One start-up figure stands for two runs. Taking the least of the two, or keeping the last printed, lets a supply ramp that ends at 1.25 pass beside a zero-state start at 1.00.
      - high
@@ -140,3 +140,23 @@ The findings of the review of the first plan, the cases of the second review tha
      - high
      - The trim mirror at L = 2 um, a quarter of the gate for the same currents.
      - cmloop1 over the 21 corners and 30 samples in signoff (least 58.3 degrees at the corners, 58.9 over the samples, in the run before the layout).
+   * - A threefold RC view does not fit CI's time: at 18 s an AC run, the amplifier's 500 runs take 62 minutes on two cores against 40 for all simulation, before the transients are priced.
+     - high
+     - Each AC, DC and noise bench on the project's RC view within 1.5 times its capacitance-only time and a stated ceiling for each transient, shown in one full CI run under ``taskset -c 0,1`` before the view is adopted.
+     - The extraction study's run times, bench by bench on the three stitched forms in one run (design notes, Extraction study, Run times). The full CI run on the view waits for the top cell, which the view will sign off.
+   * - Steps that land halfway put the block over the limit: 1.71, 1.56 and 1.28 give 3.41 times today's devices, 30,300 um2.
+     - high
+     - The devices allowed 9,800 um2 and the three steps 2.5 times together, with the cells at 1.8 times their devices; stage1 is redrawn first and its factors measured before the other sub-cells follow.
+     - The goal rows of each step in the sub-cells' configuration and the top-cell estimate under 27,000 um2, which come with the compact sub-cells; until then the area row stays on signoff/pending with today's estimate.
+   * - Routing over the cells breaks the differential balance: a 20 um met2 wire over one drain track adds about 1 fF to one side of the input pair, whose 1% is about 1 fF.
+     - high
+     - The input pair, the folding-node devices and the first-stage output wires are kept out of over-cell routing, except for wires that cross every row and are mirrored about the axis; nets pass the MiM arrays on met2.
+     - The balance benches of every sub-cell (every pair within 0.42% today, where no wire runs over a cell) after the compact sub-cells' redraw, and the same pairs on the top cell's extraction.
+   * - Faults run on a stale extracted view: with ``extracted = "path"`` a fault build that rebuilds only the netlist and layout leaves the clean view in place, so a fault passes or errors, which is no catch.
+     - high
+     - Each fault's build target re-extracts the patched layout into the view, and the extractions count in CI's time.
+     - The top cell's faults will build with the target that remakes the layout and the view (design notes, Extraction study, The decision). The view keeps signoff's net naming already: tests/test_view.py writes Magic's pieces as NET__*, the labelled nets keep their schematic names, and cmloop1, cmloop2 and the startup bench's ``.ic`` on refd and rtop run on the stitched view at tt and ff_hot_3v6. The test that a fault copy's view differs from the clean one in the patched devices comes with the top cell.
+   * - The margin reserve was held on the wrong view: 58 degrees on a stitched netlist without saying which, while signoff judges the RC view, which moved the unity-gain frequency by 17% and the supply current by 11% at tt.
+     - medium
+     - The margins are held on the stitched RC view chosen by the extraction study: 59 degrees at the 21 corners, 58 at the crossings with the passive corners, and 23 MHz at both.
+     - The sizing with the layout's parasitics, which runs the 21 corners and the crossings on the view. The extraction study read 57.6 degrees on the view and 58.1 on signoff's RC netlist at ff_hot_3v6, under the 59 that the sizing must reach.

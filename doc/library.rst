@@ -100,6 +100,11 @@ Blocks
 
 ``saktile.blocks.floorplan.subcell_layout(name, bands, partners, ports)`` is the placer and router under it, for any block. A sub-cell is a stack of bands, bottom to top; a band holds elements side by side, centred on the sub-cell's vertical axis; an element is a column of ``Place`` cells, each with the net on each of its cell's ports, the exit of each port and whether it is the mirror image (MY) of its cell. An exit is ``left`` or ``right`` (met2 along the pin's own height to the channel on that side, only from the first or last element of a band) or ``up`` or ``down`` (met3 to a met2 track in the gap above or below the band, only from the top or bottom cell of an element); ``@left`` or ``@right`` takes a vertical exit near that end of its pin, and ``>left`` or ``>right`` names its channel, which otherwise is the side of the axis where the exit lies. Each channel holds a met3 trunk for each net that reaches it, and a net with trunks on both sides gets a met2 bridge below the lowest band. Nets given as partners take mirrored trunks and runs, each partner trunk spans the heights of both, and a vertical exit whose mirror image leaves from a pin at another height runs its met3 to the farther pin, so the two nets get equal wire on every layer. ``mirrored(exits)`` gives the exits of a mirror image. Every port is labelled on its trunk in met3. The router checks its own shapes before it returns: two shapes of different nets on one layer closer than that layer's space stop it with a FloorplanError; the cells' own shapes are left to DRC and LVS.
 
+Stitched netlists and the RC view
+---------------------------------
+
+``saktile.stitch.stitch(schematic, extracted, title)`` returns a schematic netlist with each subcircuit named in ``extracted`` (name: (text, source)) replaced by that extracted netlist; it refuses a subcircuit that the schematic lacks, ports in another order and a card it cannot read. ``short_nets(text, nets)`` drops the resistors of some nets of an RC netlist and joins their pieces. ``python -m saktile.view`` writes the project's RC view of the amplifier's sub-cells into build/stitched/view: Magic's extraction by scripts/extract_view.tcl, with every net labelled by its schematic name from build/view/NAME.labels, resistance on the nets of ``RESISTIVE``, and each resistive network reduced by ``reduce`` without changing its resistance between the terminals that carry current. ``compare(view, reference)`` lists the figures that differ by more than ``AGREE`` allows. ``make`` builds the three stitched forms (design notes, Extraction study).
+
 Operating-point look-up
 -----------------------
 

@@ -6,7 +6,7 @@ import tomllib
 
 from saktile import export
 from saktile.measure import gds_area_um2
-from saktile.blocks import amplifier_layout
+from saktile.blocks import amplifier_layout, floorplan
 from saktile.blocks.amplifier import Cells as amplifier_cells, amplifier, load as load_design
 from saktile.circuit import Circuit
 from saktile.primitives.array import unit_array
@@ -107,6 +107,7 @@ def build_subcells(out, names, circuits, cells):
         circuit = subcircuits[name]
         drawn = amplifier_layout.draw(cells, circuit)
         export.write_gds(drawn.design, out / "gds" / f"{name}.gds", name)
+        write_net_labels(drawn, out / "view" / f"{name}.labels")
         (out / "netlists" / f"{name}.spice").write_text(export.spice_file(circuit, GENERATOR))
         report = export.area_report(drawn.design, circuit)
         report["routing"] = drawn.wiring
@@ -122,6 +123,22 @@ def build_subcells(out, names, circuits, cells):
         (out / "report" / "floorplan.md").write_text(amplifier_layout.estimate_table(estimate))
         (out / "report" / "floorplan.json").write_text(json.dumps(estimate, indent=2) + "\n")
     return reports
+
+
+def write_net_labels(drawn, path):
+    """One label for each net of a sub-cell (net, layer, box in um), for the project's RC view, whose extraction
+    then names the nets as the schematic does: a port at its own pin, where signoff's extraction puts the port
+    node, and an inner net at the first cell pin on it. Magic joins the labels of one net into one node, so a net
+    labelled twice would lose its resistance between them."""
+    lines = [f"# Written by saktile.build (make) from the floorplan of {path.stem}; net layer x0 y0 x1 y1 (um)"]
+    done = set()
+    for net, layer, *box in export.pins(drawn.design) + [(n, l, *b) for n, l, b in floorplan.net_pins(drawn)]:
+        if net in done:
+            continue
+        done.add(net)
+        lines.append(" ".join([net, str(layer)] + [f"{v * export.SCALE_UM:.3f}" for v in box]))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
 
 
 def export_groups(circuit):

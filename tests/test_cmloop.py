@@ -99,6 +99,14 @@ def test_a_hierarchical_netlist_is_flattened_first():
     assert ("Xxdiode_MU_0", ["cm1", "cm1", "vss", "vss"]) in [(n, d) for n, d, _ in leaves]
 
 
+def test_the_pieces_of_a_control_net_inside_a_stitched_rc_sub_cell_are_moved():
+    leaves = spliced("stitched_rc.spice", fingers=2)
+    assert gates(leaves) == ["Xxhalfp_0", "Xxhalfp_1"]
+    # each piece stays a piece of the net that the port is on, and inner nets take the instance's path
+    assert ("Rxhalfp_1", ["cm1__xhalfp_t2", "cm1__xhalfp_t3"]) in [(n, d) for n, d, _ in leaves]
+    assert ("Rxhalfp_3", ["foldp__xhalfp_t1", "foldp__xhalfp_t2"]) in [(n, d) for n, d, _ in leaves]
+
+
 def test_names_of_devices_do_not_matter():
     text = (CASES / "flat.spice").read_text()
     renamed = text.replace("X1 ", "X9 ").replace("X2 ", "Xfoo ")

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 from laygo2.object.database import Design
 
@@ -218,6 +220,34 @@ def test_ring_refuses_what_is_no_design_kind_or_net():
     for net in [None, 3, "", "b b"]:
         with pytest.raises(ParameterError, match="^net = "):
             ring(design, "p", net=net)
+
+
+# Refusals that come from the drawing name the parameter given too
+@pytest.mark.parametrize("generator, change, start", [
+    # one finger 30 um wide lies beyond LU.2's 15 um from the ring's bars
+    ("row", dict(w=30, nf=1), "w = 30 um puts diffusion 15.482 um from the nearest tap"),
+    ("pair", dict(w=30), "w = 30 um puts diffusion"),
+    ("unit_array", dict(w=30, units=1), "w = 30 um puts diffusion"),
+    ("split_mirror", dict(w=30), "w = 30 um puts diffusion"),
+    # a row of one unit is too short for the met3 joins of three nets
+    ("pair", dict(pattern=("A", "B")), "pattern = ('A', 'B') leaves a track of ga too short"),
+    ("unit_array", dict(units=2, rows=2), "rows = 2 leaves a track of g too short"),
+])
+def test_refusal_while_drawing_names_the_parameter_given(generator, change, start):
+    with pytest.raises(ParameterError, match=f"^{re.escape(start)}"):
+        call(generator, **change)
+
+
+@pytest.mark.parametrize("generator, change, start", [
+    ("row", dict(dummies=2000), "dummies = 2000 makes a row of 4004 fingers"),
+    ("mirror", dict(dummies=2000), "dummies = 2000 makes"),
+    ("resistor", dict(dummies=3000), "dummies = 3000 makes 6003 strips"),
+    ("sense_resistor", dict(dummies=3000), "dummies = 3000 makes 6020 strips"),
+    ("unit_array", dict(w=20, units=101, rows=101), "rows = 101 makes 101 rows"),
+])
+def test_span_is_laid_to_the_parameter_that_sets_it(no_drawing, generator, change, start):
+    with pytest.raises(ParameterError, match=f"^{re.escape(start)}"):
+        call(generator, **change)
 
 
 def test_good_calls_draw():

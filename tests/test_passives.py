@@ -1,9 +1,3 @@
-"""MiM and high-poly arrays: the generators' refusals, and each extracted value against a hand figure.
-
-The benches run on netlists that Magic extracts from the built GDS, with the kit's combined models at tt, which
-are the models that signoff simulates. Hand figures come from the drawn geometry: plate area and perimeter for
-a MiM, squares and ends for a strip.
-"""
 import re
 
 import pytest
@@ -16,11 +10,13 @@ from saktile.tech.templates import ParameterError
 
 from conftest import ROOT, ngspice, signoff_extract, tt_library
 
+# The benches run on Magic's extraction of the built GDS, with the kit's combined tt models that signoff simulates
 BENCHES = ROOT / "benches" / "primitives"
 CASES = ROOT / "tests" / "cases" / "passives"
 CELLS = {"cc_array": "top bot", "rz_array": "r0 r1 b", "cm_sense_resistor": "outp outn cm b"}
 
-# HAND FIGURES. cap_mim_m3_1 is 2.00 fF/um2 over its plate grown by 0.15 um, which is 0.15 fF/um of perimeter
+# HAND FIGURES from the drawn geometry: plate area and perimeter for a MiM, squares and ends for a strip.
+# cap_mim_m3_1 is 2.00 fF/um2 over its plate grown by 0.15 um, which is 0.15 fF/um of perimeter
 # and gives the 2.06 fF/um2 measured here for a 10 um square. A strip's figures are fitted below from the kit.
 MIM_AREA_FF = 2.00
 MIM_PERIMETER_FF = 0.15
@@ -218,13 +214,38 @@ def test_agreement_holds_to_five_percent_either_way(value, hand, ok):
     (lambda: resistor(0.35, 10, 4, connect="ladder"), "connect = 'ladder'"),
     (lambda: resistor(0.35, 10, 4, dummies=0), "dummies = 0"),
     (lambda: resistor(0.35, 10.001, 4), "off the 5 nm grid"),
-    (lambda: sense_resistor(0.35, 10, 3, 7), "must be even"),
-    # two strips a side put the cm tap 1.12 um from each side's tap, under the 1.89 um that the landing needs
-    (lambda: sense_resistor(0.35, 10, 2, 7), "no room for the cm landing"),
 ])
 def test_generators_refuse_bad_requests(call, message):
     with pytest.raises(ParameterError, match=re.escape(message)):
         call()
+
+
+@pytest.mark.parametrize("change, start", [
+    (dict(w=0.5), "w = 0.5 um is not a width"),
+    (dict(w=-0.35), "w = -0.35 um"),
+    (dict(l=0.505), "l = 0.505 um is under"),
+    (dict(l=10.001), "l = 10.001 um is off the 5 nm grid"),
+    (dict(strips=0), "strips = 0 must be"),
+    (dict(strips=3), "strips = 3 a side must be even"),
+    # two strips a side put the cm tap 1.12 um from each side's tap, under the 1.89 um that the landing needs
+    (dict(strips=2), "strips = 2 a side of w = 0.35 um puts the lead capacitors' strips 0.68 um apart, with no room "
+                     "for the cm landing"),
+    (dict(strips=1786), "strips = 1786 makes"),
+    (dict(cap=-1), "cap = -1 um is outside the kit's MiM range"),
+    (dict(cap=0), "cap = 0 um is outside"),
+    (dict(cap=1.995), "cap = 1.995 um is outside"),
+    (dict(cap=30.005), "cap = 30.005 um is outside"),
+    (dict(cap=7.001), "cap = 7.001 um is off the 5 nm grid"),
+    (dict(cap="7"), "cap = '7' is not a number"),
+    (dict(dummies=0), "dummies = 0 must be"),
+    (dict(dummies=3000), "dummies = 3000 makes 6008 strips side by side"),
+    (dict(name="1cell"), "name = '1cell' must be"),
+    (dict(kit="nokit"), "kit = 'nokit' is not supported"),
+])
+def test_sense_resistor_refusal_starts_with_the_parameter_given(change, start):
+    good = dict(w=0.35, l=10, strips=4, cap=7)
+    with pytest.raises(ParameterError, match=f"^{re.escape(start)}"):
+        sense_resistor(**dict(good, **change))
 
 
 # DRAWING AND DESCRIPTION

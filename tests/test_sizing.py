@@ -46,7 +46,7 @@ def test_vgs_for_inverts_the_current():
 
 def test_diode_sits_at_vds_equal_vgs():
     table = lookup.table(PFET, "ss", -40)
-    vgs = sizing.diode_vgs(table, 2, 0.625)
+    vgs = model.diode_vgs(table, 2, 0.625)
     assert table.at(2, vgs, vgs)["id_ua_um"] == pytest.approx(0.625, rel=1e-6)
     assert vgs != pytest.approx(table.vgs_for(2, 0.625, 3.3), abs=1e-3)
 

@@ -139,3 +139,23 @@ def test_balance_fails_and_prints_no_figure_on_bad_input(netlist, pairs, message
     status, figures, errors = run_balance(None if netlist is None else CASES / netlist, *pairs)
     assert status == 1 and figures == {}
     assert message in errors
+
+
+# NET LABELS of the project's RC view
+
+@pytest.mark.parametrize("name", SUBCELLS)
+def test_every_net_is_labelled_once_and_each_port_on_its_own_pin(drawn, name, tmp_path):
+    from saktile import build
+
+    _, circuits, layouts = drawn
+    path = tmp_path / f"{name}.labels"
+    build.write_net_labels(layouts[name], path)
+    rows = [line.split() for line in path.read_text().splitlines()[1:]]
+    labelled = [row[0] for row in rows]
+    assert len(labelled) == len(set(labelled))
+    inner = {net for instance in circuits[name].instances for net in instance.nets}
+    assert set(labelled) == inner | set(circuits[name].ports)
+    ports = {net: (str(layer), box) for net, layer, *box in pins(layouts[name].design)}
+    for net, layer, *box in rows:
+        if net in ports:
+            assert layer == "met3" and [float(v) for v in box] == pytest.approx([v / 1000 for v in ports[net][1]])

@@ -112,6 +112,10 @@ def flatten(text, top="amplifier", pins=PINS):
                     return nets[node]
                 if node in ("0", "gnd"):
                     return "0"
+                # a piece of a port net in an RC netlist stays a piece of the net that the port is on
+                port, _, piece = node.partition("__")
+                if piece and port in nets and nets[port] != "0":
+                    return f"{nets[port]}__{path}{piece}"
                 return f"{path}{node}"
 
             mapped = [net(node) for node in nodes]

@@ -23,8 +23,10 @@ op
 let rtop_dc = v(xamp.xbias.rtop)
 let run_vdd_v = v(vdd)
 print run_vdd_v
-let startup_leg_ua = abs(@m.xamp.xbias.xmpsusense.xmu_0.msky130_fd_pr__pfet_g5v0d10v5[id]) * 6e6
-print startup_leg_ua
+* the start-up leg's sense node, which holds the injector off near vdd; a node, not a device, so that it reads
+* the same on an extracted netlist, whose devices are renumbered
+let startup_su_v = v(xamp.xbias.su)
+print startup_su_v
 
 * RAMP: 10 us from 0 V, read 20 us after the ramp ends
 tran 100n 30u

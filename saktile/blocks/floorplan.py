@@ -194,6 +194,16 @@ def _pin_boxes(place):
     return out
 
 
+def net_pins(layout):
+    """Every sub-cell net at each placed cell's pin on it, as (net, layer, box), in the order placed."""
+    out = []
+    for place in layout.places.values():
+        for port, (layer, box) in _pin_boxes(place).items():
+            if port in place.nets:
+                out.append((place.nets[port], layer, box))
+    return out
+
+
 def _cell_shapes(place, layers=("met3", "via2")):
     """Boxes of the cell's own shapes on some layers, in the sub-cell's frame."""
     boxes = []

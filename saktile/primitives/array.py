@@ -23,10 +23,10 @@ def unit_array(kind, w, l, units, dummies=1, diode=False, rows=1, name=None, kit
     if rows > units:
         raise ParameterError(f"rows = {rows} is more than the {units} units")
     counts = [units // rows + (i < units % rows) for i in range(rows)]
-    check_group(kind, w, l, dummies, name, [2 * n for n in counts], "units", units, kit)
+    check_group(kind, w, l, dummies, name, [2 * n for n in counts], "units", units, kit, rows_given=("rows", rows))
     gate = "d" if diode else "g"
     name = name or array_name(kind, w, l, units, diode, rows)
     row_list = [segment_row("U" * n, drains={"U": "d"}, gates={"U": gate}, dummies=dummies,
                             sd_nets=["s", "d"], gate_nets=[gate]) for n in counts]
     ports = ["d", "s", "b"] if diode else ["d", "g", "s", "b"]
-    return matched_group(name, kind, w, l, row_list, ports, ring_net="b", kit=kit)
+    return matched_group(name, kind, w, l, row_list, ports, ring_net="b", kit=kit, given=("rows", rows))

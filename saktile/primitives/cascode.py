@@ -32,4 +32,5 @@ def cascode(kind, w, l, devices=2, units=1, dummies=1, name=None, kit=KIT):
     row = GroupRow(columns, gates, labels, sd_nets=chain, gate_nets=gate_nets, dummies=dummies)
     name = name or f"{kind}mos_cascode_w{w:g}_l{l:g}_{devices}x{units}".replace(".", "p")
     ports = ["d"] + gate_nets[::-1] + chain[1:-1][::-1] + ["s", "b"]
-    return matched_group(name, kind, w, l, [row], ports, ring_net="b", source_order=chain[:-1], kit=kit)
+    return matched_group(name, kind, w, l, [row], ports, ring_net="b", source_order=chain[:-1], kit=kit,
+                         given=(driver, value))

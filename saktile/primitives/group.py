@@ -1,3 +1,4 @@
+import functools
 from dataclasses import dataclass
 
 from laygo2.object.database import Design
@@ -5,11 +6,11 @@ from laygo2.object.physical import Pin
 
 from saktile.circuit import Circuit, Device, Group, Row
 from saktile.export import area_report, layer_bboxes
-from saktile.primitives.ring import clearances, inner_edges, ring, tap_reach
+from saktile.primitives.ring import BeyondReach, clearances, inner_edges, ring, tap_reach
 from saktile.tech import rules as R
 from saktile.tech import templates
 from saktile.tech.grids import placement_grid
-from saktile.tech.parameters import check_name, check_side
+from saktile.tech.parameters import check_name, check_side, shown
 from saktile.tech.templates import ParameterError, add_rect
 
 # Least space between stacked rows, layer by layer. Magic grows its own HVNTM around every n diffusion,
@@ -42,16 +43,18 @@ class GroupRow:
     shield: str | None = None
 
 
-def check_group(kind, w, l, dummies, name, gates, driver, value, kit):
+def check_group(kind, w, l, dummies, name, gates, driver, value, kit, rows_given=None):
     """Checks what every matched group is given, before any shape is drawn: kit, kind, W, L, dummies and name,
     and that its rows, of gates active fingers each, span no more than a cell may. driver and value name the
-    parameter that sets the rows' size. Returns W and L in nm."""
+    parameter that sets the rows' size, and rows_given (name, value) the one that sets their count where that is
+    another. A row longer for its dummies than for its fingers is laid to dummies. Returns W and L in nm."""
     templates.check_kit(kit)
     check_name(name)
     w_nm, l_nm = templates.check_mos(kind, w, l, 1, dummies)
     longest = max(gates) + 2 * dummies
-    check_side(templates.row_length(longest, l_nm), driver, value, f"a row of {longest} fingers")
-    check_side(len(gates) * w_nm, driver, value, f"{len(gates)} rows of W = {w_nm / 1000:g} um")
+    length_given = ("dummies", dummies) if 2 * dummies > max(gates) else (driver, value)
+    check_side(templates.row_length(longest, l_nm), *length_given, f"a row of {longest} fingers")
+    check_side(len(gates) * w_nm, *(rows_given or (driver, value)), f"{len(gates)} rows of W = {w_nm / 1000:g} um")
     return w_nm, l_nm
 
 
@@ -125,15 +128,31 @@ def _beyond_reach(boxes, heights, ring_kind):
     return tap_reach([b["diff"] for b in placed], iy0, iy1) >= R.LATCHUP_TAP_REACH.value
 
 
+# The refusal is laid around the whole drawing rather than the ring's call, whose lines the ring faults of
+# tests/faults patch.
+def _laid_to_w(draw):
+    """draw with a refusal of tap reach laid to the group's W."""
+    @functools.wraps(draw)
+    def laid(name, kind, w, *args, **kwargs):
+        try:
+            return draw(name, kind, w, *args, **kwargs)
+        except BeyondReach as error:
+            raise error.blame("w", w) from None
+    return laid
+
+
+@_laid_to_w
 def matched_group(name, kind, w, l, rows, ports, ring_net="b", join_order=(), source_order=("s",), matched=(),
-                  kit=templates.KIT):
+                  kit=templates.KIT, given=None):
     """Draws a matched group as one cell: its rows stacked bottom to top, in its own guard ring.
 
     A net that has more than one met2 track (across rows, or a mirror's gate and input drain) is joined
     by a met3 strap with one via2 on each track. kind 'p' puts the group in the n-well of its n-tap ring,
     whose tap is on ring_net. The straps of the two nets of each pair in matched run over the same height,
     from the lowest track of either to the highest, so that rows which swap their tracks keep the two equal.
-    Returns the design, its circuit and its area report, which holds the wiring of every net.
+    given is (name, value) of the generator's parameter that sets how the units fall into rows, which a met3
+    join that misses a track of its net is laid to. Returns the design, its circuit and its area report, which
+    holds the wiring of every net.
     """
     templates.check_kit(kit)
     if kind not in templates.MODELS:
@@ -188,8 +207,12 @@ def matched_group(name, kind, w, l, rows, ports, ring_net="b", join_order=(), so
         x = R.snap_down(middle + (k - (len(order) - 1) / 2) * MET3_PITCH)
         own = [t for t in tracks if t[0] == net]
         for _, x0, y0, x1, y1 in own:
-            if not x0 + VIA2_REACH <= x <= x1 - VIA2_REACH:
+            if x0 + VIA2_REACH <= x <= x1 - VIA2_REACH:
+                continue
+            if given is None:
                 raise ParameterError(f"the met3 join of {net} at x = {x} nm does not land on its track")
+            raise ParameterError(f"{given[0]} = {shown(given[1])} leaves a track of {net} too short to land its "
+                                 f"met3 join at x = {x} nm: draw more units a row")
         ys = [(t[2] + t[4]) // 2 for t in own]
         half_cut, half_pad, half_m3 = R.VIA2.value // 2, templates.VIA2_PAD // 2, MET3_PAD // 2
         for yc in ys:

@@ -22,4 +22,5 @@ def mirror(kind, w, l, ratio=6, dummies=1, name=None, kit=KIT):
     name = name or f"{kind}mos_mirror_w{w:g}_l{l:g}_{ratio}to1".replace(".", "p")
     row = segment_row(pattern, drains={"R": "din", "O": "dout"}, gates={"R": "din", "O": "din"},
                       dummies=dummies, sd_nets=["din", "s", "dout"], gate_nets=["din"])
-    return matched_group(name, kind, w, l, [row], ["din", "dout", "s", "b"], ring_net="b", kit=kit)
+    return matched_group(name, kind, w, l, [row], ["din", "dout", "s", "b"], ring_net="b", kit=kit,
+                         given=("ratio", ratio))

@@ -14,7 +14,8 @@ def check_pattern(pattern):
                              f"such as ('ABBA', 'BAAB')")
     for row in pattern:
         if not isinstance(row, str) or not row or set(row) - set("AB") or len(row) > MAX_COUNT:
-            raise ParameterError(f"pattern row {shown(row)} must be a string of 1 to {MAX_COUNT} units A and B")
+            raise ParameterError(f"pattern = {shown(tuple(pattern))} has a row {shown(row)} that is no string of "
+                                 f"1 to {MAX_COUNT} units A and B")
     if sum(r.count("A") for r in pattern) != sum(r.count("B") for r in pattern):
         raise ParameterError(f"pattern = {shown(tuple(pattern))} has unequal numbers of A and B units")
 
@@ -44,4 +45,5 @@ def pair(kind, w, l, style="interdigitated", pattern=None, dummies=1, name=None,
     ring_net = "b" if kind == "n" else "s"
     ports = ["da", "db", "ga", "gb", "s"] + (["b"] if kind == "n" else [])
     return matched_group(name, kind, w, l, rows, ports, ring_net=ring_net,
-                         join_order=["ga", "da", "s", "db", "gb"], matched=[("da", "db"), ("ga", "gb")], kit=kit)
+                         join_order=["ga", "da", "s", "db", "gb"], matched=[("da", "db"), ("ga", "gb")], kit=kit,
+                         given=("pattern", pattern))

@@ -102,8 +102,11 @@ def check_dummies(dummies):
 
 
 def check_width(w_nm, strips, dummies, name, value):
-    """Refuses strips side by side, dummies included, that span more than a cell may."""
+    """Refuses strips side by side, dummies included, that span more than a cell may. name and value give the
+    parameter that sets the strips, which is blamed unless the dummies outnumber them."""
     count = strips + 2 * dummies
+    if 2 * dummies > strips:
+        name, value = "dummies", dummies
     check_side(count * w_nm + (count - 1) * R.HRPOLY_SPACE.value, name, value, f"{count} strips side by side")
 
 

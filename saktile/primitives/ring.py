@@ -5,11 +5,28 @@ from saktile.circuit import Circuit
 from saktile.export import layer_bboxes, shapes
 from saktile.tech import rules as R
 from saktile.tech.grids import placement_grid
-from saktile.tech.parameters import check_choice, check_name
+from saktile.tech.parameters import check_choice, check_name, shown
 from saktile.tech.templates import TAP_BAR_WIDTH, TAP_LICON_GAP, TAP_M1_OVERHANG, ParameterError, tap_template
 
 # Ring contacts stay clear of the crossing bar's contacts at each corner
 CORNER_KEEPOUT = TAP_LICON_GAP + R.LICON.value + R.MCON_SPACE.value - R.TAP_LICON_ENCL_END.value
+
+
+class BeyondReach(ParameterError):
+    """Diffusion that lies beyond a tap's reach. A generator lays it to its own parameter with blame()."""
+
+    def __init__(self, reach):
+        self.reach = reach
+        super().__init__(self.text("diffusion lies"))
+
+    def text(self, lead):
+        return (f"{lead} {self.reach / 1000:.3f} um from the nearest tap, beyond the "
+                f"{R.LATCHUP_TAP_REACH.value / 1000:g} um of {R.LATCHUP_TAP_REACH.name}: "
+                f"draw more fingers of a smaller W")
+
+    def blame(self, name, value):
+        """The refusal laid to a width in um."""
+        return ParameterError(self.text(f"{name} = {shown(value)} um puts diffusion"))
 
 
 def clearances(kind):
@@ -90,9 +107,7 @@ def ring(design, kind, net="b", inner_bars=(), keep=None):
     diffusions = [box[2:] for box in shapes(design) if box[:2] == ("diff", "drawing")]
     reach = tap_reach(diffusions, iy0, iy1, inner_bars)
     if reach >= R.LATCHUP_TAP_REACH.value:
-        raise ParameterError(
-            f"diffusion lies {reach / 1000:.3f} um from the nearest tap, beyond the "
-            f"{R.LATCHUP_TAP_REACH.value / 1000:g} um of {R.LATCHUP_TAP_REACH.name}: draw more fingers of a smaller W")
+        raise BeyondReach(reach)
 
     # FOUR BARS, the vertical ones running over the corners, and any inner bars
     ox0, oy0, ox1, oy1 = ix0 - bar, iy0 - bar, ix1 + bar, iy1 + bar

@@ -3,7 +3,7 @@ from laygo2.object.physical import Pin
 
 from saktile.circuit import Circuit, Device, Row
 from saktile.export import area_report
-from saktile.primitives.ring import ring
+from saktile.primitives.ring import BeyondReach, ring
 from saktile.tech import templates
 from saktile.tech.grids import placement_grid, routing_grid
 from saktile.tech.parameters import check_name, check_side
@@ -42,7 +42,8 @@ def row(kind, w, l, nf, dummies=1, name=None, kit=templates.KIT):
     check_name(name)
     _, l_nm = templates.check_mos(kind, w, l, nf, dummies)
     gates = nf + 2 * dummies
-    check_side(templates.row_length(gates, l_nm), "nf", nf, f"a row of {gates} fingers")
+    driver, value = ("dummies", dummies) if 2 * dummies > nf else ("nf", nf)
+    check_side(templates.row_length(gates, l_nm), driver, value, f"a row of {gates} fingers")
     name = name or row_name(kind, w, l, nf, dummies)
     design = Design(name=name, libname=templates.LIBNAME)
     params = dict(w=w, l=l, nf=nf, dummies=dummies, tracks=2)
@@ -68,7 +69,10 @@ def row(kind, w, l, nf, dummies=1, name=None, kit=templates.KIT):
     gate = mos.pins["g"]
     design.append(Pin(xy=gate.xy, layer=["met1", "pin"], netname="g", name="g"))
 
-    ring(design, "p" if kind == "n" else "n")
+    try:
+        ring(design, "p" if kind == "n" else "n")
+    except BeyondReach as error:
+        raise error.blame("w", w) from None
 
     circuit = Circuit(name=name, ports=list(PORTS), devices=finger_devices(plan), ring="p" if kind == "n" else "n")
     circuit.rows.append(Row(cell=name, devices=list(circuit.devices)))

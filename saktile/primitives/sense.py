@@ -8,7 +8,7 @@ from saktile.primitives.resistor import chain_heads, check_dummies, check_width,
 from saktile.tech import rules as R
 from saktile.tech import templates
 from saktile.tech.grids import placement_grid
-from saktile.tech.parameters import check_name, to_nm
+from saktile.tech.parameters import check_name, shown, to_nm
 from saktile.tech.templates import TRACK_WIDTH, ParameterError, add_rect, check_whole
 
 PORTS = ["outp", "outn", "cm", "b"]
@@ -40,8 +40,10 @@ def sense_resistor(w, l, strips, cap, dummies=1, name=None, kit=templates.KIT):
         raise ParameterError(f"strips = {strips} a side must be even, so that outp, cm and outn are all bottom heads")
     check_dummies(dummies)
     check_width(w_nm, 2 * strips, dummies, "strips", strips)
-    to_nm(cap, "cap")
-    cap_nm = templates.check_mim(cap, cap)[0]
+    cap_nm = to_nm(cap, "cap")
+    if not R.MIM_SIDE_MIN.value <= cap_nm <= R.MIM_SIDE_MAX.value:
+        raise ParameterError(f"cap = {shown(cap)} um is outside the kit's MiM range "
+                             f"{R.MIM_SIDE_MIN.value / 1000:g} to {R.MIM_SIDE_MAX.value / 1000:g} um")
     name = name or sense_name(w, l, strips, cap)
     ring_net = "b"
     nodes = (["outp"] + [f"xp{i}" for i in range(1, strips)] + ["cm"] +
@@ -73,8 +75,9 @@ def sense_resistor(w, l, strips, cap, dummies=1, name=None, kit=templates.KIT):
     land_x0, land_x1 = land_x - LANDING // 2, land_x + LANDING // 2
     strip_p, strip_n = tap_x["outp"] + STRIP // 2, tap_x["outn"] - STRIP // 2
     if land_x0 - strip_p < R.CAPM_PLATE_SPACE.value or strip_n - land_x1 < R.CAPM_PLATE_SPACE.value:
-        raise ParameterError(f"no room for the cm landing between the lead capacitors' strips, "
-                             f"{(strip_n - strip_p) / 1000:g} um apart: draw more strips a side")
+        raise ParameterError(f"strips = {strips} a side of w = {w} um puts the lead capacitors' strips "
+                             f"{(strip_n - strip_p) / 1000:g} um apart, with no room for the cm landing between "
+                             f"them: draw more strips a side")
 
     # TAPS: via1 from each bottom head to a met2 line that runs down past the ring; outp and outn land on their
     # capacitors' pin strips, cm on its landing at the height of the capacitors' pads

@@ -1,11 +1,11 @@
 import dataclasses
 import math
 
-from saktile.sizing import lookup
+from saktile.sizing import lookup, model
+from saktile.sizing.model import MISMATCH_MV_UM, NFET, PFET, SizingError
 
 W_UM = 4                    # every finger, so that mirrors keep one model bin
 FINGERS = 2                 # a unit: source, gate, drain, gate, source
-NFET, PFET = "nfet_g5v0d10v5", "pfet_g5v0d10v5"
 
 # DESIGN CHOICES at tt, 27 C, 3.3 V. The sizing code turns them into device sizes through the operating-point
 # tables and the passives' figures; a choice changes here and nowhere else.
@@ -43,14 +43,6 @@ CHOICES = {
     "ref_density_ua_um": 0.156,     # the reference NMOS in weak inversion, gm/ID near 16
     "cmfb_pair_density_ua_um": 0.625,
 }
-
-# The kit's threshold mismatch, in mV um, from its combined models (sw_mm_vth0 of each device)
-MISMATCH_MV_UM = {"n": 8.2, "p": 12.0}
-
-
-class SizingError(ValueError):
-    pass
-
 
 @dataclasses.dataclass(frozen=True)
 class Mos:
@@ -126,23 +118,10 @@ def strips_for(ohm, passives, w, connect, role, copies=1, strips=None, longest=N
     return Strips(w, round(length, 3), strips, connect, role, copies)
 
 
-def diode_vgs(table, l, density, vsb=0.0):
-    """VGS of a diode-connected device at density uA/um, where VDS equals VGS."""
-    start = table.vgs_for(l, density, 1.0, vsb)
-    target = math.log(density)
-
-    def error(vgs):
-        return math.log(table.at(l, vgs, vgs, vsb, names=("id_ua_um",))["id_ua_um"]) - target
-
-    return lookup.solve(error, start - 0.1, start + 0.1)
-
-
 # SIZING
 
 def size(choices=None):
     """Every size of the amplifier from the choices, at tt and 27 C."""
-    from saktile.sizing import model     # model imports this module
-
     c = dict(CHOICES, **(choices or {}))
     passives = lookup.passives()
     n = lookup.table(NFET, "tt", 27)

@@ -3,7 +3,15 @@ import dataclasses
 import math
 
 from saktile.sizing import lookup
-from saktile.sizing.design import NFET, PFET, MISMATCH_MV_UM, SizingError, diode_vgs
+
+NFET, PFET = "nfet_g5v0d10v5", "pfet_g5v0d10v5"
+
+# The kit's threshold mismatch, in mV um, from its combined models (sw_mm_vth0 of each device)
+MISMATCH_MV_UM = {"n": 8.2, "p": 12.0}
+
+
+class SizingError(ValueError):
+    pass
 
 
 @dataclasses.dataclass(frozen=True)
@@ -32,6 +40,17 @@ def op(table, mos, vgs, vds, vsb=0.0):
 
 def carrying(table, mos, current_ua, vds, vsb=0.0):
     return op(table, mos, table.vgs_for(mos.l, current_ua / mos.width, vds, vsb), vds, vsb)
+
+
+def diode_vgs(table, l, density, vsb=0.0):
+    """VGS of a diode-connected device at density uA/um, where VDS equals VGS."""
+    start = table.vgs_for(l, density, 1.0, vsb)
+    target = math.log(density)
+
+    def error(vgs):
+        return math.log(table.at(l, vgs, vgs, vsb, names=("id_ua_um",))["id_ua_um"]) - target
+
+    return lookup.solve(error, start - 0.1, start + 0.1)
 
 
 def diode(table, mos, current_ua, vsb=0.0):
