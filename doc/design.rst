@@ -1705,14 +1705,14 @@ The projection takes the runs of the amplifier's last sign-off on the schematic 
      - 3,149 (26 minutes on two cores)
      - 24,484 (3.4 hours)
 
-With the primitives' and the sub-cells' simulations (150 s and 17 s in the last CI run) the amplifier on the view comes to about 29 minutes of the 40 that the plan allows every simulation on two cores, before the top cell's own wires, which will add resistors to the view and about as much again to each run as stage1's networks do. No bench needs a shorter form on the view. On signoff's RC netlist every bench would need one. The figure to hold is the full CI run under ``taskset -c 0,1`` on the top cell, before the view is adopted (design review, finding 14).
+With the primitives' and the sub-cells' simulations (175 s and 17 s in the CI run at 0536e54) the amplifier on the view comes to about 29 minutes of the 40 that the plan allows every simulation on two cores, before the top cell's own wires, which will add resistors to the view and time to each run that this study did not measure. No bench needs a shorter form on the view. On signoff's RC netlist every bench would need one. The figure to hold is the full CI run under ``taskset -c 0,1`` on the top cell, before the view is adopted (design review, finding 14).
 
 Each fault of the amplifier patches its circuit, so on the top cell each must simulate a view of its own patched layout (design review, finding 17). Today the faults build with ``make amplifier-netlist`` and run on the schematic. With the top cell, the build of each fault becomes a target that remakes the amplifier's netlist, the layouts of the sub-cells and of the top, and then the view, from the patched copy, so that signoff's run of the fault finds a view extracted from what the patch drew. The view's Magic runs took about 4 s for the five sub-cells in ``make stitched``, so the three faults add about 15 s of extraction to CI on top of their rebuilds. The test that a fault copy's view differs from the clean view in the patched devices, and keeps the net naming (NET__* pieces, the labelled nets, x1_n for an inner net of the top), comes with the top cell.
 
 CI timing
 ---------
 
-One run of .ci/run on a clean clone of main at commit 0d71294, with an empty HOME, under ``taskset -c 0,1``, on 2026-12-25.
+One run of .ci/run on a clean clone of main at commit 0536e54, with an empty HOME, under ``taskset -c 0,1``, on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -1720,21 +1720,21 @@ One run of .ci/run on a clean clone of main at commit 0d71294, with an empty HOM
    * - Part
      - Time (s)
    * - install (venv and Python packages)
-     - 18
-   * - build (kit reference in Magic, 28 signed-off cells, the amplifier's netlist, its five sub-cells placed and routed, 39 ngspice sweeps of the operating-point tables, the sizing)
-     - 44
-   * - make check: pytest (1116 tests and two listed misses; the bench, passive, sizing and amplifier tests run ngspice, the passive, pair and sub-cell tests signoff extract, and the offset test 30 samples through signoff sim)
-     - 252
+     - 15
+   * - build (kit reference in Magic, 28 signed-off cells, the amplifier's netlist, its five sub-cells placed and routed, 39 ngspice sweeps of the operating-point tables, the sizing, and the stitched netlists: two ``signoff extract`` runs of the sub-cells and the project's RC view)
+     - 48
+   * - make check: pytest (1208 tests and two listed misses; the bench, passive, sizing and amplifier tests run ngspice, the passive, pair and sub-cell tests signoff extract, the offset test 30 samples through signoff sim, and the view's tests ac and supply at tt on four stitched netlists)
+     - 295
    * - make check: signoff run primitives (drc, lvs, pex, spec with 69 ngspice runs, four faults)
-     - 150
+     - 176
    * - make check: signoff run amplifier_parts (drc, lvs, pex of the five sub-cells, rebuilt, and the three balance benches)
-     - 19
+     - 17
    * - make check: signoff run amplifier (rebuilt, spec of 21 corners for ac, supply, startup, swing, rejection, noise, settling, cmloop1 and cmloop2, 30 samples for cmloop1, cmloop2, rejection and offset, goals, and three faults)
-     - 1187
+     - 1220
    * - whole run
-     - 1712
+     - 1821
 
-The simulations of the three configurations, spec and faults, take 1353 s (the amplifier's 988 and 198 s, the primitives' 34 and 116 s, the sub-cells' balance benches 17 s), within the 30 minutes allotted to them on two cores. One run of each bench at tt, by itself on one core, at commit b49a713: ac 4 s, supply 4 s, startup 9 s, rejection 7 s, noise 6 s, swing 8 s, settling 11 s, offset 4 s, cmloop1 and cmloop2 about 6 s each. The startup, swing and settling transients were cut to a third or a quarter of their first time by longer steps (100 ns, 50 ns and 0.5 ns), each of which read the same figure at tt as the shorter step, and the faults rebuild the amplifier's netlist alone.
+The simulations of the three configurations, spec and faults, take 1411 s (the amplifier's 1008 and 211 s, the primitives' 27 and 148 s, the sub-cells' balance benches 17 s), within the 30 minutes allotted to them on two cores. These run on the schematic; the extraction study projects the amplifier's share on the project's RC view at 26 minutes on two cores (Extraction study, The decision). One run of each bench at tt, by itself on one core, at commit b49a713: ac 4 s, supply 4 s, startup 9 s, rejection 7 s, noise 6 s, swing 8 s, settling 11 s, offset 4 s, cmloop1 and cmloop2 about 6 s each; the swing bench has since gained one AC point and the offset bench lost its second operating point. The startup, swing and settling transients were cut to a third or a quarter of their first time by longer steps (100 ns, 50 ns and 0.5 ns), each of which read the same figure at tt as the shorter step, and the faults rebuild the amplifier's netlist alone.
 
 Start-up ratio
 --------------
