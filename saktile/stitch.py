@@ -15,6 +15,20 @@ class StitchError(Exception):
 
 # NETLIST BLOCKS
 
+def net_of(node):
+    """The net that a node is on: NET for NET and for its pieces NET__*."""
+    return node.split("__")[0]
+
+
+def node_count(words):
+    """How many of an element card's words after its name are nodes: 2 for R, C and D, 4 for M, and all but the last
+    word that is no parameter for X; None for any other element."""
+    kind = words[0][0].upper()
+    if kind == "X":
+        return len([w for w in words[1:] if "=" not in w]) - 1
+    return {"R": 2, "C": 2, "D": 2, "M": 4}.get(kind)
+
+
 def blocks(text, source):
     """The file as a list of pieces: ("text", lines) between subcircuits and ("subckt", name, ports, lines) for each
     .subckt through its .ends, continuation lines kept with their card."""
@@ -106,10 +120,6 @@ def short_nets(text, nets):
     """An RC netlist with every resistor on the given nets dropped and their pieces (NET__*) joined on NET, the
     capacitors and devices kept. Fails where a resistor joins two nets."""
     nets = set(nets)
-
-    def base(node):
-        return node.split("__")[0]
-
     out, dropped = [], 0
     for line in text.splitlines():
         words = line.split()
@@ -118,16 +128,15 @@ def short_nets(text, nets):
             continue
         kind = words[0][0].upper()
         if kind == "R" and len(words) >= 4:
-            a, b = base(words[1]), base(words[2])
+            a, b = net_of(words[1]), net_of(words[2])
             if a != b:
                 raise StitchError(f"{words[0]} joins two nets, {words[1]} and {words[2]}")
             if a in nets:
                 dropped += 1
                 continue
         if kind in ELEMENT_WORDS:
-            plain = [w for w in words[1:] if "=" not in w]
-            count = len(plain) - 1 if kind == "X" else ELEMENT_WORDS[kind] - 2 if kind in "RCD" else 4
-            nodes = [base(w) if base(w) in nets else w for w in words[1:1 + count]]
+            count = node_count(words)
+            nodes = [net_of(w) if net_of(w) in nets else w for w in words[1:1 + count]]
             if kind == "C" and nodes[0] == nodes[1]:
                 continue
             words = [words[0]] + nodes + words[1 + count:]

@@ -11,7 +11,7 @@ import re
 import subprocess
 import sys
 
-from saktile.stitch import NUMBER, StitchError, blocks
+from saktile.stitch import NUMBER, StitchError, blocks, net_of, node_count
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "extract_view.tcl"
@@ -82,21 +82,13 @@ def rename(text, cell, ports):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
-        kind = words[0][0].upper()
-        if kind in "RC":
-            count = 2
-        elif kind == "X":
-            count = len([w for w in words[1:] if "=" not in w]) - 1
-        else:
+        if words[0][0].upper() not in "RCX":
             raise ViewError(f"{cell}: {words[0]}, an element that the view does not know")
+        count = node_count(words)
         nodes = [w.replace(".", "__") for w in words[1:1 + count]]
         out.append(" ".join([words[0]] + nodes + words[1 + count:]))
     out.append(f".ends {cell}")
     return out
-
-
-def base(node):
-    return node.split("__")[0]
 
 
 def reduce(cards, resistive):
@@ -130,13 +122,13 @@ def reduce(cards, resistive):
         nodes, model = plain[:-1], words[plain[-1]]
         quiet = []
         if "fet" in model:
-            on_one = {base(words[i]) for i in nodes[:3]}
+            on_one = {net_of(words[i]) for i in nodes[:3]}
             quiet = nodes if len(on_one) == 1 else [nodes[1], nodes[3]]
         elif "res" in model:
             quiet = nodes[2:]
         for i in quiet:
-            if base(words[i]) in resistive & set(SUPPLIES):
-                words[i] = base(words[i])
+            if net_of(words[i]) in resistive & set(SUPPLIES):
+                words[i] = net_of(words[i])
         moved.append(words)
 
     # pieces joined by a resistor below MERGE are one piece
@@ -168,8 +160,8 @@ def reduce(cards, resistive):
             continue
         conductance[a][b] += 1 / r
         conductance[b][a] += 1 / r
-    kept = {w for words in moved for w in words[1:] if "=" not in w} | {base(n) for n in conductance}
-    kept |= {n for a, b, _ in capacitors for n in (a, b) if base(n) not in SUPPLIES}
+    kept = {w for words in moved for w in words[1:] if "=" not in w} | {net_of(n) for n in conductance}
+    kept |= {n for a, b, _ in capacitors for n in (a, b) if net_of(n) not in SUPPLIES}
     caps_at = collections.defaultdict(list)
     for cap in capacitors:
         caps_at[cap[0]].append((cap, 0))
@@ -180,7 +172,7 @@ def reduce(cards, resistive):
         for other in neighbours:
             del conductance[other][node]
         if caps_at.get(node):
-            target = max(neighbours, key=neighbours.get) if neighbours else base(node)
+            target = max(neighbours, key=neighbours.get) if neighbours else net_of(node)
             for cap, side in caps_at.pop(node):
                 cap[side] = target
                 caps_at[target].append((cap, side))

@@ -16,7 +16,7 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from saktile.stitch import short_nets, stitch          # noqa: E402
+from saktile.stitch import net_of, short_nets, stitch  # noqa: E402
 
 CELLS = ["stage1", "cmfb1", "stage2_half", "cmfb2", "bias"]
 SUPPLIES = {"vdd", "vss"}
@@ -42,7 +42,7 @@ FIGURE = re.compile(r"^(\w+) (\S+): (.*)$")
 
 
 def nets_of(text):
-    return {w.split("__")[0] for line in text.splitlines() if line[:1] in "RrCcXx"
+    return {net_of(w) for line in text.splitlines() if line[:1] in "RrCcXx"
             for w in line.split()[1:] if "=" not in w}
 
 

@@ -10,6 +10,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from saktile.stitch import net_of                     # noqa: E402
 from saktile.view import ViewError, value          # noqa: E402
 
 ROLES = {"fet": ["d", "g", "s", "body"], "res": ["r0", "r1", "body"], "cap": ["top", "bottom"]}
@@ -80,9 +81,9 @@ def worst(text):
     ports, resistors, terminals = read(text)
     joined = collections.defaultdict(list)
     for a, b, r in resistors:
-        if a.split("__")[0] != b.split("__")[0]:
+        if net_of(a) != net_of(b):
             raise NetError(f"a resistor joins two nets, {a} and {b}")
-        joined[a.split("__")[0]].append((a, b, r))
+        joined[net_of(a)].append((a, b, r))
     out = []
     for net, rs in sorted(joined.items()):
         nodes = {n for a, b, _ in rs for n in (a, b)}
