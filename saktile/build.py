@@ -162,7 +162,8 @@ def write_circuits(circuits, path):
 def _group_json(group):
     out = {"name": group.name, "kind": group.kind, "ring": group.ring, "rows": [_row_json(r) for r in group.rows]}
     if group.members:
-        out["members"] = [{"cell": m.cell, "role": m.role, "rows": [_row_json(r) for r in m.rows]}
+        out["members"] = [{"cell": m.cell, "role": m.role, "rows": [_row_json(r) for r in m.rows]} |
+                          ({"name": m.name, "devices": list(m.devices)} if m.name else {})
                           for m in group.members]
     return out
 

@@ -39,10 +39,14 @@ class Row:
 
 @dataclass
 class Member:
-    """One cell of a split group, ringed and with end dummies of its own, possibly inside another sub-cell."""
+    """One member of a split group or of a mirror family. A member of a split group is a cell of its own, ringed
+    and with end dummies of its own, possibly inside another sub-cell. A member of a family is part of the family's
+    cell: cell names the family, name the member, and devices its devices in the family's rows."""
     cell: str
     role: str           # "reference" or "output"
     rows: list
+    name: str = ""
+    devices: list = field(default_factory=list)
 
 
 @dataclass
@@ -71,6 +75,7 @@ class Circuit:
     devices: list = field(default_factory=list)
     rows: list = field(default_factory=list)
     ring: str = ""      # "p" for a substrate tap ring, "n" for a well tap ring
+    ring_net: str = ""  # the port that the ring is on
     groups: list = field(default_factory=list)
     passives: list = field(default_factory=list)
     instances: list = field(default_factory=list)

@@ -27,28 +27,29 @@ def _floorplans():
         """An instance on the axis's left and its mirror image, named ...p and ...n."""
         return [(f"{name}p", exits, False)], [(f"{name}n", mirrored(exits), True)]
 
-    stage1 = []
-    left, right = pair_of("mntrim", LEFT_ARRAY)
-    stage1.append([left, right])
-    left, right = pair_of("mnsink", LEFT_ARRAY)
-    stage1.append([left, right])
-    stage1.append([
-        [("mnncascp", LEFT_ARRAY, False), ("mppcascp", LEFT_ARRAY, False)],
-        [("mpin", {"da": "down@left", "db": "down@right", "ga": "down@left", "gb": "down@right",
-                   "s": "up@left"}, False)],
-        [("mnncascn", mirrored(LEFT_ARRAY), True), ("mppcascn", mirrored(LEFT_ARRAY), True)],
-    ])
-    left, right = pair_of("mpsrc", LEFT_ARRAY)
-    stage1.append([left, [("mptail", {"d": "down@left", "g": "up@left", "s": "up@right", "b": "up@right"},
-                           False)], right])
+    def family(name, sides, way="both", **more):
+        """A mirror family spanning its band: its matched members' drains leave on the sides given, as
+        {member: side}, every other port both ways or as more gives."""
+        exits = {f"d_{member}": side for member, side in sides.items()} | {"g": way, "s": way, "b": way}
+        return [[(name, exits | {port: w for port, w in more.items()}, False)]]
+
+    stage1 = [
+        family("cm1_family", {"mntrimp": "left", "mntrimn": "right"}),
+        family("nbias_family", {"mnsinkp": "left", "mnsinkn": "right"}),
+        [
+            [("mnncascp", LEFT_ARRAY, False), ("mppcascp", LEFT_ARRAY, False)],
+            [("mpin", {"da": "down@left", "db": "down@right", "ga": "down@left", "gb": "down@right",
+                       "s": "up@left"}, False)],
+            [("mnncascn", mirrored(LEFT_ARRAY), True), ("mppcascn", mirrored(LEFT_ARRAY), True)],
+        ],
+        family("pbias_family", {"mpsrcp": "left", "mpsrcn": "right", "mptail": "down@left"}),
+    ]
 
     cmfb1 = [
         [[("mncm1load", LEFT_DIODE, False)], [("mnrep", {"d": "up", "s": "down", "b": "down"}, False)],
          [("mncm1", mirrored(LEFT_DIODE), True)]],
-        [[("mpcm1pairp", LEFT_PAIR, False)],
-         [("mprepsrc", {"d": "down@left", "g": "up@left", "s": "up@right", "b": "up@right"}, False)],
-         [("mpcm1pairn", mirrored(LEFT_PAIR), True)]],
-        list(pair_of("mpcm1tail", LEFT_ARRAY)),
+        list(pair_of("mpcm1pair", LEFT_PAIR)),
+        family("pbias_family", {"mpcm1tailp": "left", "mpcm1tailn": "right", "mprepsrc": "both"}),
     ]
 
     stage2_half = [[
@@ -71,15 +72,16 @@ def _floorplans():
     right_array = mirrored(LEFT_ARRAY)
     right_diode = mirrored(LEFT_DIODE)
     bias = [[
-        [("mnref", LEFT_ARRAY, False), ("mnfol", LEFT_ARRAY, False), ("mnnbias", LEFT_DIODE, False),
-         ("mnlegpcas", LEFT_ARRAY, False), ("mnncas", LEFT_DIODE, False)],
+        [("mnref", LEFT_ARRAY, False), ("mnfol", LEFT_ARRAY, False),
+         ("nbias_family", {"d_mnlegpcas": "left", "g": "left", "s": "left", "b": "left"}, False),
+         ("mnncas", LEFT_DIODE, False)],
         [("rsu", resistor_down, False)],
         [("rref", resistor_down, False)],
         [("rncas", resistor_down, False)],
         [("rpcas", resistor_down, False)],
-        [("mpref", right_diode, False), ("mpcore", right_array, False), ("mpsusense", right_array, False),
-         ("mpsuinject", right_array, False), ("mplegn", right_array, False), ("mplegncas", right_array, False),
-         ("mppcas", right_diode, False)],
+        [("pbias_family", {port: "right" for port in ("d_mpcore", "d_mpsusense", "d_mplegn", "d_mplegncas", "g", "s",
+                                                      "b")}, False),
+         ("mpsuinject", right_array, False), ("mppcas", right_diode, False)],
     ]]
     return {"stage1": stage1, "cmfb1": cmfb1, "stage2_half": stage2_half, "cmfb2": cmfb2, "bias": bias}
 
@@ -108,8 +110,10 @@ def draw(cells, circuit):
                 nets = dict(zip(instance.cell.ports, instance.nets))
                 if set(exits) != set(nets):
                     raise ValueError(f"{circuit.name}.{name}: exits for {sorted(exits)}, ports {sorted(nets)}")
-                column.append(Place(name=name, design=cells.drawn[instance.cell.name], nets=nets, exits=exits,
-                                    flip=flip, centre=CENTRES.get(name)))
+                cell = instance.cell
+                ring = (cell.ring, nets[cell.ring_net]) if cell.ring and cell.ring_net in nets else None
+                column.append(Place(name=name, design=cells.drawn[cell.name], nets=nets, exits=exits, flip=flip,
+                                    centre=CENTRES.get(name), ring=ring))
                 named.add(name)
             elements.append(column)
         bands.append(elements)

@@ -32,7 +32,12 @@ from saktile.tech.grids import placement_grid
 from saktile.tech.templates import TAP_BAR_WIDTH, TAP_M1_OVERHANG, TRACK_WIDTH, VIA2_PAD, add_rect
 
 PITCH = R.snap_up(MET3_PAD + R.M3_SPACE.value)  # met3 trunks, vertical exits and met2 gap tracks
-SPACE = 2000                # between cells: nwell.8 between separate thick-oxide wells
+SPACE = 2000                # beside a cell side with no ring: nwell.8 between separate thick-oxide wells
+TAP_SPACE = max(R.MV_DIFF_SPACE.value, R.MV_DIFF_TAP_SPACE.value)   # between the taps of two rings that abut
+NTAP_PTAP_SPACE = 760       # diff/tap.20 with diff/tap.17 and .19: an n-tap in its well to a p-tap
+# layers inside a cell's ring that keep their spacing to another cell's across the rings between them
+INNER = {"rpm": R.RPM_SPACE.value, "hvntm": R.HVNTM_SPACE.value, "npc": R.NPC_SPACE.value,
+         "diff": R.MV_DIFF_SPACE.value, "poly": R.POLY_SPACE.value}
 TRACK_MARGIN = 1000         # from a band's edge to the nearest gap track, and from the core to a channel
 VIA = R.VIA.value
 VIA2 = R.VIA2.value
@@ -53,15 +58,18 @@ class FloorplanError(Exception):
 @dataclass
 class Place:
     """One cell placed in a sub-cell: name is the circuit's instance name, nets the sub-cell net on each of the
-    cell's ports, exits the way out of each port: left, right, up or down; '@left' or '@right' takes a vertical
-    exit near that end of its pin, '@top' a horizontal exit from a ring's top bar in place of its bottom bar, and
-    '>left' or '>right' names the channel of a vertical exit."""
+    cell's ports, exits the way out of each port: left, right, both (a left and a right exit), up or down; '@left' or '@right' takes a vertical exit near that end of its pin, '@top' a horizontal exit
+    from a ring's top bar in place of its bottom bar, and '>left' or '>right' names the channel of a vertical exit."""
     name: str
     design: Design
     nets: dict
     exits: dict
     flip: bool = False
     centre: int | None = None   # x in the cell's own frame to set on its element's centre line (default: its box's)
+    ring: tuple | None = None   # the cell's guard ring as (tap kind, sub-cell net), or None for a cell with none
+    size: tuple = ()            # its box in its own frame, flipped as placed
+    tap: tuple | None = None    # its ring's tap box in the same frame
+    layers: dict = field(default_factory=dict)      # each layer's box in the same frame
     x: int = 0                  # placed origin
     y: int = 0
     box: tuple = ()             # placed bounding box
@@ -267,6 +275,22 @@ def _bar_via(bar, x, top, router, net):
     return y
 
 
+def _side_bar_via(bars, side, router, net):
+    """via1 low on the ring's left or right bar, just above the bottom bar, its met1 pad grown outwards only, since
+    a cell that abuts may lie above or below. Returns the via's place."""
+    (x0, x1), bottom, _ = bars
+    half = VIA // 2
+    inner = TAP_BAR_WIDTH + TAP_M1_OVERHANG - R.M1_VIA_ENCL.value - half     # from the tap's outer edge
+    xv = x0 + inner if side == "left" else x1 - inner
+    yv = R.snap_up(bottom[1] + R.M1_SPACE.value + M1_PAD[1] // 2)
+    reach = half + R.M1_VIA_ENCL_END.value
+    edge = (x0 + TAP_BAR_WIDTH + TAP_M1_OVERHANG) if side == "left" else (x1 - TAP_BAR_WIDTH - TAP_M1_OVERHANG)
+    pad = (xv - reach if side == "left" else edge, yv - M1_PAD[1] // 2,
+           edge if side == "left" else xv + reach, yv + M1_PAD[1] // 2)
+    router.via1(xv, yv, net, pad)
+    return xv, yv
+
+
 def _is_bar(layer, box, bars):
     x0, y0, x1, y1 = box
     return (layer == "met1" and bars is not None and (x1 - x0) > 4 * (y1 - y0) and
@@ -291,7 +315,9 @@ def exits_of(place, router, axis):
              and not _is_bar(pin_boxes[port][0], pin_boxes[port][1], bars)]
     centres = [R.snap_down((pin_boxes[port][1][0] + pin_boxes[port][1][2]) / 2) for port in heads]
     moved = {heads[i]: x for i, x in _spread(centres).items()}
-    for port, way in place.exits.items():
+    ways = [(port, side) for port, way in place.exits.items()
+            for side in (("left", "right") if way == "both" else (way,))]
+    for port, way in ways:
         net = place.nets[port]
         kind, end, channel = parse(way)
         end = end or None
@@ -304,11 +330,12 @@ def exits_of(place, router, axis):
             if layer == "met2":
                 start = x0 if kind == "left" else x1
                 leave(kind, start, yc, half=(y1 - y0) // 2)
-            elif is_bar:
-                # via1 in the corner of the ring's bottom bar, or of its top bar for 'left@top' or 'right@top'
+            elif is_bar and end == "top":
+                # via1 in the corner of the ring's top bar
                 xv = R.snap_down(x0 + 300 if kind == "left" else x1 - 300)
-                top = end == "top"
-                leave(kind, xv, _bar_via(bars[2] if top else bars[1], xv, top, router, net))
+                leave(kind, xv, _bar_via(bars[2], xv, True, router, net))
+            elif is_bar:
+                leave(kind, *_side_bar_via(bars, kind, router, net))
             elif layer == "met1":
                 xv, yv = R.snap_down((x0 + x1) / 2), yc
                 router.via1(xv, yv, net, wide=x1 - x0 > y1 - y0)
@@ -401,8 +428,132 @@ def _band_exits(bands, router):
     return out
 
 
-# PLACEMENT
+# PLACEMENT. Cells abut at their rings. Two rings of one tap kind on one net whose facing sides are equal lay one
+# bar on the other, so that the two share it; with unequal sides their taps keep TAP_SPACE. A p-tap ring and an
+# n-well touch, since the well keeps the 185 nm of thick-oxide marker around the tap from it, past the 130 nm that the
+# kit asks; two n-wells on different nets keep nwell.8. A side without a ring keeps SPACE.
 
+def _ring_side(place, x, y, side):
+    """(kind, net, inset, tap box) of the ring on one side of the cell placed with its origin at (x, y), or None
+    where that side of its box is no ring bar: the tap's edge must lie within a well's margin of the box's edge."""
+    if place.tap is None or place.ring is None:
+        return None
+    box, tap = _shift(place.size, x, y), _shift(place.tap, x, y)
+    index = {"left": 0, "bottom": 1, "right": 2, "top": 3}[side]
+    inset = abs(box[index] - tap[index])
+    if inset > R.NWELL_NTAP_ENCL.value:
+        return None
+    kind, net = place.ring
+    return kind, net, inset, tap
+
+
+def _inner_need(low, low_at, high, high_at, vertical):
+    """Least space between the boxes of two cells for the layers inside their rings."""
+    far, near = (3, 1) if vertical else (2, 0)
+    need = None
+    for layer, space in INNER.items():
+        if layer in low.layers and layer in high.layers:
+            inset_low = _shift(low.size, *low_at)[far] - _shift(low.layers[layer], *low_at)[far]
+            inset_high = _shift(high.layers[layer], *high_at)[near] - _shift(high.size, *high_at)[near]
+            gap = space - inset_low - inset_high
+            need = gap if need is None else max(need, gap)
+    return need
+
+
+def clearance(low, low_at, high, high_at, vertical):
+    """Least space from the box of the cell low, its origin at low_at, to that of high, which lies above it if
+    vertical and to its right if not; negative where the two boxes overlap. Two thick-oxide markers must overlap or
+    keep hvi.5 apart."""
+    a = _ring_side(low, *low_at, "top" if vertical else "right")
+    b = _ring_side(high, *high_at, "bottom" if vertical else "left")
+    if a is None or b is None:
+        return SPACE
+    (kind_a, net_a, inset_a, tap_a), (kind_b, net_b, inset_b, tap_b) = a, b
+    inner = _inner_need(low, low_at, high, high_at, vertical)
+    if kind_a != kind_b:
+        gap = NTAP_PTAP_SPACE - inset_a - inset_b
+    elif kind_a == "n" and net_a != net_b:
+        gap = R.HV_NWELL_SPACE.value
+    else:
+        along = (0, 2) if vertical else (1, 3)
+        shared = -(inset_a + inset_b + TAP_BAR_WIDTH)
+        if net_a == net_b and all(tap_a[i] == tap_b[i] for i in along) and (inner is None or shared >= inner):
+            return shared
+        gap = TAP_SPACE - inset_a - inset_b
+    gap = max(gap, inner if inner is not None else gap)
+    return R.HVI_SPACE.value if 0 < gap < R.HVI_SPACE.value else gap
+
+
+def implant_fillers(places):
+    """Implant between the facing taps of two rings of one kind and net that abut without sharing a bar, where the
+    two rings' own implants would stand closer than their spacing: (layer, box) for each."""
+    out = []
+    reach = R.IMPLANT_SPACE.value + 2 * R.IMPLANT_ENCL.value
+    ringed = [p for p in places if p.ring is not None and p.tap is not None]
+    for i, p in enumerate(ringed):
+        for q in ringed[i + 1:]:
+            if p.ring != q.ring:
+                continue
+            a, b = _shift(p.tap, p.x, p.y), _shift(q.tap, q.x, q.y)
+            layer = "psdm" if p.ring[0] == "p" else "nsdm"
+            for lo, hi, across in ((0, 2, (1, 3)), (1, 3, (0, 2))):
+                first, second = (a, b) if a[lo] <= b[lo] else (b, a)
+                gap = second[lo] - first[hi]
+                start = max(first[across[0]], second[across[0]]) - R.IMPLANT_ENCL.value
+                stop = min(first[across[1]], second[across[1]]) + R.IMPLANT_ENCL.value
+                if 0 < gap < reach and stop > start:
+                    box = (first[hi], start, second[lo], stop) if lo == 0 else (start, first[hi], stop, second[lo])
+                    out.append((layer, box))
+    return out
+
+
+def _element_x(p, width, x):
+    """x of a cell's origin that centres it, or its given centre, in an element of that width starting at x."""
+    bx0, _, bx1, _ = p.size
+    middle = (bx0 + bx1) / 2 if p.centre is None else (-p.centre if p.flip else p.centre)
+    # rounding half to even is odd-symmetric, so a cell and its mirror image land at x and -x
+    return round((x + width / 2 - middle) / R.GRID.value) * R.GRID.value
+
+
+def _stack(element, width):
+    """Origins (x from the element's left edge, y from its bottom) of an element's cells, each abutting the one
+    below it."""
+    at = []
+    for k, p in enumerate(element):
+        x = _element_x(p, width, 0)
+        if k == 0:
+            y = -p.size[1]
+        else:
+            below = element[k - 1]
+            top = below.size[3] + at[-1][1]
+            y = top - p.size[1]
+            y += clearance(below, at[-1], p, (x, y), True)
+        at.append((x, R.snap_up(y)))
+    return at
+
+
+def _gap(low, low_at, low_edge, high, high_at, high_edge, vertical):
+    """Least space from the edge low_edge of a group of placed cells to the edge high_edge of another that lies
+    above it if vertical and to its right if not: the most that any two facing cells need, less the room that their
+    places in their groups already leave between them."""
+    far, near = (3, 1) if vertical else (2, 0)
+    need = None
+    for p, at in zip(low, low_at):
+        for q, bt in zip(high, high_at):
+            box_p, box_q = _shift(p.size, *at), _shift(q.size, *bt)
+            if not _facing(box_p, box_q, vertical):
+                continue
+            room = (low_edge - box_p[far]) + (box_q[near] - high_edge)
+            gap = clearance(p, at, q, bt, vertical) - room
+            need = gap if need is None else max(need, gap)
+    return 0 if need is None else need
+
+
+def _facing(box_a, box_b, vertical):
+    """Whether two boxes, one above the other if vertical or side by side if not, overlap across that axis or come
+    within SPACE of it."""
+    lo, hi = (0, 2) if vertical else (1, 3)
+    return box_a[lo] < box_b[hi] + SPACE and box_b[lo] < box_a[hi] + SPACE
 
 
 def subcell_layout(name, bands, partners=(), ports=()):
@@ -413,27 +564,33 @@ def subcell_layout(name, bands, partners=(), ports=()):
     grid = placement_grid()
     step = R.GRID.value
     places = {}
-    size = {p.name: _flip_box(bbox(p.design), p.flip) for band in bands for element in band for p in element}
+    for band in bands:
+        for element in band:
+            for p in element:
+                p.size = _flip_box(bbox(p.design), p.flip)
+                p.layers = {layer: _flip_box(box, p.flip) for layer, box in layer_bboxes(p.design).items()}
+                p.tap = p.layers.get("tap")
+    size = {p.name: p.size for band in bands for element in band for p in element}
 
-    # x: elements side by side, each band centred on the axis at x = 0; cells centred in their element
+    # x: elements side by side, each band centred on the axis at x = 0, neighbours as close as their cells allow;
+    # y: the cells of an element stacked, each as close to the one below as the two allow
     band_heights = []
     for band in bands:
-        widths = [max(size[p.name][2] - size[p.name][0] for p in element) for element in band]
-        total = sum(widths) + SPACE * (len(band) - 1)
-        x = -total / 2
+        widths = [max(p.size[2] - p.size[0] for p in element) for element in band]
+        stacks = [_stack(element, width) for element, width in zip(band, widths)]
+        between = []
+        for e in range(len(band) - 1):
+            right_at = [(x + widths[e], y) for x, y in stacks[e + 1]]
+            between.append(_gap(band[e], stacks[e], widths[e], band[e + 1], right_at, widths[e], False))
+        x = -(sum(widths) + sum(between)) / 2
         height = 0
-        for element, width in zip(band, widths):
-            y = 0
-            for p in element:
-                bx0, by0, bx1, by1 = size[p.name]
-                middle = (bx0 + bx1) / 2 if p.centre is None else (-p.centre if p.flip else p.centre)
-                # rounding half to even is odd-symmetric, so a cell and its mirror image land at x and -x
-                p.x = round((x + width / 2 - middle) / step) * step
-                p.y = y - by0           # relative to the band's bottom for now
-                y += by1 - by0 + SPACE
+        for e, (element, width) in enumerate(zip(band, widths)):
+            for p, (_, y) in zip(element, stacks[e]):
+                p.x = _element_x(p, width, x)
+                p.y = y             # relative to the band's bottom for now
                 places[p.name] = p
-            height = max(height, y - SPACE)
-            x += width + SPACE
+                height = max(height, p.y + p.size[3])
+            x += width + (between[e] if e < len(between) else 0)
         band_heights.append(height)
 
     # exits, band by band, with the bands' y still relative to each band's bottom
@@ -445,7 +602,7 @@ def subcell_layout(name, bands, partners=(), ports=()):
                 p.box = (p.x + bx0, p.y + by0, p.x + bx1, p.y + by1)
                 for port, way in p.exits.items():
                     kind = parse(way)[0]
-                    if kind == "left" and e != 0 or kind == "right" and e != len(band) - 1:
+                    if kind in ("left", "both") and e != 0 or kind in ("right", "both") and e != len(band) - 1:
                         raise FloorplanError(f"{p.name}.{port}: a {kind} exit from an element with a neighbour "
                                              f"on that side")
                     if kind == "up" and k != len(element) - 1 or kind == "down" and k != 0:
@@ -492,7 +649,12 @@ def subcell_layout(name, bands, partners=(), ports=()):
         (_, n_up), (_, n_down) = gaps[g]
         n = n_up + n_down + (len(bridged) if g == 0 else 0)
         if n == 0:
-            return SPACE if 0 < g < len(bands) else 0
+            if not 0 < g < len(bands):
+                return 0
+            low = [p for element in bands[g - 1] for p in element]
+            high = [p for element in bands[g] for p in element]
+            return R.snap_up(_gap(low, [(p.x, p.y) for p in low], band_heights[g - 1],
+                                  high, [(p.x, p.y) for p in high], 0, True))
         return R.snap_up(max(SPACE, 2 * TRACK_MARGIN + lift[g] + drop[g] + (n - 1) * PITCH))
 
     # y: bands stacked over their gaps
@@ -510,6 +672,8 @@ def subcell_layout(name, bands, partners=(), ports=()):
                 if p.x % step or p.y % step:
                     raise FloorplanError(f"{p.name} placed off the grid")
                 design.place(as_cell(p.design, p.name, "MY" if p.flip else "R0"), grid, [p.x // step, p.y // step])
+    for k, (layer, box) in enumerate(implant_fillers(list(places.values()))):
+        add_rect(design, layer, box, f"filler{k}")
 
     # exits for real, and the tracks' heights
     exits = _band_exits(bands, router)

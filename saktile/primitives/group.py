@@ -238,7 +238,7 @@ def matched_group(name, kind, w, l, rows, ports, ring_net="b", join_order=(), so
     if any(t[0] == ring_net for t in tracks):
         _tie_to_ring(design, ring_net, tracks, add_wire)
 
-    circuit = Circuit(name=name, ports=list(ports), ring=ring_kind)
+    circuit = Circuit(name=name, ports=list(ports), ring=ring_kind, ring_net=ring_net)
     group = Group(name=name, kind=kind, ring=ring_kind, rows=[])
     counts = {}
     for spec in rows:

@@ -151,6 +151,6 @@ def resistor(w, l, strips, connect="series", dummies=1, name=None, kit=templates
         design.append(Pin(xy=[list(box[:2]), list(box[2:])], layer=["met1", "pin"], netname=net, name=net))
 
     model = templates.RES_MODELS[w_nm]
-    circuit = Circuit(name=name, ports=list(PORTS), ring="p",
+    circuit = Circuit(name=name, ports=list(PORTS), ring="p", ring_net=ring_net,
                       passives=strip_passives(w_nm / 1000, l_nm / 1000, chains, ring_net, dummies, model))
     return design, circuit, area_report(design, circuit)

@@ -114,12 +114,13 @@ def ring(design, kind, net="b", inner_bars=(), keep=None):
     template = tap_template(kind)
     grid = placement_grid()
     step = R.GRID.value
-    horizontal = dict(length=ox1 - ox0)
+    # Every bar holds its contacts back from both corners, so that a neighbour whose ring has an equal side can lay
+    # that side on one of these bars, the two rings sharing it, with no contact of one near a contact of the other.
+    horizontal = dict(length=ox1 - ox0, keepout=(CORNER_KEEPOUT, CORNER_KEEPOUT))
     vertical = dict(length=oy1 - oy0, vertical=True, keepout=(CORNER_KEEPOUT, CORNER_KEEPOUT))
-    crossing = dict(length=ox1 - ox0, keepout=(CORNER_KEEPOUT, CORNER_KEEPOUT))
     bars = [("ring_bottom", horizontal, ox0, oy0), ("ring_top", horizontal, ox0, iy1),
             ("ring_left", vertical, ox0, oy0), ("ring_right", vertical, ix1, oy0)]
-    bars += [(f"ring_inner{i}", crossing, ox0, y) for i, y in enumerate(inner_bars)]
+    bars += [(f"ring_inner{i}", horizontal, ox0, y) for i, y in enumerate(inner_bars)]
     for name, params, x, y in bars:
         design.place(template.generate(name=name, params=params), grid, [x // step, y // step])
 

@@ -27,10 +27,10 @@ def sense_resistor(w, l, strips, cap, dummies=1, name=None, kit=templates.KIT):
     res_high_po strips of w x l um in series, with a cap x cap um MiM lead capacitor across each.
 
     The strips form one meander from outp to outn inside a p-tap ring (b), with cm at its middle, and all three
-    taps on the bottom heads. The two MiM units sit below the ring as mirror images about the cm tap, each with its
-    pin strip under its own tap and its plate reaching outwards, their bottom plates on outp and outn and their top
-    plates joined on cm through a landing straight under the cm tap, so that the high-impedance cm node carries no
-    bottom-plate capacitance and outp and outn see the same wiring.
+    taps on the bottom heads. The two MiM units sit below the ring as mirror images about the cm tap, plates facing
+    and pin strips outwards, their bottom plates on outp and outn and their top plates joined on cm through a
+    landing straight under the cm tap, so that the high-impedance cm node carries no bottom-plate capacitance and
+    outp and outn see the same wiring.
     """
     templates.check_kit(kit)
     check_name(name)
@@ -56,8 +56,9 @@ def sense_resistor(w, l, strips, cap, dummies=1, name=None, kit=templates.KIT):
     def via(kind, x, y, tag):
         design.place(templates.via_template(kind).generate(name=f"{kind}_{tag}"), grid, [x // step, y // step])
 
-    # LEAD CAPACITORS below the ring, each placed so that its bottom plate's pin strip lies under its tap: outn's as
-    # drawn, its plate reaching right, and outp's as its mirror image (MY), its plate reaching left
+    # LEAD CAPACITORS below the ring, side by side about the cm tap with their plates facing: outp's as drawn, its pin
+    # strip on its outer (left) side, and outn's as its mirror image (MY). The plates keep capm.11 from the cm landing
+    # between them, so the pair is no wider than it must be, whatever the width of the strips above.
     pads = {net: boxes[net][0] for net in ("outp", "cm", "outn")}
     tap_x = {net: R.snap_down((b[0] + b[2]) / 2) for net, b in pads.items()}
     tap_y = R.snap_down((pads["outp"][1] + pads["outp"][3]) / 2)
@@ -65,34 +66,35 @@ def sense_resistor(w, l, strips, cap, dummies=1, name=None, kit=templates.KIT):
     margin = R.M3_CAPM_ENCL.value
     ring_bottom = bbox(design)[1]
     cap_y = ring_bottom - CAP_SPACE - margin - cap_nm
-    # in the capacitor's own frame the strip spans [-margin - STRIP, -margin]; its centre goes under the tap
-    origin = {"outn": tap_x["outn"] + margin + STRIP // 2, "outp": tap_x["outp"] - margin - STRIP // 2}
-    for net, transform in (("outp", "MY"), ("outn", "R0")):
-        design.place(as_cell(cap_design, f"lead_{net}", transform, reference=False), grid,
-                     [origin[net] // step, cap_y // step])
-    # the cm landing sits on the cm tap, between the two strips
     land_x = tap_x["cm"]
     land_x0, land_x1 = land_x - LANDING // 2, land_x + LANDING // 2
-    strip_p, strip_n = tap_x["outp"] + STRIP // 2, tap_x["outn"] - STRIP // 2
-    if land_x0 - strip_p < R.CAPM_PLATE_SPACE.value or strip_n - land_x1 < R.CAPM_PLATE_SPACE.value:
-        raise ParameterError(f"strips = {strips} a side of w = {w} um puts the lead capacitors' strips "
-                             f"{(strip_n - strip_p) / 1000:g} um apart, with no room for the cm landing between "
-                             f"them: draw more strips a side")
+    inner = R.snap_up(LANDING // 2 + R.CAPM_M3_SPACE.value)      # from the landing's centre to either plate
+    origin = {"outp": land_x - inner - cap_nm, "outn": land_x + inner + cap_nm}
+    for net, transform in (("outp", "R0"), ("outn", "MY")):
+        design.place(as_cell(cap_design, f"lead_{net}", transform, reference=False), grid,
+                     [origin[net] // step, cap_y // step])
+    # in the capacitor's own frame its pin strip spans [-margin - STRIP, -margin]
+    strip_x = {"outp": origin["outp"] - margin - STRIP // 2, "outn": origin["outn"] + margin + STRIP // 2}
 
-    # TAPS: via1 from each bottom head to a met2 line that runs down past the ring; outp and outn land on their
-    # capacitors' pin strips, cm on its landing at the height of the capacitors' pads
+    # TAPS: via1 from each bottom head to a met2 line that runs down past the ring; outp and outn turn along a jog
+    # below the ring to their capacitors' pin strips, cm runs on down to its landing at the height of the pads
     half = TRACK_WIDTH // 2
     route_y = ring_bottom - CAP_SPACE // 2
+    jog_y = R.snap_down(ring_bottom - CAP_SPACE + half)
     strip_y = cap_y + cap_nm - 1000
     pad_x, pad_y = templates.mim_plan(cap, cap)["centre"]     # a unit's top-plate pad, in its own frame
     land_y = cap_y + pad_y
     for net in ("outp", "cm", "outn"):
         x = tap_x[net]
         via("via1", x, tap_y, net)
-        low = land_y if net == "cm" else strip_y
+        low = land_y if net == "cm" else jog_y
         add_rect(design, "met2", (x - half, low - half, x + half, tap_y + half), f"{net}_down")
     for net in ("outp", "outn"):
-        via("via2", tap_x[net], strip_y, net)
+        x0, x1 = sorted((tap_x[net], strip_x[net]))
+        add_rect(design, "met2", (x0 - half, jog_y - half, x1 + half, jog_y + half), f"{net}_jog")
+        add_rect(design, "met2", (strip_x[net] - half, strip_y - half, strip_x[net] + half, jog_y + half),
+                 f"{net}_strip")
+        via("via2", strip_x[net], strip_y, net)
     # a quarter more than met3.6's least area, which Magic reckons less exactly than KLayout
     half_tall = R.snap_up(1.25 * R.M3_AREA.value / LANDING / 2)
     add_rect(design, "met3", (land_x0, land_y - half_tall, land_x1, land_y + half_tall), "cm_landing")
@@ -100,14 +102,14 @@ def sense_resistor(w, l, strips, cap, dummies=1, name=None, kit=templates.KIT):
     via("via3", land_x, land_y, "cm")
     # met4 from one top plate's pad through the landing to the other's
     top = R.M4_WIDTH.value // 2
-    add_rect(design, "met4", (origin["outp"] - pad_x, land_y - top, origin["outn"] + pad_x, land_y + top), "cm_tops")
+    add_rect(design, "met4", (origin["outp"] + pad_x, land_y - top, origin["outn"] - pad_x, land_y + top), "cm_tops")
 
     for net in ("outp", "cm", "outn"):
         x = tap_x[net]
         design.append(Pin(xy=[[x - half, route_y - half], [x + half, route_y + half]], layer=["met2", "pin"],
                           netname=net, name=net))
 
-    circuit = Circuit(name=name, ports=list(PORTS), ring="p")
+    circuit = Circuit(name=name, ports=list(PORTS), ring="p", ring_net="b")
     model = templates.RES_MODELS[w_nm]
     circuit.passives = strip_passives(w_nm / 1000, l_nm / 1000, list(zip(nodes, nodes[1:])), ring_net, dummies,
                                       model)
