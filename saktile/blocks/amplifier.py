@@ -43,6 +43,7 @@ class Cells:
         self.drawn = {}         # cell name: its laygo2 design
         self.reports = {}       # cell name: its area report
         self.members = {}       # device of the design file: [(cell that draws it, member name or "")]
+        self.unit_width = {}    # (kind, L): width in um of a one-unit array
 
     def _keep(self, name, make):
         if name not in self.made:
@@ -70,7 +71,9 @@ class Cells:
 
     def family(self, name, members, rows=None, width_um=None, matched=()):
         """A mirror family of (instance, device, diode) members, which must share kind and L. It is folded into
-        rows, or into the rows that bring it nearest width_um, or into one row."""
+        rows, or into the rows that bring it nearest width_um, or into one row. A family with matched members takes
+        an even count of rows, since their tracks swap places from one row to the next and one row alone leaves
+        one member's track nearer the gates."""
         mos = {device: self.mos(device) for _, device, _ in members}
         first = next(iter(mos.values()))
         for device, m in mos.items():
@@ -79,8 +82,9 @@ class Cells:
         parts = [FamilyMember(instance, PREFIX + device, mos[device]["units"], diode)
                  for instance, device, diode in members]
         total = sum(p.units for p in parts)
+        even = 2 if matched else 1
         if rows is None:
-            rows = self.fold(first["kind"], first["l_um"], total, width_um) if width_um else 1
+            rows = self.fold(first["kind"], first["l_um"], total, width_um, even) if width_um else even
         for instance, device, _ in members:
             entry = (PREFIX + name, instance)
             if entry not in self.members.setdefault(device, []):
@@ -88,12 +92,13 @@ class Cells:
         return self._keep(name, lambda cell: family(first["kind"], UNIT_W, first["l_um"], parts, rows=rows,
                                                     matched=matched, name=cell))
 
-    def fold(self, kind, l, units, width_um):
-        """The rows that bring an array of units nearest width_um wide, the fewer on a tie. A row of u units is
-        the one-unit array's width plus u - 1 units of two fingers at L + SD_WIDTH each."""
-        one = unit_array(kind, UNIT_W, l, 1)[2]["width_um"]
-        unit = 2 * (l + SD_WIDTH / 1000)
-        return min(range(1, units + 1),
+    def fold(self, kind, l, units, width_um, step=1):
+        """The rows, a multiple of step, that bring an array of units nearest width_um wide, the fewer on a tie. A
+        row of u units is the one-unit array's width plus u - 1 units of two fingers at L + SD_WIDTH each."""
+        if (kind, l) not in self.unit_width:
+            self.unit_width[kind, l] = unit_array(kind, UNIT_W, l, 1)[2]["width_um"]
+        one, unit = self.unit_width[kind, l], 2 * (l + SD_WIDTH / 1000)
+        return min(range(step, units + 1, step),
                    key=lambda rows: (abs(one + (math.ceil(units / rows) - 1) * unit - width_um), rows))
 
     def pair(self, name, sides):

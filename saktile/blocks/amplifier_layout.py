@@ -34,22 +34,23 @@ def _floorplans():
         return [[(name, exits | {port: w for port, w in more.items()}, False)]]
 
     stage1 = [
-        family("cm1_family", {"mntrimp": "left", "mntrimn": "right"}),
-        family("nbias_family", {"mnsinkp": "left", "mnsinkn": "right"}),
+        family("cm1_family", {"mntrimp": "left", "mntrimn": "right"}, g="down@left", s="down@right", b="down@left"),
+        family("nbias_family", {"mnsinkp": "left", "mnsinkn": "right"}, g="up@left", s="up@right", b="up@left"),
         [
             [("mnncascp", LEFT_ARRAY, False), ("mppcascp", LEFT_ARRAY, False)],
             [("mpin", {"da": "down@left", "db": "down@right", "ga": "down@left", "gb": "down@right",
                        "s": "up@left"}, False)],
             [("mnncascn", mirrored(LEFT_ARRAY), True), ("mppcascn", mirrored(LEFT_ARRAY), True)],
         ],
-        family("pbias_family", {"mpsrcp": "left", "mpsrcn": "right", "mptail": "down@left"}),
+        family("pbias_family", {"mpsrcp": "left", "mpsrcn": "right", "mptail": "down@left"}, g="up@left", s="up@right",
+               b="up@left"),
     ]
 
     cmfb1 = [
-        [[("mncm1load", LEFT_DIODE, False)], [("mnrep", {"d": "up", "s": "down", "b": "down"}, False)],
+        [[("mncm1load", LEFT_DIODE, False)], [("mnrep", {"d": "down", "s": "up@left", "b": "up@right"}, False)],
          [("mncm1", mirrored(LEFT_DIODE), True)]],
         list(pair_of("mpcm1pair", LEFT_PAIR)),
-        family("pbias_family", {"mpcm1tailp": "left", "mpcm1tailn": "right", "mprepsrc": "both"}),
+        family("pbias_family", {"mpcm1tailp": "down@left", "mpcm1tailn": "down@right", "mprepsrc": "both"}),
     ]
 
     stage2_half = [[

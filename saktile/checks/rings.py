@@ -17,6 +17,7 @@ TAPS = {"p": "p-tap (tap under psdm, outside any n-well)", "n": "n-tap (tap unde
 GROUP_KEYS = ("name", "kind", "ring", "rows")
 ROW_KEYS = ("cell", "devices")
 MEMBER_KEYS = ("cell", "role", "rows")
+FAMILY_MEMBER_KEYS = MEMBER_KEYS + ("name", "devices")
 ROLES = ("reference", "output")
 DEVICE_KEYS = ("name", "model", "d", "g", "s", "b", "w", "l", "dummy")
 
@@ -38,6 +39,7 @@ class RowResult:
     devices: int | None = None          # devices of the described row it is matched with
     tied: tuple = (False, False)        # left and right end gate shorted to both its diffusion pieces
     flagged: tuple | None = None        # the same in the description; None when no described row matches
+    inside: list = field(default_factory=list)      # whether each gate, left to right, lies inside the ring
 
     @property
     def ends(self):
@@ -51,8 +53,9 @@ class RowResult:
 class GroupResult:
     group: str
     layout: str                         # name of the GDS file
-    member: str | None = None           # the member's cell, for a split group
+    member: str | None = None           # the member's cell for a split group, its name for a family
     role: str | None = None             # the member's role: reference or output
+    held: list | None = None            # rows, from 1, that hold a family member's devices
     kind: str | None = None             # device kind, n or p
     ring: str | None = None             # tap kind the group needs
     ring_state: str | None = None       # closed, open or missing
@@ -61,6 +64,7 @@ class GroupResult:
     rows: list = field(default_factory=list)        # RowResult per diffusion row, bottom to top
     rows_described: int | None = None
     reasons: list = field(default_factory=list)
+    scopes: dict = field(default_factory=dict)      # reason: the row it concerns, or "outside" for the gate count
     analysed: bool = False
 
     @property
@@ -76,12 +80,22 @@ class GroupResult:
         return "; ".join(self.reasons)
 
     def findings(self):
+        if self.held is not None:
+            return self.member_findings()
         rows = len(self.rows)
         gates = "+".join(str(r.gates) for r in self.rows) or "0"
         ends = " / ".join(r.ends for r in self.rows) or "none"
         return (f"{self.kind} group, {self.ring} ring {self.ring_state}, "
                 f"{self.gates_inside}/{self.gates_total} gates inside, "
                 f"{rows} row{'s' if rows != 1 else ''} of {gates} gates, end dummies {ends}")
+
+    def member_findings(self):
+        held = ", ".join(map(str, self.held))
+        ends = " / ".join(self.rows[i - 1].ends for i in self.held if i <= len(self.rows)) or "none"
+        gates = ("gates not matched to the layout's" if self.gates_inside is None
+                 else f"{self.gates_inside}/{self.gates_total} of its gates inside")
+        return (f"{self.kind} family, {self.ring} ring {self.ring_state}, {gates}, "
+                f"in row{'s' if len(self.held) != 1 else ''} {held} of {len(self.rows)}, end dummies {ends}")
 
     def line(self):
         what = f"group {self.group}" + (f" member {self.member} ({self.role})" if self.member else "")
@@ -220,9 +234,64 @@ def read_rows(rows, kind, where):
     return [row["devices"] for row in rows], others
 
 
+def read_family(name, described, members):
+    """Each member of a family as (name, role, places), places being (row, index) of each of its devices in the
+    family's rows, counted from 0."""
+    if not isinstance(members, list) or not members:
+        raise RingCheckError("family description has no members")
+    places = {}
+    for i, devices in enumerate(described):
+        for j, device in enumerate(devices):
+            if device["name"] in places:
+                raise RingCheckError(f"the family's rows name device {device['name']} twice")
+            places[device["name"]] = (i, j)
+
+    owners = {}
+    out = []
+    for i, member in enumerate(members, 1):
+        need_keys(member, MEMBER_KEYS, f"member {i} of the description")
+        if member["rows"]:
+            raise RingCheckError(f"member {i} of the description has rows of its own, and so has the group: a "
+                                 "family's rows are the group's, a split group's are its members'")
+        need_keys(member, FAMILY_MEMBER_KEYS, f"member {i} of the description")
+        label, cell, role, devices = member["name"], member["cell"], member["role"], member["devices"]
+        if not isinstance(label, str) or not label:
+            raise RingCheckError(f"member {i}: name {label!r} is not a member name")
+        if cell != name:
+            raise RingCheckError(f"member {label}: cell {cell!r} is not its family's cell {name!r}")
+        if role not in ROLES:
+            raise RingCheckError(f"member {label}: role {role!r} must be one of {', '.join(ROLES)}")
+        if not isinstance(devices, list) or not devices:
+            raise RingCheckError(f"member {label} has no devices")
+        for device in devices:
+            if not isinstance(device, str) or device not in places:
+                raise RingCheckError(f"member {label}: device {device!r} is not in the family's rows")
+            row, index = places[device]
+            if described[row][index]["dummy"]:
+                raise RingCheckError(f"member {label}: device {device} is a dummy")
+            if device in owners:
+                raise RingCheckError(f"device {device} is claimed by member {owners[device]} and by member {label}")
+            owners[device] = label
+        out.append((label, role, [places[d] for d in devices]))
+
+    labels = [label for label, _, _ in out]
+    if len(set(labels)) != len(labels):
+        raise RingCheckError("family names one member twice")
+    references = [label for label, role, _ in out if role == "reference"]
+    if len(references) > 1:
+        raise RingCheckError(f"family has {len(references)} references ({', '.join(references)}); it holds at "
+                             "most one")
+    unclaimed = [d["name"] for devices in described for d in devices if not d["dummy"] and d["name"] not in owners]
+    if unclaimed:
+        shown = ", ".join(unclaimed[:4]) + (", ..." if len(unclaimed) > 4 else "")
+        raise RingCheckError(f"devices of the family's rows that belong to no member: {shown}")
+    return out
+
+
 def read_group(group):
-    """Name and kind of a group description, and each cell to check as (cell, role, rows, notes): the group's own
-    cell, or every member of a split group. Notes are disagreements that do not stop the check."""
+    """Name and kind of a group description, and each cell to check as (cell, role, rows, notes, members): the
+    group's own cell, or every member of a split group. members lists a family's members (read_family), and is None
+    for any other group. Notes are disagreements that do not stop the check."""
     need_keys(group, GROUP_KEYS, "group description")
     name, kind, ring, rows = (group[k] for k in GROUP_KEYS)
     if not isinstance(name, str) or not name:
@@ -244,12 +313,14 @@ def read_group(group):
 
     if "members" not in group:
         described, others = read_rows(rows, kind, "the description")
-        return name, kind, [(name, None, described, notes + kind_note(others))]
+        return name, kind, [(name, None, described, notes + kind_note(others), None)]
     members = group["members"]
+    if rows:
+        described, others = read_rows(rows, kind, "the description")
+        family = read_family(name, described, members)
+        return name, kind, [(name, None, described, notes + kind_note(others), family)]
     if not isinstance(members, list) or not members:
         raise RingCheckError("split group description has no members")
-    if rows:
-        raise RingCheckError("split group description has rows of its own; its rows belong to its members")
     cells = []
     for i, member in enumerate(members, 1):
         need_keys(member, MEMBER_KEYS, f"member {i} of the description")
@@ -259,12 +330,12 @@ def read_group(group):
         if role not in ROLES:
             raise RingCheckError(f"member {cell}: role {role!r} must be one of {', '.join(ROLES)}")
         described, others = read_rows(member["rows"], kind, f"member {cell}")
-        cells.append((cell, role, described, notes + kind_note(others)))
-    roles = [role for _, role, _, _ in cells]
+        cells.append((cell, role, described, notes + kind_note(others), None))
+    roles = [role for _, role, _, _, _ in cells]
     if roles.count("reference") != 1 or "output" not in roles:
         raise RingCheckError(f"split group has members {', '.join(roles)}: it needs one reference and at least "
                              "one output")
-    if len({cell for cell, _, _, _ in cells}) != len(cells):
+    if len({cell for cell, *_ in cells}) != len(cells):
         raise RingCheckError("split group names one member cell twice")
     return name, kind, cells
 
@@ -292,8 +363,9 @@ def device_region(shapes, kind):
     return (shapes["psdm"] - shapes["nsdm"]) & shapes["nwell"]
 
 
-def most_gates_in_a_ring(taps, gates):
-    """The most gates enclosed by one closed piece of the merged tap region, or None when no piece has a hole.
+def best_ring(taps, gates):
+    """The closed piece of the merged tap region that encloses the most gates, as (gates, the area inside its outer
+    edge), or None when no piece has a hole; of pieces that enclose as many, the lowest, then the leftmost.
 
     A piece encloses what lies inside its outer edge, so a ring with tap bars across it, which has a hole
     between each two bars, encloses the gates of every hole.
@@ -302,9 +374,17 @@ def most_gates_in_a_ring(taps, gates):
     for polygon in taps.each_merged():
         if not polygon.holes():
             continue
-        inside = gates.inside(db.Region(db.Polygon(list(polygon.each_point_hull())))).count()
-        best = inside if best is None else max(best, inside)
-    return best
+        hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
+        key = (gates.inside(hull).count(), -polygon.bbox().bottom, -polygon.bbox().left)
+        if best is None or key > best[0]:
+            best = (key, hull)
+    return None if best is None else (best[0][0], best[1])
+
+
+def most_gates_in_a_ring(taps, gates):
+    """The most gates enclosed by one closed piece of the merged tap region, or None when no piece has a hole."""
+    best = best_ring(taps, gates)
+    return None if best is None else best[0]
 
 
 def inner_point(polygon):
@@ -366,7 +446,8 @@ def analyse(result, layout, cell, described):
 
     # RING
     taps = tap_regions(shapes)
-    inside = most_gates_in_a_ring(taps[ring], gates)
+    best = best_ring(taps[ring], gates)
+    inside, hull = best if best else (None, db.Region())
     result.gates_inside = inside or 0
     if taps[ring].is_empty():
         result.ring_state = "missing"
@@ -381,8 +462,9 @@ def analyse(result, layout, cell, described):
     else:
         result.ring_state = "closed"
         if inside < result.gates_total:
-            result.reasons.append(f"{result.gates_total - inside} of {result.gates_total} gates lie outside "
-                                  f"the {ring}-tap ring")
+            reason = f"{result.gates_total - inside} of {result.gates_total} gates lie outside the {ring}-tap ring"
+            result.reasons.append(reason)
+            result.scopes[reason] = "outside"
 
     # ROWS, bottom to top, each with its gates left to right
     strips = sorted(shapes["diff"].interacting(gates).each(), key=lambda p: (p.bbox().bottom, p.bbox().left))
@@ -396,12 +478,15 @@ def analyse(result, layout, cell, described):
         row_gates = sorted(gates.inside(strip).each(), key=lambda p: (p.bbox().left, p.bbox().bottom))
         terminals = sd & strip
         row = RowResult(gates=len(row_gates))
+        row.inside = [not db.Region(gate).inside(hull).is_empty() for gate in row_gates]
         row.tied = tuple(held_off(l2n, layers, gate, terminals) for gate in (row_gates[0], row_gates[-1]))
         for side, tied, gate in zip(("left", "right"), row.tied, (row_gates[0], row_gates[-1])):
             if not tied:
                 x = gate.bbox().left * layout.dbu
-                result.reasons.append(f"row {i}: the {side} end gate at x = {x:.3f} um is not shorted to "
-                                      "both of its diffusion pieces")
+                reason = (f"row {i}: the {side} end gate at x = {x:.3f} um is not shorted to both of its "
+                          "diffusion pieces")
+                result.reasons.append(reason)
+                result.scopes[reason] = i
         if len(strips) == len(described):
             devices = described[i - 1]
             row.devices = len(devices)
@@ -415,17 +500,47 @@ def analyse(result, layout, cell, described):
     for i, devices in enumerate(described, 1):
         for side, device in (("left", devices[0]), ("right", devices[-1])):
             if not device["dummy"]:
-                result.reasons.append(f"row {i}: the description does not flag its {side} end device "
-                                      f"{device['name']} as a dummy")
+                reason = f"row {i}: the description does not flag its {side} end device {device['name']} as a dummy"
             elif device["g"] not in (device["d"], device["s"]):
-                result.reasons.append(f"row {i}: dummy {device['name']} has its gate on {device['g']}, "
-                                      "on neither of its diffusion nets")
+                reason = (f"row {i}: dummy {device['name']} has its gate on {device['g']}, on neither of its "
+                          "diffusion nets")
+            else:
+                continue
+            result.reasons.append(reason)
+            result.scopes[reason] = i
     result.analysed = True
+
+
+def judge_member(family, described, name, role, places):
+    """The result of one member of an analysed family: the family's findings on the whole cell and on the rows
+    that hold the member's devices, and those of its own gates outside the ring in place of the family's count.
+    Layout row i is matched with described row i and its gate j with device j, which needs equal counts."""
+    held = sorted({row + 1 for row, _ in places})
+    result = GroupResult(group=family.group, layout=family.layout, member=name, role=role, kind=family.kind,
+                         ring=family.ring, ring_state=family.ring_state, gates_total=len(places), rows=family.rows,
+                         rows_described=family.rows_described, held=held, analysed=family.analysed)
+    matched = (family.analysed and len(family.rows) == len(described)
+               and all(row.gates == len(devices) for row, devices in zip(family.rows, described)))
+    for reason in family.reasons:
+        scope = family.scopes.get(reason)
+        if scope is None or scope in held or (scope == "outside" and not matched):
+            result.reasons.append(reason)
+    if not matched:
+        result.gates_inside = None
+        return result
+
+    outside = [described[row][index]["name"] for row, index in places if not family.rows[row].inside[index]]
+    result.gates_inside = len(places) - len(outside)
+    if family.ring_closed and outside:
+        shown = ", ".join(outside[:4]) + (", ..." if len(outside) > 4 else "")
+        result.reasons.append(f"{len(outside)} of its {len(places)} gates lie outside the {family.ring}-tap ring: "
+                              f"{shown}")
+    return result
 
 
 def check_group(layout_path, group, layout=None):
     """Checks one matched group in its GDS file; layout is the file already read, if the caller has it. A split
-    group gives one result for each member."""
+    group or a family gives one result for each member."""
     layout_path = pathlib.Path(layout_path)
     label = group_label(group)
     try:
@@ -438,7 +553,7 @@ def check_group(layout_path, group, layout=None):
         return [GroupResult(group=label, layout=layout_path.name,
                             reasons=[f"check crashed: {type(error).__name__}: {first_line(error)}"])]
     results = []
-    for cell, role, described, notes in cells:
+    for cell, role, described, notes, members in cells:
         result = GroupResult(group=name, layout=layout_path.name, member=cell if role else None, role=role,
                              kind=kind, ring=RING_FOR[kind], reasons=list(notes))
         try:
@@ -449,7 +564,15 @@ def check_group(layout_path, group, layout=None):
         except Exception as error:
             result.analysed = False
             result.reasons.append(f"check crashed: {type(error).__name__}: {first_line(error)}")
-        results.append(result)
+        if members is None:
+            results.append(result)
+            continue
+        for member in members:
+            try:
+                results.append(judge_member(result, described, *member))
+            except Exception as error:
+                results.append(GroupResult(group=name, layout=layout_path.name, member=member[0], role=member[1],
+                                           reasons=[f"check crashed: {type(error).__name__}: {first_line(error)}"]))
     return results
 
 

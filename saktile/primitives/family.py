@@ -77,14 +77,19 @@ def family(kind, w, l, members, rows=1, dummies=1, matched=(), name=None, kit=KI
                 kit, rows_given=("rows", rows))
     name = name or f"{kind}mos_family_w{w:g}_l{l:g}_{'_'.join(m.name for m in members)}".replace(".", "p")
 
-    # NETS of each letter, and the tracks: matched drains at the ends of the list, the rest between
+    # NETS of each letter, and the tracks: matched drains at mirrored places, the rest between them. With nothing
+    # but the sources between, the sources lie between the matched tracks; with more, source tracks lie below and
+    # above all of them, so that each matched track has the same neighbours as its mate once the rows swap them.
     drain = {letters[m.name]: "g" if m.diode else f"d_{m.name}" for m in members}
     gates = dict.fromkeys(drain, "g")
     left = [f"d_{a}" for a, _ in matched]
     right = [f"d_{b}" for _, b in reversed(matched)]
     paired = set(left) | set(right)
-    middle = ["s"] + (["g"] if any(m.diode for m in members) else [])
+    middle = (["g"] if any(m.diode for m in members) else [])
     middle += [f"d_{m.name}" for m in members if not m.diode and f"d_{m.name}" not in paired]
+    shield = "s" if matched and middle else None
+    if shield is None:
+        middle = ["s"] + middle
     swap = {f"d_{a}": f"d_{b}" for a, b in matched} | {f"d_{b}": f"d_{a}" for a, b in matched}
     row_list = []
     for index, row in enumerate(pattern):
@@ -92,9 +97,11 @@ def family(kind, w, l, members, rows=1, dummies=1, matched=(), name=None, kit=KI
         if index % 2:
             tracks = [swap.get(net, net) for net in tracks]
         row_list.append(segment_row(row, drains=drain, gates=gates, dummies=dummies, sd_nets=tracks,
-                                    gate_nets=["g"]))
+                                    gate_nets=["g"], shield=shield, gate_shield=False))
     ports = family_ports(members)
-    design, drawn, report = matched_group(name, kind, w, l, row_list, ports, ring_net="b", join_order=left + middle + right,
+    # every net but the matched ones joins between them, so that the matched joins stand at mirrored places
+    joins = left + (["s"] if shield else []) + middle + (["g"] if "g" not in middle else []) + right
+    design, drawn, report = matched_group(name, kind, w, l, row_list, ports, ring_net="b", join_order=joins,
                                           matched=[(f"d_{a}", f"d_{b}") for a, b in matched], kit=kit,
                                           given=("rows", rows))
 

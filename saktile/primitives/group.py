@@ -41,6 +41,7 @@ class GroupRow:
     gate_nets: list
     dummies: int = 1
     shield: str | None = None
+    gate_shield: bool = True        # the shield runs round the gate tracks too
 
 
 def check_group(kind, w, l, dummies, name, gates, driver, value, kit, rows_given=None):
@@ -58,7 +59,8 @@ def check_group(kind, w, l, dummies, name, gates, driver, value, kit, rows_given
     return w_nm, l_nm
 
 
-def segment_row(pattern, drains, gates, source="s", dummies=1, sd_nets=None, gate_nets=None, shield=None):
+def segment_row(pattern, drains, gates, source="s", dummies=1, sd_nets=None, gate_nets=None, shield=None,
+                gate_shield=True):
     """A row of two-finger units with shared sources, one letter of pattern per unit (such as ABBA).
 
     Each unit is source, gate, drain, gate, source, so the drain sits in the middle of its unit.
@@ -77,7 +79,7 @@ def segment_row(pattern, drains, gates, source="s", dummies=1, sd_nets=None, gat
     labels += [None] * dummies
     sd_nets = sd_nets or [source] + sorted(set(drains.values()))
     gate_nets = gate_nets or sorted(set(gates.values()))
-    return GroupRow(columns, gate_list, labels, sd_nets, gate_nets, dummies, shield)
+    return GroupRow(columns, gate_list, labels, sd_nets, gate_nets, dummies, shield, gate_shield)
 
 
 def _row_bboxes(instance):
@@ -173,7 +175,7 @@ def matched_group(name, kind, w, l, rows, ports, ring_net="b", join_order=(), so
     instances = []
     for index, spec in enumerate(rows):
         params = dict(w=w, l=l, column_net=spec.columns, gate_net=spec.gates, dummies=spec.dummies,
-                      sd_nets=spec.sd_nets, gate_nets=spec.gate_nets, shield=spec.shield)
+                      sd_nets=spec.sd_nets, gate_nets=spec.gate_nets, shield=spec.shield, gate_shield=spec.gate_shield)
         instances.append(template.generate(name=f"row{index}", params=params))
     boxes = [_row_bboxes(instance) for instance in instances]
     heights, bars = stack(boxes, ring_kind, bars=False)

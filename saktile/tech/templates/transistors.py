@@ -253,11 +253,11 @@ STUB_WIDTH = R.MCON.value + 2 * R.M1_MCON_ENCL_END.value             # met1 over
 VIA1_REACH = R.VIA.value // 2 + R.M2_VIA_ENCL_END.value              # met2 past a via1 centre
 
 
-def group_row_plan(kind, w, l, column_net, gate_net, dummies, sd_nets, gate_nets, shield=None):
+def group_row_plan(kind, w, l, column_net, gate_net, dummies, sd_nets, gate_nets, shield=None, gate_shield=True):
     """Geometry of a row of a matched group; gate_net of a dummy is the net of its outer column.
 
-    shield, if given, names the net of a met2 track drawn below and above both groups of tracks; the
-    columns of that net take a via1 on each of its tracks.
+    shield, if given, names the net of a met2 track drawn below and above both groups of tracks, or only the
+    tracks over the diffusion where gate_shield is False; the columns of that net take a via1 on each of its tracks.
     """
     w_nm, l_nm = check_mos(kind, w, l, 1, dummies)
     column_net, gate_net = list(column_net), list(gate_net)
@@ -272,7 +272,7 @@ def group_row_plan(kind, w, l, column_net, gate_net, dummies, sd_nets, gate_nets
         if dummies and len(nets) != 1:
             raise ParameterError(f"the dummies at an end must have every terminal on one net, not {sorted(nets)}")
     outer = [shield] if shield is not None else []
-    sd_tracks, gate_tracks = outer + sd_nets + outer, outer + gate_nets + outer
+    sd_tracks, gate_tracks = outer + sd_nets + outer, (outer if gate_shield else []) + gate_nets + (outer if gate_shield else [])
     missing = sorted(set(column_net) - set(sd_tracks))
     if missing:
         raise ParameterError(f"column nets {missing} have no met2 track in {sd_tracks}")
