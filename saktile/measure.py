@@ -40,30 +40,34 @@ SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a":
 VALUE = re.compile(r"(?i)^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([fpnuma]?)f?$")
 
 
-def net_capacitance_ff(path, nets):
-    """Capacitance in fF of each of nets in an extracted netlist: every capacitor that touches the net or one
-    of its pieces. RC extraction splits a net into pieces named NET__..., joined by resistors; a capacitor
-    between two nets counts for both, and one between two pieces of the same net counts once."""
+def cards(path):
+    """The lines of a netlist with continuations joined and comments dropped, as (number, text)."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such netlist")
-    cards = []
+    out = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         text = line.strip()
         if not text or text.startswith("*"):
             continue
         if text.startswith("+"):
-            if not cards:
+            if not out:
                 raise MeasureError(f"{path}:{number}: a continuation line opens the netlist")
-            cards[-1] = (cards[-1][0], f"{cards[-1][1]} {text[1:]}")
+            out[-1] = (out[-1][0], f"{out[-1][1]} {text[1:]}")
             continue
-        cards.append((number, text))
-    if not cards:
+        out.append((number, text))
+    if not out:
         raise MeasureError(f"{path}: empty netlist")
+    return out
 
+
+def net_capacitance_ff(path, nets):
+    """Capacitance in fF of each of nets in an extracted netlist: every capacitor that touches the net or one
+    of its pieces. RC extraction splits a net into pieces named NET__..., joined by resistors; a capacitor
+    between two nets counts for both, and one between two pieces of the same net counts once."""
     totals = dict.fromkeys(nets, 0.0)
     touched = set()
-    for number, text in cards:
+    for number, text in cards(path):
         if text.startswith("."):
             continue
         if not text[0].isalpha():
@@ -94,3 +98,61 @@ def relative_difference(a, b):
 
 def balanced(a, b, limit=PAIR_BALANCE):
     return relative_difference(a, b) <= limit
+
+
+# DEVICE AND CELL AREA
+
+DEVICE = re.compile(r"(?i)sky130_fd_pr__(nfet_g5v0d10v5|pfet_g5v0d10v5|cap_mim_m3_1|res_high_po_(\d+)p(\d+))$")
+SIZE = re.compile(r"(?i)^([wl])=(\S+)$")
+
+
+def device_area_um2(path):
+    """Gate, MiM plate and resistor body area in um2 of an extracted netlist's live devices. A device whose
+    terminals all lie on one net (pieces included) is a dummy and is left out; a resistor's width is its model's."""
+    total, found = 0.0, 0
+    for number, text in cards(path):
+        if text.startswith(".") or text[0] not in "Xx":
+            continue
+        fields = text.split()
+        sizes = {m[1].lower(): m[2] for m in map(SIZE.match, fields) if m}
+        plain = [f for f in fields if "=" not in f]
+        model = DEVICE.match(plain[-1]) if len(plain) > 1 else None
+        if model is None:
+            continue
+        # drain, gate and source of a MOS, the two plates or the two heads of a passive
+        terminals = plain[1:4] if model[1].lower().endswith("g5v0d10v5") else plain[1:3]
+        if len({node.split("__")[0] for node in terminals}) == 1:
+            continue
+        try:
+            length = float(VALUE.match(sizes["l"])[1])
+            width = float(VALUE.match(sizes["w"])[1]) if "w" in sizes else float(f"{model[2]}.{model[3]}")
+        except (KeyError, TypeError):
+            raise MeasureError(f"{path}:{number}: a device needs its W and L: {text!r}") from None
+        total += width * length
+        found += 1
+    if not found:
+        raise MeasureError(f"{path}: no live device of the kit's thick-oxide, MiM or high-poly models")
+    return total
+
+
+def placed_area_um2(path, cell):
+    """The area in um2 that the cells placed in a GDS cell cover: the union of their bounding boxes, so that a bar
+    that two rings share counts once."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such GDS file")
+    import klayout.db as db     # here, as for gdstk above
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except Exception as error:
+        raise MeasureError(f"{path}: not a readable GDS file ({error})") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise MeasureError(f"{path}: no cell named {cell!r}")
+    region = db.Region()
+    for instance in top.each_inst():
+        region.insert(instance.bbox())
+    if region.is_empty():
+        raise MeasureError(f"{path}: cell {cell!r} places no cell")
+    return region.merged().area() * layout.dbu ** 2

@@ -92,7 +92,7 @@ def test_stage2_current_at_tt_within_10_percent(sized, tmp_path, vdd):
 
 @pytest.mark.parametrize("process, temp, vdd", [("ss", -40, 3.0), ("sf", 85, 3.0)], ids=["ss_cold_3v0", "sf_hot_3v0"])
 def test_loop_tails_keep_vdsat_and_a_tenth(sized, tmp_path, process, temp, vdd):
-    tails = {"cm1": ("xcmfb1.xmpcm1tailp", "p", 2 * sized.mos["mp_cm1_tail"].units),
+    tails = {"cm1": ("xcmfb1.xpbias_family.xmpcm1tailp", "p", 2 * sized.mos["mp_cm1_tail"].units),
              "cm2": ("xcmfb2.xmncm2tail", "n", 2 * sized.mos["mn_cm2_tail"].units)}
     lines = []
     for name, (path, kind, _) in tails.items():

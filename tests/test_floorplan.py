@@ -1,9 +1,13 @@
 import pytest
 
 from saktile.blocks import amplifier_layout
-from saktile.blocks.floorplan import PITCH, FloorplanError, Place, Router, _spread, mirrored, subcell_layout
+from saktile.blocks.floorplan import (NTAP_PTAP_SPACE, PITCH, SPACE, TAP_SPACE, FloorplanError, Place, Router, _shift,
+                                     _spread, implant_fillers, mirrored, subcell_layout)
 from saktile.primitives.array import unit_array
+from saktile.primitives.capacitor import capacitor
+from saktile.primitives.resistor import resistor
 from saktile.tech import rules as R
+from saktile.tech.templates import TAP_BAR_WIDTH
 
 
 # MIRRORED EXITS
@@ -157,3 +161,109 @@ def test_a_nets_wiring_adds_the_cells_wiring_on_its_ports_and_leaves_their_inner
         "y": {"met2_um": 2.5, "met3_um": 0.25, "via1": 2},
         "z": {"met3_um": 0.25},
     }
+
+
+# ABUTMENT
+
+def cell_place(name, design, kind, net, exits=ALL_LEFT):
+    ports = {"d": f"{name}_d", "g": "g", "s": "s", "b": net}
+    return Place(name=name, design=design, nets=ports, exits=exits, ring=(kind, net))
+
+
+def laid_side_by_side(left, right):
+    right.exits = mirrored(right.exits)
+    layout = subcell_layout("probe", [[[left], [right]]])
+    return layout.places[left.name], layout.places[right.name]
+
+
+def taps(place):
+    return _shift(place.tap, place.x, place.y)
+
+
+def test_two_wells_of_one_net_with_equal_sides_share_the_bar_between_them():
+    unit = unit_array("p", 4, 1, 2, name="probe_p")[0]
+    left, right = laid_side_by_side(cell_place("a", unit, "n", "vdd"), cell_place("b", unit, "n", "vdd"))
+    a, b = taps(left), taps(right)
+    assert b[0] == a[2] - TAP_BAR_WIDTH
+    assert (a[1], a[3]) == (b[1], b[3])
+
+
+def test_two_n_groups_with_equal_sides_share_no_bar_since_their_hvntm_would_come_too_close():
+    unit = unit_array("n", 4, 1, 2, name="probe_two")[0]
+    left, right = laid_side_by_side(cell_place("a", unit, "p", "vss"), cell_place("b", unit, "p", "vss"))
+    assert taps(right)[0] - taps(left)[2] == TAP_SPACE
+    hvntm_left, hvntm_right = (_shift(p.layers["hvntm"], p.x, p.y) for p in (left, right))
+    assert hvntm_right[0] - hvntm_left[2] >= R.HVNTM_SPACE.value
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rings_of_one_net_with_unequal_sides_keep_their_taps_apart_and_fill_the_implant(order):
+    short = unit_array("n", 4, 1, 2, name="probe_short")[0]
+    tall = unit_array("n", 4, 1, 4, rows=2, name="probe_tall")[0]
+    pair = [cell_place("a", short, "p", "vss"), cell_place("b", tall, "p", "vss")][::order]
+    left, right = laid_side_by_side(*pair)
+    assert taps(right)[0] - taps(left)[2] == TAP_SPACE
+    fillers = implant_fillers([left, right])
+    assert [layer for layer, _ in fillers] == ["psdm"]
+    box = fillers[0][1]
+    assert (box[0], box[2]) == (taps(left)[2], taps(right)[0])
+
+
+def test_rings_of_two_nets_of_one_kind_keep_apart_as_taps_do():
+    unit = unit_array("n", 4, 1, 2, name="probe_two")[0]
+    left, right = laid_side_by_side(cell_place("a", unit, "p", "vss"), cell_place("b", unit, "p", "other"))
+    assert taps(right)[0] - taps(left)[2] == TAP_SPACE
+    assert implant_fillers([left, right]) == []
+
+
+def test_n_wells_on_two_nets_keep_nwell_8_apart():
+    unit = unit_array("p", 4, 1, 2, name="probe_p")[0]
+    left, right = laid_side_by_side(cell_place("a", unit, "n", "vdd"), cell_place("b", unit, "n", "tail"))
+    assert right.box[0] - left.box[2] == R.HV_NWELL_SPACE.value
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_an_n_well_beside_a_p_tap_ring_keeps_both_markers_apart_and_the_taps_beyond_diff_tap_20(order):
+    n_unit = unit_array("n", 4, 1, 2, name="probe_n")[0]
+    p_unit = unit_array("p", 4, 1, 2, name="probe_p")[0]
+    pair = [cell_place("a", n_unit, "p", "vss"), cell_place("b", p_unit, "n", "vdd")][::order]
+    left, right = laid_side_by_side(*pair)
+    assert right.box[0] - left.box[2] == R.HVI_SPACE.value
+    assert taps(right)[0] - taps(left)[2] >= NTAP_PTAP_SPACE
+
+
+def test_a_cell_side_with_no_ring_keeps_the_plain_space():
+    mim = capacitor(4, 4, 1, name="probe_mim")[0]
+    unit = unit_array("n", 4, 1, 2, name="probe_two")[0]
+    left = Place(name="c", design=mim, nets={"top": "t", "bot": "u"}, exits={"top": "up", "bot": "left"})
+    left, right = laid_side_by_side(left, cell_place("b", unit, "p", "vss"))
+    assert right.box[0] - left.box[2] == SPACE
+
+
+def test_resistors_that_abut_keep_their_rpm_apart():
+    strips = resistor(0.35, 5, 2, name="probe_res")[0]
+    exits = {"r0": "down", "r1": "down", "b": "down"}
+    left = Place(name="r1", design=strips, nets={"r0": "x", "r1": "y", "b": "vss"}, exits=exits, ring=("p", "vss"))
+    right = Place(name="r2", design=strips, nets={"r0": "z", "r1": "w", "b": "vss"}, exits=exits, flip=True,
+                  ring=("p", "vss"))
+    left, right = laid_side_by_side(left, right)
+    rpm_left = _shift(left.layers["rpm"], left.x, left.y)
+    rpm_right = _shift(right.layers["rpm"], right.x, right.y)
+    assert rpm_right[0] - rpm_left[2] >= R.RPM_SPACE.value
+
+
+def test_a_both_exit_reaches_both_channels():
+    unit = unit_array("n", 4, 1, 2, name="probe_two")[0]
+    place = cell_place("m", unit, "p", "vss", {"d": "both", "g": "left", "s": "right", "b": "both"})
+    layout = subcell_layout("probe", [[[place]]])
+    assert {side for net, side in layout.trunks if net == "m_d"} == {"left", "right"}
+    assert {side for net, side in layout.trunks if net == "vss"} == {"left", "right"}
+
+
+def test_cells_stacked_at_their_rings_route_their_ring_exits_without_a_short():
+    # each ring leaves from low on its side bar, so that neither via's pad reaches the cell that abuts below
+    unit = unit_array("n", 4, 1, 2, name="probe_two")[0]
+    wide = unit_array("n", 4, 1, 4, name="probe_wide")[0]
+    lower, upper = cell_place("lo", wide, "p", "vss"), cell_place("hi", unit, "p", "vss")
+    layout = subcell_layout("probe", [[[lower, upper]]])
+    assert layout.places["hi"].box[1] < layout.places["lo"].box[3]

@@ -227,9 +227,6 @@ def test_generators_refuse_bad_requests(call, message):
     (dict(l=10.001), "l = 10.001 um is off the 5 nm grid"),
     (dict(strips=0), "strips = 0 must be"),
     (dict(strips=3), "strips = 3 a side must be even"),
-    # two strips a side put the cm tap 1.12 um from each side's tap, under the 1.89 um that the landing needs
-    (dict(strips=2), "strips = 2 a side of w = 0.35 um puts the lead capacitors' strips 0.68 um apart, with no room "
-                     "for the cm landing"),
     (dict(strips=1786), "strips = 1786 makes"),
     (dict(cap=-1), "cap = -1 um is outside the kit's MiM range"),
     (dict(cap=0), "cap = 0 um is outside"),
@@ -250,12 +247,15 @@ def test_sense_resistor_refusal_starts_with_the_parameter_given(change, start):
 
 # DRAWING AND DESCRIPTION
 
+@pytest.mark.parametrize("strips", [2, 4])
 @pytest.mark.parametrize("cap", [7, 30])
-def test_four_strips_a_side_seat_the_cm_landing_whatever_the_lead_capacitors_size(cap):
-    # the cm tap 2.24 um from each side's tap: half a pin strip, capm.2b's 1.2 um and half the landing fit in it
-    _, circuit, _ = sense_resistor(0.35, 10, 4, cap)
+def test_the_lead_capacitors_seat_the_cm_landing_whatever_their_size_and_the_strips(strips, cap):
+    # the plates face each other across the landing, whatever the spacing of the taps above them
+    design, circuit, report = sense_resistor(0.35, 10, strips, cap)
     assert sorted(p.nodes for p in circuit.passives if p.model == templates.CAP_MODEL) == [["cm", "outn"],
                                                                                              ["cm", "outp"]]
+    # two plates, capm.11 from the landing on each side, and a pin strip and the plate's margin outside each
+    assert report["width_um"] >= 2 * cap + 2 * 1.34 + 0.38 + 2 * (1.0 + 0.14)
 
 def test_the_least_strip_is_drawn():
     _, circuit, _ = resistor(0.35, 0.51, 1)

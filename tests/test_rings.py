@@ -5,7 +5,11 @@ import subprocess
 import klayout.db as db
 import pytest
 
+from saktile import export
+from saktile.build import write_circuits
 from saktile.checks.rings import DEVICE_KEYS, GROUP_KEYS, check_all, check_group
+from saktile.primitives import family as family_module, group as group_module
+from saktile.primitives.family import FamilyMember, family
 from saktile.tech.layers import gds_number
 
 from conftest import ROOT
@@ -680,4 +684,196 @@ def test_garbled_split_description_fails(tmp_path, change, message):
     change(group)
     summary = check_all(tmp_path, circuits_of(("top", [group])))
     assert not summary.passed
+    assert message in summary.report()[0]
+
+
+# FAMILIES: the members of one mirror interleaved in one ring, drawn by the project's generator
+
+CLEAN = (("ref", 1, True), ("a", 2, False), ("b", 1, False))
+FAR = 10 ** 9           # nm, beyond any drawn shape
+
+
+def write_family(tmp_path, members=CLEAN, rows=1, w=4, kind="n", edit=None):
+    """Draws a family 'fam' of L = 1 um into fam.gds and returns its group's description, as the build writes it.
+    members lists (name, units, diode); edit takes the flattened cell's tap region and returns the one to keep."""
+    parts = [FamilyMember(name, f"cell_{name}", units, diode) for name, units, diode in members]
+    design, circuit, _ = family(kind, w, 1, parts, rows=rows, name="fam")
+    path = export.write_gds(design, tmp_path / "fam.gds", "fam")
+    if edit:
+        layout = db.Layout()
+        layout.read(str(path))
+        top = layout.top_cell()
+        top.flatten(True)
+        shapes = top.shapes(layout.layer(*gds_number("tap")))
+        taps = db.Region(shapes).merged()
+        shapes.clear()
+        shapes.insert(edit(taps))
+        layout.write(str(path))
+    write_circuits({"fam": circuit}, tmp_path / "circuits.json")
+    return json.loads((tmp_path / "circuits.json").read_text())["fam"]["groups"][0]
+
+
+def inner_bar(taps):
+    """Bottom and top edge of the one tap bar across a two-row ring."""
+    ring, = [p for p in taps.each() if p.holes() == 2]
+    lower, upper = sorted((db.Region(db.Polygon(list(ring.each_point_hull()))) - taps).each(),
+                          key=lambda hole: hole.bbox().bottom)
+    return lower.bbox().top, upper.bbox().bottom
+
+
+def keep_upper_loop(taps):
+    return taps - db.Region(db.Box(-FAR, -FAR, FAR, inner_bar(taps)[0]))
+
+
+def keep_lower_loop(taps):
+    return taps - db.Region(db.Box(-FAR, inner_bar(taps)[1], FAR, FAR))
+
+
+def split_inner_bar(taps):
+    # a cut along the middle of the bar leaves two closed rings, one around each row
+    bottom, top = inner_bar(taps)
+    middle = (bottom + top) // 2
+    return taps - db.Region(db.Box(-FAR, middle - 20, FAR, middle + 20))
+
+
+def family_lines(tmp_path, group):
+    summary = check_all(tmp_path, circuits_of(("fam", [group])))
+    return summary, {line.split(" member ")[1].split(" ")[0]: line for line in summary.report()[:-1]}
+
+
+def test_clean_family_passes_and_names_every_member(tmp_path):
+    summary, lines = family_lines(tmp_path, write_family(tmp_path))
+    assert summary.passed, summary.report()
+    assert [line.split(" (")[0] for line in summary.report()[:3]] == [
+        "PASS group fam member ref", "PASS group fam member a", "PASS group fam member b"]
+    assert lines["a"] == ("PASS group fam member a (output) in fam.gds (n family, p ring closed, 4/4 of its gates "
+                          "inside, in row 1 of 1, end dummies both)")
+    assert lines["ref"].startswith("PASS group fam member ref (reference) in fam.gds (")
+    assert summary.report()[-1] == "rings: 1 groups passed, 0 failed"
+
+
+def test_clean_p_family_on_the_command_line_passes(tmp_path):
+    group = write_family(tmp_path, kind="p", rows=2, members=(("a", 5, False), ("b", 1, False)))
+    (tmp_path / "circuits.json").write_text(json.dumps(circuits_of(("fam", [group]))))
+    done = run(tmp_path, tmp_path / "circuits.json")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert done.stdout.splitlines() == [
+        "PASS group fam member a (output) in fam.gds (p family, n ring closed, 10/10 of its gates inside, in rows 1, 2 "
+        "of 2, end dummies both / both)",
+        "PASS group fam member b (output) in fam.gds (p family, n ring closed, 2/2 of its gates inside, in row 2 of 2, "
+        "end dummies both)",
+        "rings: 1 groups passed, 0 failed"]
+
+
+def test_family_without_its_ring_fails_every_member(tmp_path):
+    summary, lines = family_lines(tmp_path, write_family(tmp_path, edit=lambda taps: db.Region()))
+    assert not summary.passed
+    assert summary.failed_groups == ["fam"]
+    assert sorted(lines) == ["a", "b", "ref"]
+    for name, line in lines.items():
+        assert line.startswith(f"FAIL group fam member {name} ("), line
+        assert "p ring missing" in line and line.endswith("no p-tap (tap under psdm, outside any n-well) in the group")
+
+
+@pytest.mark.parametrize("row, failing", [(0, ["a"]), (1, ["a", "b"])], ids=["lower row", "upper row"])
+def test_row_without_end_dummies_fails_the_members_of_that_row(tmp_path, monkeypatch, row, failing):
+    # the lower row holds units a a a, the upper a b a, so b has no device in the lower row
+    patterns = []
+
+    def segment_row(pattern, *args, **options):
+        if len(patterns) == row:
+            options["dummies"] = 0
+        patterns.append(pattern)
+        return group_module.segment_row(pattern, *args, **options)
+
+    monkeypatch.setattr(family_module, "segment_row", segment_row)
+    summary, lines = family_lines(tmp_path, write_family(tmp_path, rows=2, members=(("a", 5, False), ("b", 1, False))))
+    assert not summary.passed
+    assert [name for name, line in lines.items() if line.startswith("FAIL")] == failing
+    for name in failing:
+        assert f"row {row + 1}: the left end gate at x = 0.290 um is not shorted" in lines[name]
+        assert f"row {row + 1}: the description does not flag its left end device" in lines[name]
+    if "b" not in failing:
+        assert lines["b"].startswith("PASS group fam member b (output) in fam.gds (n family, p ring closed, 2/2 of its "
+                                     "gates inside, in row 2 of 2, end dummies both)")
+
+
+@pytest.mark.parametrize("order, edit, kept", [
+    ((("a", 3, False), ("b", 1, False)), keep_upper_loop, 2),
+    ((("b", 1, False), ("a", 3, False)), keep_lower_loop, 1),
+], ids=["outside member first", "outside member last"])
+def test_member_with_gates_outside_the_ring_fails(tmp_path, order, edit, kept):
+    # Two rows of two units with a tap bar across the ring between them, and only the loop around b's row left. b
+    # has its one unit in the upper row when listed last and in the lower when listed first; a has units in both.
+    group = write_family(tmp_path, members=order, rows=2, w=20, edit=edit)
+    summary, lines = family_lines(tmp_path, group)
+    assert not summary.passed
+    assert list(lines) == [name for name, _, _ in order]
+    assert lines["b"].startswith("PASS group fam member b (output) in fam.gds (n family, p ring closed, 2/2 of its "
+                                 f"gates inside, in row {kept} of 2")
+    assert lines["a"].startswith("FAIL group fam member a (output) in fam.gds (n family, p ring closed, 2/6 of its "
+                                 "gates inside, in rows 1, 2 of 2, end dummies both / both): ")
+    outside = [d["name"] for d in group["rows"][2 - kept]["devices"] if not d["dummy"]]
+    assert lines["a"].endswith(": 4 of its 6 gates lie outside the p-tap ring: " + ", ".join(outside))
+    assert "of 12 gates lie outside" not in lines["a"]
+
+
+@pytest.mark.parametrize("flip", [False, True], ids=["larger row below", "larger row above"])
+def test_member_in_the_ring_with_the_most_gates_passes(tmp_path, flip):
+    # rows of four and three units, each in a ring of its own; b has its one unit in the larger row
+    group = write_family(tmp_path, members=(("a", 6, False), ("b", 1, False)), rows=2, w=20, edit=split_inner_bar)
+    if flip:
+        layout = db.Layout()
+        layout.read(str(tmp_path / "fam.gds"))
+        layout.top_cell().transform(db.Trans.M0)
+        layout.write(str(tmp_path / "fam.gds"))
+        group["rows"].reverse()
+    larger = 2 if flip else 1
+    summary, lines = family_lines(tmp_path, group)
+    assert not summary.passed
+    assert lines["b"].startswith(f"PASS group fam member b (output) in fam.gds (n family, p ring closed, 2/2 of its "
+                                 f"gates inside, in row {larger} of 2")
+    assert lines["a"].startswith("FAIL group fam member a (output) in fam.gds (n family, p ring closed, 6/12 of its "
+                                 "gates inside")
+    assert lines["a"].endswith(": 6 of its 12 gates lie outside the p-tap ring: MA_6, MA_7, MA_8, MA_9, ...")
+
+
+def test_family_row_shorter_in_the_description_fails_every_member(tmp_path):
+    group = write_family(tmp_path)
+    del group["rows"][0]["devices"][1]
+    group["members"][0]["devices"].remove("MA_0")
+    summary, lines = family_lines(tmp_path, group)
+    assert not summary.passed
+    for name, line in lines.items():
+        assert line.startswith(f"FAIL group fam member {name} (")
+        assert "its gates not matched to the layout's" in line
+        assert line.endswith(": row 1: the layout has 10 gates, the description 9 devices")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda g: g["members"][1].update(devices=["MX_9", "MB_1"]),
+     "member a: device 'MX_9' is not in the family's rows"),
+    (lambda g: g["members"][1]["devices"].append("MD_0"), "member a: device MD_0 is a dummy"),
+    (lambda g: g["members"][2]["devices"].append("MB_0"), "device MB_0 is claimed by member a and by member b"),
+    (lambda g: g["members"][1].update(role="reference"), "family has 2 references (ref, a); it holds at most one"),
+    (lambda g: g["members"][1].pop("name"), "member 2 of the description lacks key 'name'"),
+    (lambda g: g["members"][1].update(name=""), "member 2: name '' is not a member name"),
+    (lambda g: g["members"][1].pop("devices"), "member 2 of the description lacks key 'devices'"),
+    (lambda g: g["members"][1].update(devices=[]), "member a has no devices"),
+    (lambda g: g["members"][2]["devices"].pop(), "devices of the family's rows that belong to no member: MC_1"),
+    (lambda g: g.update(members=[]), "family description has no members"),
+    (lambda g: g["members"][1].update(cell="other"), "member a: cell 'other' is not its family's cell 'fam'"),
+    (lambda g: g["members"][2].update(name="a"), "family names one member twice"),
+    (lambda g: g["members"][1].update(rows=g["rows"]), "member 2 of the description has rows of its own"),
+], ids=["device not in the rows", "dummy device", "device of two members", "two references", "member without name",
+        "empty name", "member without devices", "no devices", "device of no member", "no members",
+        "member of another cell", "a member twice", "rows and members"])
+def test_garbled_family_description_fails(tmp_path, change, message):
+    group = write_family(tmp_path)
+    change(group)
+    summary = check_all(tmp_path, circuits_of(("fam", [group])))
+    assert not summary.passed
+    assert summary.failed_groups == ["fam"]
+    assert len(summary.results) == 1
+    assert summary.report()[0].startswith("FAIL group fam in fam.gds: ")
     assert message in summary.report()[0]

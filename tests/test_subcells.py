@@ -48,7 +48,16 @@ def test_mirror_images_sit_at_mirrored_places(drawn):
             assert (mate.box[0], mate.box[2]) == (-place.box[2], -place.box[0])
             assert (mate.box[1], mate.box[3]) == (place.box[1], place.box[3])
             checked += 1
-    assert checked == 7     # five pairs in stage1 and two in cmfb1; the diode pairs of cmfb1 and cmfb2 are named apart
+    assert checked == 3     # the two cascode pairs of stage1 and cmfb1's pairs; the diode pairs are named apart
+
+
+@pytest.mark.parametrize("name", ["stage1", "cmfb1"])
+def test_families_that_hold_both_sides_sit_on_the_axis(drawn, name):
+    _, _, layouts = drawn
+    families = [place for place in layouts[name].places.values() if place.name.endswith("_family")]
+    assert families
+    for place in families:
+        assert abs(place.box[0] + place.box[2]) <= 10, place.name
 
 
 @pytest.mark.parametrize("name", SUBCELLS)

@@ -51,6 +51,9 @@ class Cells:
             self.made[name] = circuit
             self.drawn[circuit.name] = design
             self.reports[circuit.name] = report
+            # a device drawn as a cell of its own is that cell's only member
+            if name in self.design["mos"]:
+                self.members.setdefault(name, [(circuit.name, "")])
         return self.made[name]
 
     def mos(self, name):
@@ -65,7 +68,6 @@ class Cells:
         the fewest that keep ROW_UNITS, or one row."""
         mos = self.mos(name)
         rows = rows or rows_for(mos["units"], ROW_UNITS.get(name, mos["units"]))
-        self.members.setdefault(name, [(PREFIX + name, "")])
         return self._keep(name, lambda cell: unit_array(mos["kind"], UNIT_W, mos["l_um"], mos["units"], diode=diode,
                                                         rows=rows, name=cell))
 

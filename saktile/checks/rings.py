@@ -92,7 +92,7 @@ class GroupResult:
     def member_findings(self):
         held = ", ".join(map(str, self.held))
         ends = " / ".join(self.rows[i - 1].ends for i in self.held if i <= len(self.rows)) or "none"
-        gates = ("gates not matched to the layout's" if self.gates_inside is None
+        gates = ("its gates not matched to the layout's" if self.gates_inside is None
                  else f"{self.gates_inside}/{self.gates_total} of its gates inside")
         return (f"{self.kind} family, {self.ring} ring {self.ring_state}, {gates}, "
                 f"in row{'s' if len(self.held) != 1 else ''} {held} of {len(self.rows)}, end dummies {ends}")
@@ -121,8 +121,8 @@ class Summary:
                 and all(r.passed for r in self.results))
 
     def verdicts(self):
-        """Whether each group passed, in the order of the description; a split group passes when all its
-        members do."""
+        """Whether each group passed, in the order of the description; a split group or a family passes when all
+        its members do."""
         out = {}
         for r in self.results:
             out[r.group] = out.get(r.group, True) and r.passed
