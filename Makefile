@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := signoff/primitives.toml signoff/amplifier_parts.toml signoff/amplifier.toml
 
-.PHONY: all check rings netlists amplifier-netlist lookup sizing stitched clean
+.PHONY: all check rings draws netlists amplifier-netlist subcells lookup sizing stitched clean
 JOBS ?= 2
 
 # BUILD: every netlist, layout and report from source
@@ -32,6 +32,10 @@ netlists: $(VENV)/.installed
 # the amplifier's netlist alone, which the faults that patch its circuit rebuild
 amplifier-netlist: $(VENV)/.installed
 	$(PY) -m saktile.build --out build --update-netlists netlists amplifier
+
+# the five sub-cells alone, which the faults that patch a family rebuild
+subcells: $(VENV)/.installed
+	$(PY) -m saktile.build --out build stage1 cmfb1 stage2_half cmfb2 bias
 
 # OPERATING-POINT TABLES and the sizing that reads them; both renew committed files
 lookup: $(VENV)/.installed
@@ -65,6 +69,10 @@ stitched: $(VENV)/.installed
 rings:
 	$(PY) -m saktile.checks.rings build/gds build/report/circuits.json
 
+# DRAWN DESIGNS: two seeds' random choices that the sizing accepts, each built and its sub-cells signed off alone
+draws: $(VENV)/.installed
+	$(PY) scripts/draw_designs.py 1 2 --out build/draws
+
 # TESTS AND SIGN-OFF; the last line of each signoff run is its verdict
 check: all
 	@status=0; start=$$(date +%s); \
@@ -72,6 +80,9 @@ check: all
 	echo "time: pytest $$(( $$(date +%s) - start )) s"; \
 	echo "== ring and dummy check"; \
 	$(MAKE) --no-print-directory rings || status=1; \
+	echo "== designs drawn by seed"; start=$$(date +%s); \
+	$(MAKE) --no-print-directory draws || status=1; \
+	echo "time: draws $$(( $$(date +%s) - start )) s"; \
 	for config in $(CONFIGS); do \
 		start=$$(date +%s); \
 		signoff run $$config || status=1; \

@@ -57,7 +57,7 @@ Every generator returns the laygo2 design, its part of the circuit description (
      - a row of ``nf`` fingers with shared diffusion and ``dummies`` dummy fingers at each end, gates on met1 (``g``), sources and drains on met2 (``s``, ``d``), in its guard ring (``b``); an NMOS row sits in a p-tap ring, a PMOS row in its own n-well with an n-tap ring
    * - ring
      - ``ring(design, kind, net="b")``
-     - a closed contacted tap ring around everything already in ``design``, at the spacing that each of its layers needs; ``kind`` ``"p"`` is a substrate tap ring, ``"n"`` an n-tap ring with its n-well
+     - a closed contacted tap ring around everything already in ``design``, at the spacing that each of its layers needs; ``kind`` ``"p"`` is a substrate tap ring, ``"n"`` an n-tap ring with its n-well; every bar holds its contacts back from the corners, so that a neighbour's ring with an equal side can share one of its bars
    * - pair
      - ``pair(kind, w, l, style="interdigitated", pattern=None, dummies=1, name=None)``
      - a differential pair of two-finger units, side A on ``da``, ``ga`` and side B on ``db``, ``gb``, with the common source ``s``; ``style`` ``"interdigitated"`` is one row ABBA, ``"common_centroid"`` is ABBA over BAAB, and ``pattern`` gives the rows in full, such as ``("ABBA" * 6, "BAAB" * 6) * 2``; an NMOS pair has its p-tap ring on ``b``, a PMOS pair its own n-well with the n-tap ring on ``s``
@@ -70,6 +70,9 @@ Every generator returns the laygo2 design, its part of the circuit description (
    * - unit_array
      - ``unit_array(kind, w, l, units, dummies=1, diode=False, rows=1, name=None)``
      - the member of a split mirror: ``units`` two-finger units (any count from one) in ``rows`` rows, the lower rows taking one more where the units do not share out evenly, with drains on ``d``, sources on ``s`` and gates on one met2 line ``g`` fed from outside, end dummies on every row, and its own ring on ``b`` (a p-tap ring for NMOS, an n-well with an n-tap ring for PMOS); ``diode`` ties the gates to ``d`` for a reference member, which then has no ``g``
+   * - family
+     - ``family(kind, w, l, members, rows=1, dummies=1, matched=(), name=None)``
+     - a mirror family: the members of one mirror that share kind, W, L, gate line and source net, each a ``FamilyMember(name, cell, units, diode=False)``, drawn as one array of two-finger units in ``rows`` rows, interleaved member by member, with one pair of end dummies a row and one ring on ``b`` (and for PMOS one n-well); gates on ``g``, sources on ``s``, each output member's drains on ``d_NAME`` and a diode member's (the reference, at most one) on ``g``; ``matched`` names pairs of output members of equal units whose drain tracks lie at mirrored places and swap in odd rows, so that the two nets are wired alike
    * - split_mirror
      - ``split_mirror(kind, w, l, ratio=6, dummies=1, name=None)``
      - a ratio:1 mirror as a split group: a reference member ``NAME_ref`` (one diode-connected unit array) and an output member ``NAME_out`` (``ratio`` units, odd counts included), each a GDS cell of its own, side by side and joined on met2 (``din``, ``s``) and met1 (``b``); ``dout`` is the output member's drain
@@ -81,24 +84,28 @@ Every generator returns the laygo2 design, its part of the circuit description (
      - ``strips`` res_high_po strips of width w and body length l um side by side at 0.21 um, in series (a meander that turns at alternate ends, inner nodes ``x1`` up) or in parallel, between ``r0`` and ``r1`` on met1, with ``dummies`` strips at each end shorted to a p-tap ring ``b``, which is the strips' body
    * - sense_resistor
      - ``sense_resistor(w, l, strips, cap, dummies=1, name=None)``
-     - the output stage's common-mode sense: ``strips`` strips in series from ``outp`` to ``cm`` and as many from ``cm`` to ``outn``, one meander in a p-tap ring (``b``), with a cap x cap um MiM lead capacitor across each side below the ring, the two mirror images about the cm tap with their plates reaching outwards, bottom plates on ``outp`` and ``outn`` and top plates joined on met4 through a landing under the cm tap; ``strips`` must be even, and the meander must be wide enough to seat the cm landing between the two capacitors' pin strips, or the call is refused
+     - the output stage's common-mode sense: ``strips`` strips in series from ``outp`` to ``cm`` and as many from ``cm`` to ``outn``, one meander in a p-tap ring (``b``), with a cap x cap um MiM lead capacitor across each side below the ring, the two mirror images about the cm tap with their plates facing across the cm landing (capm.11 from it on each side) and their pin strips outwards, bottom plates on ``outp`` and ``outn`` reached by met2 jogs from the taps, and top plates joined on met4 through the landing under the cm tap; ``strips`` must be even
 
 The pair, mirror, cascode and unit array are matched groups. Each is its own GDS cell named after the group, sits in its own guard ring, and has dummies at both ends of every row, each dummy with its gate and both columns on the row's source. The area report of a group also gives the wiring of each net (met1 to met3 lengths and the count of each kind of contact), which is equal for the two sides of a pair. A pair's drain tracks each lie between two tracks of its source, its gate tracks between a source track and each other, and odd rows swap the two sides' tracks, so that the two sides' extracted capacitances agree within 0.3 % on pmos_pair_cc; the one-row nmos_pair_id agrees on its drains, but its gates are 0.65 % apart, because side A's units stand at both ends of the row (design notes, Balance of a pair's sides). A group whose rows the ring alone would leave beyond a tap's reach gets a tap bar across its ring between each two rows.
 
 A split group is a matched group whose members are cells of their own, so that a mirror can reach across the sub-cells of a block (the stage 2 loads from the diodes in cmfb2, every bias leg from the reference). Its description in the circuit description has no rows; it names each member cell with its role (one ``reference`` and one or more ``output``) and the member's rows. Each member is a unit array, with its own ring and end dummies, and it may sit anywhere below the cell whose description names the group. ``split_mirror`` draws one as an example.
 
-saktile/checks/rings.py is our own layout check. It reads every built GDS with klayout.db and the matched groups of build/report/circuits.json, and fails when a group lacks a closed tap ring of the right type around all of its gates, or when the gate at either end of any of its rows is not a dummy (gate and both diffusion pieces on one net, traced through the layout). A split group is checked member by member, each member's cell found by name in the GDS hierarchy, and a failing line names the member and its role, as in ``FAIL group nmos_mirror_6to1_split member nmos_mirror_6to1_split_out (output)``; the group passes when every member does. It also fails on a GDS, a cell or a description that it cannot read, and when it has checked no group at all, as on a description of ungrouped cells alone. ``make rings`` runs it, and ``make check`` runs it and prints its result.
+A mirror family is the part of such a mirror that lies in one sub-cell, drawn by ``family`` as one matched group. Its description has the family's rows and names each member, its role and its devices in those rows. The netlist keeps each member's own subcircuit, the devices of a unit array of its count without the dummies, placed in the family's subcircuit beside the family's dummies, so that LVS and every bench see the same devices as before. Members of one subcircuit (the two sides of a branch) must come out device for device the same, which the end dummies ensure, since every active finger then shares both its columns. The patterns come from saktile/primitives/interleave.py: ``pair_pattern(units, rows)`` gives a common-centroid pair of any count (ABBA along each row, AB at the end of an odd count, the sides swapped in odd rows), and ``family_pattern(counts, rows)`` shares each member's units evenly over the rows, spreads them along each row mirrored about its middle, and reverses odd rows.
+
+saktile/checks/rings.py is our own layout check. It reads every built GDS with klayout.db and the matched groups of build/report/circuits.json, and fails when a group lacks a closed tap ring of the right type around all of its gates, or when the gate at either end of any of its rows is not a dummy (gate and both diffusion pieces on one net, traced through the layout). A split group is checked member by member, each member's cell found by name in the GDS hierarchy, and a failing line names the member and its role, as in ``FAIL group nmos_mirror_6to1_split member nmos_mirror_6to1_split_out (output)``; the group passes when every member does. A family is analysed once and reported member by member: a member fails when the family's ring is missing or open, when one of its own gates lies outside the closed ring, or when a row that holds one of its devices lacks an end dummy, so that a family without its ring fails naming every member (``FAIL group amp_bias_pbias member mpref (reference) in bias.gds``). It also fails on a GDS, a cell or a description that it cannot read, and when it has checked no group at all, as on a description of ungrouped cells alone. ``make rings`` runs it, and ``make check`` runs it and prints its result.
 
 saktile/export.py writes GDS through gdstk, because laygo2's own GDS export goes through gdspy and applies no instance transforms. That is the one place so far where laygo2 does not do the job, and ``make`` lists it in build/report/fallbacks.md. The MiM and strip templates draw only rectangles, so the passive generators add no entry there; the sense resistor places the capacitor generator's design as one laygo2 instance, which export.py flattens like any other. ``export.as_cell(design, name)`` places another generator's design as a GDS cell of its own, which the GDS keeps as a reference (laygo2 transforms R0, R180, MX and MY); the split mirror places its members so. The same module writes the SPICE subcircuit from the circuit description, so the netlist and the layout of a cell come from one call. Every transistor line carries the AD, AS, PD and PS of its drawn diffusion: each contacted column (0.29 um wide) is shared equally by the gates beside it, so an inner column gives half its area to each and an end column all of it, and the perimeter runs round the whole column, its gate edges included, as Magic extracts it.
 
 Blocks
 ------
 
-``saktile.blocks.amplifier.amplifier()`` reads design/amplifier.toml and returns the amplifier's circuit description: five sub-cells (bias, stage1, cmfb1, stage2_half placed once a side, cmfb2), each placing the generators' circuit parts, every device a unit array, pair, resistor, MiM array or sense resistor named ``amp_`` and its name in the design file, and the five mirrors that reach across sub-cells named as split groups. The longer unit arrays are folded into two to four rows (``ROWS`` in the same module), and the start-up's mp_su_inject is a one-unit array too, so no device of the amplifier stands in a plain row. ``export.spice_file`` writes it as hierarchical subcircuits, each once, a ratio as repeated instances. The design notes (The amplifier at transistor level) give its nets and ports.
+``saktile.blocks.amplifier.amplifier()`` reads design/amplifier.toml and returns the amplifier's circuit description: five sub-cells (bias, stage1, cmfb1, stage2_half placed once a side, cmfb2), each placing the generators' circuit parts, every device a unit array, pair, resistor, MiM array or sense resistor named ``amp_`` and its name in the design file, and the five mirrors that reach across sub-cells named as split groups. The members of one mirror that sit in one sub-cell are drawn as a mirror family (stage1's PMOS sources with the tail, its fixed sinks and its trimmed sinks; cmfb1's PMOS sources; bias's PMOS bias line with its diode and its NMOS bias line with its diode). Every pattern and fold comes from the design file's unit counts: a pair holds at most 12 units a side in a row, stage1's families fold to the width of the input pair's band, a family with matched members takes an even count of rows, and an array that stands in a column folds to at most ``ROW_UNITS`` units a row. The start-up's mp_su_inject is a one-unit array too, so no device of the amplifier stands in a plain row. ``export.spice_file`` writes it as hierarchical subcircuits, each once, a ratio as repeated instances. The design notes (The amplifier at transistor level) give its nets and ports.
 
 ``saktile.blocks.amplifier_layout`` draws the five sub-cells from the same description: ``subcells()`` returns the cells and the sub-cells' circuits, and ``draw(cells, circuit)`` places and routes one of them by its floorplan in ``FLOORPLANS``. ``make`` writes build/gds/NAME.gds and netlists/NAME.spice for each (the netlist is the amplifier's subcircuit of that name with the cells that it places), and build/report/NAME.area.json, which gives the sub-cell's area, its routing per net (``routing``: met2, met3 and met4 lengths in um and via1, via2 and via3 counts) and each net's routing together with the wiring that the placed groups draw on their ports (``wiring``). build/report/floorplan.md holds the estimate of the top cell (design notes, Sub-cells).
 
-``saktile.blocks.floorplan.subcell_layout(name, bands, partners, ports)`` is the placer and router under it, for any block. A sub-cell is a stack of bands, bottom to top; a band holds elements side by side, centred on the sub-cell's vertical axis; an element is a column of ``Place`` cells, each with the net on each of its cell's ports, the exit of each port and whether it is the mirror image (MY) of its cell. An exit is ``left`` or ``right`` (met2 along the pin's own height to the channel on that side, only from the first or last element of a band) or ``up`` or ``down`` (met3 to a met2 track in the gap above or below the band, only from the top or bottom cell of an element); ``@left`` or ``@right`` takes a vertical exit near that end of its pin, and ``>left`` or ``>right`` names its channel, which otherwise is the side of the axis where the exit lies. Each channel holds a met3 trunk for each net that reaches it, and a net with trunks on both sides gets a met2 bridge below the lowest band. Nets given as partners take mirrored trunks and runs, each partner trunk spans the heights of both, and a vertical exit whose mirror image leaves from a pin at another height runs its met3 to the farther pin, so the two nets get equal wire on every layer. ``mirrored(exits)`` gives the exits of a mirror image. Every port is labelled on its trunk in met3. The router checks its own shapes before it returns: two shapes of different nets on one layer closer than that layer's space stop it with a FloorplanError; the cells' own shapes are left to DRC and LVS.
+``saktile.blocks.floorplan.subcell_layout(name, bands, partners, ports)`` is the placer and router under it, for any block. A sub-cell is a stack of bands, bottom to top; a band holds elements side by side, centred on the sub-cell's vertical axis; an element is a column of ``Place`` cells, each with the net on each of its cell's ports, the exit of each port and whether it is the mirror image (MY) of its cell. An exit is ``left`` or ``right`` (met2 along the pin's own height to the channel on that side, only from the first or last element of a band) or ``up`` or ``down`` (met3 to a met2 track in the gap above or below the band, only from the top or bottom cell of an element); ``@left`` or ``@right`` takes a vertical exit near that end of its pin, and ``>left`` or ``>right`` names its channel, which otherwise is the side of the axis where the exit lies. Each channel holds a met3 trunk for each net that reaches it, and a net with trunks on both sides gets a met2 bridge below the lowest band. Nets given as partners take mirrored trunks and runs, each partner trunk spans the heights of both, and a vertical exit whose mirror image leaves from a pin at another height runs its met3 to the farther pin, so the two nets get equal wire on every layer. ``both`` gives a port a left and a right exit. A ring's left or right exit leaves from low on the ring's side bar, its pad grown outwards only, so that it stays clear of a cell that abuts above or below. ``mirrored(exits)`` gives the exits of a mirror image. Every port is labelled on its trunk in met3.
+
+Cells abut at their rings (``clearance`` in the same module). Two rings of one tap kind on one net whose facing sides are equal lay one bar on the other and share it, unless the layers inside the rings would then come too close (HVNTM keeps two NMOS rings from sharing, so they keep their taps 0.3 um apart, with implant drawn between them); unequal sides keep their taps 0.3 um apart. A p-tap ring beside an n-well keeps the two thick-oxide markers 0.7 um apart (hvi.5), which also holds the n-tap 0.76 um from the p-tap (diff/tap.20); two n-wells on different nets keep nwell.8's 2 um; a side with no ring, such as a MiM array's, keeps 2 um. The router checks its own shapes before it returns: two shapes of different nets on one layer closer than that layer's space stop it with a FloorplanError; the cells' own shapes are left to DRC and LVS.
 
 Stitched netlists and the RC view
 ---------------------------------

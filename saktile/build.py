@@ -113,7 +113,7 @@ def build_subcells(out, names, circuits, cells):
         report["routing"] = drawn.wiring
         report["wiring"] = amplifier_layout.net_wiring(cells, circuit, drawn.wiring)
         report["partners"] = amplifier_layout.PARTNERS[name]
-        report["cells_um2"] = round(sum(cells.reports[i.cell.name]["area_um2"] for i in circuit.instances), 1)
+        report["cells_um2"] = round(amplifier_layout.placed_cells_um2(drawn), 1)
         export.write_report(report, out / "report")
         reports.append(report)
         # the ring and dummy check finds every group of the sub-cell by its cell's name in the sub-cell's GDS
