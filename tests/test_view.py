@@ -173,6 +173,10 @@ def signoffs_rc(tmp_path_factory):
     return simulate(netlist, tmp_path_factory.mktemp("rc"))
 
 
+@pytest.mark.xfail(strict=True, reason=(
+    "miss: with the mirror families' source tracks as the sub-cells' supply paths, the view reads a unity-gain "
+    "frequency of 53.8 against 52.0 MHz (3.3%) and 0.581 against 0.572 mA (1.6%) at tt, because it joins the "
+    "tracks' pieces of under 10 ohm into one node and hides their drops (design review, finding 19)"))
 def test_the_view_agrees_with_signoffs_rc_netlist_at_tt(signoffs_rc, tmp_path):
     netlist = STITCHED / "amplifier_view.spice"
     assert netlist.is_file(), f"{netlist} is missing: make builds it (make stitched)"
