@@ -281,7 +281,7 @@ Ring and dummy check
 
 The check traces each end gate's net through poly, licon, li and the metals up to met3 with klayout.db's netlist extraction. A gate counts as a dummy only when it is on one net with both diffusion pieces beside it. A gate tied to one of its pieces alone is not enough, because a diode-connected device, such as a mirror's reference unit placed at the end of a row, would then pass as a dummy. The tests draw that case at each end and expect a failure. A ring encloses what lies inside its tap's outer edge, so a ring with tap bars across it encloses the gates of every row between them, while a gap in the ring opens the row beside it.
 
-The faults ring_deleted (the 6:1 mirror drawn without its ring) and dummies_deleted (the upper row of each common-centroid pair drawn without dummies) are patches in tests/faults. signoff plants each in a copy of the tree, rebuilds it with ``make`` and expects ``make rings`` to fail and name the group.
+The faults ring_deleted (the 6:1 mirror drawn without its ring) and dummies_deleted (the upper row of each common-centroid pair drawn without dummies) are patches in tests/faults. signoff plants each in a copy of the tree, rebuilds it with ``make`` and expects ``make rings`` to fail and name the group. A mirror family is analysed once and reported member by member: a member fails when the family's ring is missing or open, when one of its own gates lies outside the closed ring (the check attributes each layout gate to the description's device in the same row and place), or when a row that holds one of its devices lacks an end dummy. Its faults are in the amplifier's sub-cells (Sub-cells, Groups and rings).
 
 Unit arrays and split groups
 ----------------------------
@@ -367,7 +367,7 @@ The extracted figures are those of the clean-clone CI run at commit ecc5b77, and
 
 Cc is 2.5 pF, as the architecture asks, and Rz 2.0 kOhm. The common-mode sense is 300 kOhm a side, so a full 4 V differential swing draws 3.3 uA through it, and its 0.10 pF lead capacitor puts the zero at 5.2 MHz, with each output loaded by 5% of the bench's 2 pF. The sizing code (Sizing below) keeps the sense and its lead capacitor and sets Cc at 13 units and Rz at four strips of 5.175 um; the generators take any count and size, and these three cells stay as signed-off examples.
 
-The sense cell places its two capacitors below the ring as mirror images about the cm tap, each with its pin strip under the tap it serves and its plate reaching outwards, and lands cm on met3 straight under its own tap, between the two strips, at least 1.2 um from either (capm.2b) and more than 1.34 um from either capm (capm.11). The bottom plates are on outp and outn, so the high-impedance cm node carries only the top plates. The landing needs the outp and cm taps 1.89 um apart, four strips of 0.35 um a side, and a meander too narrow for it is refused rather than drawn. Until the sub-cells were drawn both capacitors reached right and cm ran across to a landing beside outn's strip; the mirrored drawing costs 266 um2 more and extracts outp and outn equal to the last attofarad (``signoff extract`` of cm_sense_resistor, one run outside CI, on the build of this change).
+The sense cell places its two capacitors below the ring as mirror images about the cm tap, side by side with their plates facing across the cm landing, which sits on met3 straight under the cm tap, 1.34 um from either capm (capm.11) and so 1.2 um from either bottom plate (capm.2b). Each capacitor's pin strip lies on its outer side, and a met2 jog below the ring takes the outp and outn taps out to them. The bottom plates are on outp and outn, so the high-impedance cm node carries only the top plates. The pair of capacitors is as narrow as capm.11 allows whatever the strips' width, so any even count of strips a side is drawn. The first two drawings placed each capacitor with its pin strip under the tap it serves: the first with both plates reaching right and cm across to a landing beside outn's strip, the second as mirror images with the plates reaching outwards, which extracted outp and outn equal to the last attofarad but made the cell 26.2 um wide for 13 um of strips. The third drawing, with the plates facing, is 19.3 um wide and 828 um2 in place of 1,121.
 
 Bad input
 ---------
@@ -621,7 +621,7 @@ What it leaves out
 The amplifier at transistor level
 ---------------------------------
 
-saktile/blocks/amplifier.py reads design/amplifier.toml and builds the amplifier's circuit description from the generators' circuit parts: every device is a unit array, a pair, a resistor, a MiM array or the sense resistor, named ``amp_`` and the device's name in the design file. ``make`` writes netlists/amplifier.spice from it, a subcircuit for each cell and sub-cell, each written once before it is placed. A ratio is a count of repeated unit instances, and no subcircuit of ours carries m=. Every array carries its end dummies, and every transistor its junction areas.
+saktile/blocks/amplifier.py reads design/amplifier.toml and builds the amplifier's circuit description from the generators' circuit parts: every device is a unit array, a member of a mirror family, a pair, a resistor, a MiM array or the sense resistor, named ``amp_`` and the device's name in the design file (a family ``amp_`` and its sub-cell and gate line, as amp_stage1_pbias). ``make`` writes netlists/amplifier.spice from it, a subcircuit for each cell and sub-cell, each written once before it is placed. A ratio is a count of repeated unit instances, and no subcircuit of ours carries m=. Every array and every family carries its end dummies, a family's in its own subcircuit beside its members', and every transistor carries its junction areas.
 
 .. list-table::
    :header-rows: 1
@@ -631,13 +631,13 @@ saktile/blocks/amplifier.py reads design/amplifier.toml and builds the amplifier
      - Contents
    * - bias
      - vdd vss pbias nbias ncas pcas
-     - the threshold reference (mn_ref, mn_fol, mp_ref, mp_core, r_ref between rtop and vss), the start-up (mp_su_inject, a one-unit array with its own ring like every device of the block, mp_su_sense, r_su) and the three bias legs
+     - the threshold reference (mn_ref, mn_fol, mp_ref, mp_core, r_ref between rtop and vss), the start-up (mp_su_inject, a one-unit array with its own ring like every device of the block, mp_su_sense, r_su) and the three bias legs; mp_ref with every PMOS source of the sub-cell is one family, mn_nbias with mn_leg_pcas another
    * - stage1
      - inp inn o1p o1n pbias pcas ncas nbias cm1 vdd vss
-     - the tail, the input pair (the signed-off common-centroid pair, its well on the tail), and on each side the branch source, both cascodes, the fixed sink and the trimmed sink
+     - the tail, the input pair (the signed-off common-centroid pair, its well on the tail), and on each side the branch source, both cascodes, the fixed sink and the trimmed sink; the tail with both branch sources, both fixed sinks and both trimmed sinks are three families
    * - cmfb1
      - o1p o1n cm1 pbias vdd vss
-     - the replica and its source, a PMOS pair on its own tail for each side, and the diodes mn_cm1 and mn_cm1_load
+     - the replica and its source, a PMOS pair on its own tail for each side, and the diodes mn_cm1 and mn_cm1_load; the replica's source and both tails are one family
    * - stage2_half
      - o1 out cm2 vdd vss
      - the output NMOS, its load, and Rz in series with Cc from o1 to out, Cc's bottom plate on out; placed once a side
@@ -1088,14 +1088,82 @@ The fault cm2_tail_one_unit draws the stage 2 loop's tail as one unit cell. In o
 Sub-cells
 ---------
 
-saktile/blocks/amplifier_layout.py draws the five sub-cells of the plan's hierarchy from the same circuit description as netlists/amplifier.spice, and ``make`` writes netlists/NAME.spice for each: the amplifier's subcircuit of that name with the cells that it places, which tests/test_subcells.py holds equal, text for text, to the subcircuits of netlists/amplifier.spice. signoff/amplifier_parts.toml signs each sub-cell off alone (drc, lvs, pex, rebuilt and a balance bench on its extracted netlist), and ``make rings`` checks every group that the sub-cells place.
+saktile/blocks/amplifier_layout.py draws the five sub-cells of the plan's hierarchy from the same circuit description as netlists/amplifier.spice, and ``make`` writes netlists/NAME.spice for each: the amplifier's subcircuit of that name with the cells that it places, which tests/test_subcells.py holds equal, text for text, to the subcircuits of netlists/amplifier.spice. signoff/amplifier_parts.toml signs each sub-cell off alone (drc, lvs, pex, rebuilt, a balance bench on its extracted netlist, and the cells' area against the devices'), and ``make rings`` checks every group that the sub-cells place. The configuration is named amplifier-parts, a variant of the amplifier, since its open items are the amplifier's.
 
-The figures of this section are from the clean-clone CI run at commit 0d71294 unless a sentence names another run; its build writes them to build/report/NAME.area.json and build/report/floorplan.md.
+The figures of this section are from the build of commit d6f0de1, which the clean-clone CI run at that commit made and signed off (build/report/NAME.area.json, build/report/floorplan.md and the run's build/signoff/amplifier-parts), unless a sentence names another run. The build is the same from run to run.
+
+Mirror families
+~~~~~~~~~~~~~~~
+
+The first drawing stood every member of a mirror in its own ring, well and end dummies. The members of one mirror that sit in one sub-cell, with one device kind, one W and L, one gate line and one source net, are now one mirror family: one array of two-finger units, the members interleaved, one pair of end dummies a row, one ring and, for PMOS, one well (``family`` in the library guide). A one-unit member joins its family's array like any other. The netlists keep each member's subcircuit, the devices of a unit array of its count without the dummies, placed in the family's subcircuit beside the family's dummies, so LVS and every bench see the same devices as before; a member's devices come out the same wherever it stands in the rows, because every active finger shares both its columns once the rows carry end dummies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sub-cell
+     - Family
+     - Members (units)
+     - L (um), rows
+     - Size (um), area (um2)
+     - Its members' cells before (um2)
+   * - stage1
+     - amp_stage1_pbias
+     - mptail (20), mpsrcp and mpsrcn (14 each)
+     - 2, 2
+     - 116.3 x 10.8, 1,252
+     - 1,510
+   * - stage1
+     - amp_stage1_nbias
+     - mnsinkp and mnsinkn (12 each)
+     - 4, 2
+     - 113.3 x 10.8, 1,223
+     - 1,417
+   * - stage1
+     - amp_stage1_cm1
+     - mntrimp and mntrimn (23 each)
+     - 2, 2
+     - 111.7 x 10.8, 1,206
+     - 1,364
+   * - cmfb1
+     - amp_cmfb1_pbias
+     - mprepsrc, mpcm1tailp and mpcm1tailn (2 each)
+     - 2, 2
+     - 20.2 x 10.8, 217
+     - 279
+   * - bias
+     - amp_bias_pbias
+     - mpref (2, the reference), mpcore (2), mpsusense (3), mplegn and mplegncas (1 each)
+     - 2, 1
+     - 47.6 x 6.0, 284
+     - 437
+   * - bias
+     - amp_bias_nbias
+     - mnnbias (1, the reference), mnlegpcas (1)
+     - 4, 1
+     - 27.5 x 5.7, 158
+     - 217
+
+Every pattern and fold comes from the design file's unit counts, and the table of fixed patterns is gone. ``pair_pattern`` draws a common-centroid pair of any count, ABBA along each row with AB at the end of an odd count and the sides swapped in odd rows, at most 12 units a side a row: the input pair's 48 units a side come out as the four rows of the signed-off pair, and the loops' pairs as the rows of the first drawing. ``family_pattern`` shares each member's units evenly over the rows, spreads them along each row mirrored about its middle, and reverses odd rows. stage1's families fold to the width of the input pair's band, the pair with a column of the two cascodes on each side, so that all four bands stand within 5 um of 116 um; an array in a column folds to at most a set count of units a row (``ROW_UNITS``).
+
+The two members of a differential branch in one family (stage1's sources and both sinks, cmfb1's tails) are matched. Their drain tracks lie at mirrored places in each row and swap places in odd rows, and their met3 joins stand at mirrored places with every other net's join between them. The first drawing of cmfb1's family, in one row, read its tails 1.36% apart after extraction, and in two rows 1.57%: the row below and the gates above each row gave the lower and the upper track different neighbours, and the joins stood in a row with the gate line's next to one side. With the sources' tracks below and above all drain tracks, the joins at mirrored places and two rows, the tails read 0.03% apart. A family with matched members therefore takes an even count of rows.
+
+Cells abut
+~~~~~~~~~~
+
+Cells stand as close as their rings allow (``clearance`` in saktile/blocks/floorplan.py), in place of the first drawing's 2 um between every two cells.
+
+- Two rings of one tap kind on one net whose facing sides are equal lay one bar on the other and share it. Every ring bar holds its contacts back from both corners, so that the shared bar's contacts and its neighbours' never come near. Two PMOS groups on vdd share so (mp_cm2_load and mp_cm2 in cmfb2).
+- Two NMOS groups do not share a bar, because their HVNTM would then stand 0.54 um apart, against hvntm.2's 0.7 um. Widening every NMOS ring by the 0.08 um that sharing needs was tried and cost stage1 more than it saved, since no two of its NMOS groups have equal sides. They keep their taps 0.3 um apart instead, with p implant drawn over the gap so that the two rings' implants merge (psdm.1); two wells on one net do the same with n implant.
+- A p-tap ring beside an n-well keeps the two thick-oxide markers 0.7 um apart (hvi.5, which lets markers touch or stand 0.7 um apart and no closer), which also holds the n-tap 1.2 um from the p-tap, past diff/tap.20's 0.76 um.
+- Two n-wells on different nets keep nwell.8's 2 um, and a side with no ring (the Cc array) keeps 2 um.
+- Layers inside two rings that face each other keep their own spacings too (rpm, hvntm, npc, diffusion and poly): two resistors that abut keep their RPM 0.84 um apart.
+
+A ring's left or right exit now leaves from low on the ring's side bar, its met1 pad grown outwards only. The first drawing dropped it from the bottom bar's corner with the pad below the ring, which reached into a cell that abuts below and shorted to that cell's exits. The sub-cells keep the first drawing's routing otherwise: met2 across to a met3 trunk in a side channel, or met3 up or down to a met2 track in the gap between bands. A family spans its band, so each of its ports leaves by one or both sides (an exit ``both``), and the two matched nets leave on the two sides. In stage1 the gate line and the ring of each family leave vertically, so that the two folding nodes' runs do not pass one of them at unlike heights; the sources leave on both sides, from their track between the two matched tracks, which also feeds every source from both channels.
 
 Floorplans
 ~~~~~~~~~~
 
-saktile/blocks/floorplan.py places a sub-cell as bands stacked bottom to top, each band's elements side by side and centred on the sub-cell's axis, an element being a column of cells (library guide, Blocks). Cells stand 2 um apart, which keeps nwell.8 between separate thick-oxide wells. The bands, bottom to top:
+The bands, bottom to top, as placed in the build of commit d6f0de1:
 
 .. list-table::
    :header-rows: 1
@@ -1104,45 +1172,39 @@ saktile/blocks/floorplan.py places a sub-cell as bands stacked bottom to top, ea
      - Bands, bottom to top (p side left, its mirror image right)
      - Size (um)
      - Area (um2)
-     - Its cells' boxes (um2)
+     - Placed cells (um2)
    * - stage1
-     - trimmed sinks; fixed sinks; NMOS cascode under PMOS cascode, the input pair on the axis, and their mirror images; branch sources with the tail on the axis
-     - 131.2 x 86.5
-     - 11,353
-     - 6,890
+     - the trimmed sinks' family; the fixed sinks' family; the NMOS cascode under the PMOS cascode, the input pair on the axis, and their mirror images; the family of the tail and the branch sources
+     - 130.4 x 70.3
+     - 9,160
+     - 6,273
    * - cmfb1
-     - mn_cm1_load, the replica on the axis, mn_cm1; each side's pair with the replica's source between; each side's tail
-     - 71.7 x 30.4
-     - 2,179
-     - 739
+     - mn_cm1_load, the replica on the axis, mn_cm1; the two pairs; the family of the replica's source and the two tails
+     - 67.6 x 33.3
+     - 2,249
+     - 676
    * - stage2_half
      - one band: the output NMOS under its load (outer side), the Cc array, the Rz array (inner side, towards stage1)
      - 92.4 x 47.9
      - 4,423
      - 2,831
    * - cmfb2
-     - the sense resistor, its cm tap on the axis; the tail; the pair on the axis; mp_cm2_load and mp_cm2 as mirror images
-     - 51.9 x 77.5
-     - 4,024
-     - 1,890
+     - the sense resistor, its cm tap on the axis; the tail; the pair on the axis; mp_cm2_load and mp_cm2 as mirror images, sharing a bar
+     - 49.1 x 77.5
+     - 3,805
+     - 1,591
    * - bias
-     - one band: the NMOS of the reference and legs stacked on the left, r_su, r_ref, r_ncas and r_pcas, the PMOS stacked on the right
-     - 103.9 x 67.5
-     - 7,015
-     - 2,741
+     - one band: the NMOS of the reference, the legs and the NMOS bias family stacked on the left, r_su, r_ref, r_ncas and r_pcas, the PMOS bias family with the start-up injector and the PMOS cascode diode stacked on the right
+     - 122.8 x 58.3
+     - 7,164
+     - 2,501
 
-Every transistor stands in a ringed group with end dummies, the start-up's mp_su_inject included, which the first drawing of the description had in a plain row; it is now a one-unit array like the other members, so nothing of the block escapes the ring check. The long unit arrays are folded into rows (two for the cascodes, the reference pair and the stage 2 loop's tail, three for the tail, the branch sources and both sinks, four for the stage 2 load), so that each band stays near one width. r_su, the start-up's pull-down, is now drawn as 27 strips of 39.985 um in place of 14 of 78.01 um, the sizing code's longest strip for it cut from 80 to 40 um as for the other bias resistors; the sizing solves the length for the same 1.1 MOhm at tt, and the cell is 45 um tall in place of 84.
+The sense resistor's lead capacitors now stand side by side under its strips with their plates facing across the cm landing, capm.11 from it on each side, and met2 jogs from the outp and outn taps to the plates' pin strips. The first drawing placed each plate under its own tap, reaching outwards, which made the cell 26.2 um wide for 13 um of strips; it is now 19.3 um wide, 828 um2 in place of 1,121.
 
-Each stage2_half is drawn for the amplifier's left edge, with the output devices on the outer side and the Cc and Rz arrays between them and the port o1, which is labelled on the inner channel; the right half is the same cell placed as its mirror image. The Cc array is the sizing's 13 units of 10 um in four columns.
+Routing balance
+~~~~~~~~~~~~~~~
 
-Routing
-~~~~~~~
-
-Every port of every placed cell leaves on an exit: met2 along the pin's own height to the channel at the sub-cell's side, or met3 up or down to a met2 track in the gap above or below its band and then along the gap. Each of the two channels holds one met3 trunk for each net that reaches it, and a net with trunks on both sides is joined by a met2 bridge below the lowest band. So met2 runs across and met3 along, and no wire crosses another on its own layer. met4 carries one wire: the strap that takes each Cc array's top plate (xz) up past its bottom plate to a met3 landing 1.68 um above the plate, clear of capm.11. The supplies are met3 trunks like every other net inside the sub-cells; the plan's met4 straps and supply ring belong to the top cell. Every port is labelled on its met3 trunk.
-
-The nets of each differential pair of a sub-cell are routed as mirror images: inp and inn, foldp and foldn, pfoldp and pfoldn, o1p and o1n in stage1; o1p and o1n, and the two tails cm1tp and cm1tn in cmfb1; outp and outn, and the pair's drains cm2l and cm2 in cmfb2. stage2_half and bias hold no pair. tests/test_subcells.py holds the two nets of each pair to the same met2, met3 and met4 length and the same via counts, for the routing alone and with the wiring that the placed groups draw on their ports, exactly.
-
-After Magic's RC extraction (the balance benches of signoff/amplifier_parts.toml, which read every capacitor of each net and its pieces):
+After Magic's RC extraction (the balance benches of the sub-cells' configuration in the clean-clone CI run at commit d6f0de1, which read every capacitor of each net and its pieces):
 
 .. list-table::
    :header-rows: 1
@@ -1153,45 +1215,45 @@ After Magic's RC extraction (the balance benches of signoff/amplifier_parts.toml
      - Apart
    * - stage1
      - inp, inn
-     - 166.06, 165.97
+     - 166.05, 165.94
      - 0.06%
    * - stage1
      - foldp, foldn
-     - 242.93, 242.90
-     - 0.01%
+     - 273.01, 272.21
+     - 0.29%
    * - stage1
      - pfoldp, pfoldn
-     - 64.19, 64.08
-     - 0.18%
+     - 106.78, 106.14
+     - 0.60%
    * - stage1
      - o1p, o1n
-     - 48.64, 48.64
-     - 0.01%
+     - 48.28, 48.29
+     - 0.02%
    * - cmfb1
      - o1p, o1n
-     - 6.29, 6.28
-     - 0.08%
+     - 7.30, 7.30
+     - 0.05%
    * - cmfb1
      - cm1tp, cm1tn
-     - 29.83, 29.71
-     - 0.42%
+     - 37.72, 37.73
+     - 0.03%
    * - cmfb2
      - outp, outn
-     - 10.13, 10.14
-     - 0.10%
+     - 10.40, 10.37
+     - 0.29%
    * - cmfb2
      - cm2l, cm2
-     - 22.31, 22.25
-     - 0.25%
+     - 22.20, 22.15
+     - 0.24%
 
-Every pair lies within the plan's 1%, and tests/test_subcells.py extracts stage1 itself with ``signoff extract`` and holds each of its pairs within 1% too. outp and outn took four changes to get there, each found by extracting cmfb2 and reading which net each one's capacitance went to (one-off runs outside CI). The first drawing read 5.6%. Mirroring the sense cell's lead capacitors left it at 5.55%. The sense's cm line ran along the gap beside outn's run, which was the largest part: with cms leaving downwards from its landing, 2.9%. The rest was vss, whose ring exit left from the sense's bottom corner and whose trunks stood in the left channel only: with the exit at the top corner and a bridged net's two trunks of one height, 1.4%; with the stage 2 loop's tail and pair tying their rings to the right channel, so that vss has a trunk beside outn's as well as outp's, 0.1%.
+Every pair lies within the plan's 1%, and tests/test_subcells.py extracts stage1 itself with ``signoff extract`` and holds each of its pairs within 1% too, and the routing of every declared pair equal per layer and per via kind, exactly. The folding nodes carry more than in the first drawing (foldp 273 fF against 243, pfoldp 107 against 64), because a member's drain track now spans the whole row of its family, over its mate's units as well as its own. pfoldp and pfoldn were 0.08% apart while the sources left stage1's PMOS family at one side; leaving at both sides, which the supplies need (Extraction study, After the mirror families), puts them 0.60% apart, since the sources' first track lies below both matched tracks.
 
-o1p carries 48.6 fF in stage1 and 6.3 fF in cmfb1 (the balance benches), and o1 34.1 fF in stage2_half (``signoff extract`` of that cell, one run on the same build, outside CI): 89 fF of the plan's 100 fF budget for a first-stage output before the top cell joins them. The top cell's wires between these sub-cells must stay within the rest. In stage2_half, o1 runs from the Rz array under the Cc array to the output NMOS's gate on the outer side. A drawing with the output NMOS under Rz on the inner side read o1 at 24.3 fF in place of 34.1 fF, but cost 620 um2 a half (one-off runs outside CI); at the plan's 1.6 degrees of phase margin per 100 fF on a first-stage output, the 9.8 fF are worth 0.16 degree, so the smaller drawing stays.
+o1p carries 48.3 fF in stage1 and 7.3 fF in cmfb1 (the balance benches), and o1 34.2 fF in stage2_half (``signoff extract`` of that cell, one run on the same build, outside CI): 89.8 fF of the plan's 100 fF for a first-stage output before the top cell joins them, 0.8 fF more than in the first drawing.
 
 Groups and rings
 ~~~~~~~~~~~~~~~~
 
-Each sub-cell's entry in build/report/circuits.json lists the groups of every cell that it places, so ``make rings`` finds each one by its cell's name in the sub-cell's GDS: 31 groups in the five sub-cells, 39 with the primitives, all passing in the CI run. Every member of the five split groups is one of these cells and is checked as such, by name. A split group as a whole names its reference and its outputs, which lie in different sub-cells, so it is checked on the top cell, where all its members meet.
+Each sub-cell's entry in build/report/circuits.json lists the groups of every cell that it places, a family with its rows and each member's name, role and devices. ``make rings`` checks 24 groups in the five sub-cells, 6 of them families with 17 members between them, and 32 with the primitives, all passing in the CI run. A family is analysed once and reported member by member (library guide, Generators). The faults family_ring_deleted (amp_bias_pbias drawn without its ring's tap) and family_dummies_deleted (the lowest row of amp_stage1_cm1 drawn without end dummies) are patches in tests/faults, planted by the sub-cells' configuration, which rebuilds the copy's sub-cells with ``make subcells`` and expects ``make rings`` to fail: the first names all five members of amp_bias_pbias, the second both members of the trimmed sinks. tests/test_faults.py plants the first in a copy of the tree and holds that every member is named and every other group passes. A split group as a whole names members in several sub-cells and is checked on the top cell, where they all meet.
 
 Area
 ~~~~
@@ -1200,19 +1262,171 @@ Area
    :header-rows: 1
 
    * - Stage
-     - Area (um2)
+     - First drawing (um2)
+     - Now (um2)
    * - devices: gate area, MiM plates and resistor bodies of the six placed sub-cells
      - 8,893
-   * - the cells that hold them, with their rings, dummies, wells and internal wiring
-     - 17,922
-   * - the sub-cells, with the 2 um between cells, the empty parts of bands, the gaps, channels and bridges
-     - 33,417
+     - 8,893
+   * - the placed cells, with their rings, dummies, wells and internal wiring, a shared bar counted once
+     - 17,922 (2.02 times the devices)
+     - 16,703 (1.88)
+   * - the sub-cells, with the space between cells, the empty parts of bands, the gaps, channels and bridges
+     - 33,417 (1.86 times the cells)
+     - 31,224 (1.87)
    * - the top cell as tiles with no gap: each sub-cell grown by an 11.45 um channel (15 nets at the 0.63 um pitch and 1 um margins) on one side and one end, and a 5 um ring
      - 48,842
-   * - the top cell in the plan's rows: the two stage2_half beside stage1, then cmfb1, cmfb2 and bias side by side, channels between, and the ring (349 x 185 um)
+     - 46,407
+   * - the top cell in the plan's rows: the two stage2_half beside stage1, then cmfb1, cmfb2 and bias side by side, channels between, and the ring
      - 64,699
+     - 58,882 (348.0 x 169.2 um)
 
-Both estimates exceed the plan's 20,000 um2 and the specification's 30,000 um2. The area goes in three steps. The cells are twice the devices: every member has its own ring and a dummy at each end of each row, and each PMOS member its own well; a one-unit array of W = 4 um, L = 1 um is 39.5 um2 for 8 um2 of gate. The sub-cells are nearly twice their cells again: the 2 um between cells, bands that are narrower than the widest band of their sub-cell (in stage1, the pair's band is 115 um wide and the other bands 88 to 101 um), the routing gaps and a channel on each side of every sub-cell, which the flat routing of this floorplan needs for every net. bias keeps 2,741 um2 of cells in 7,015 um2: its resistors stand 45 um tall beside devices in rows of 6 um, and nine of its nets reach both channels and take a bridge each below the band. The rows estimate adds what two rows of unequal sub-cells leave empty. The specification's area row is judged on the top cell, in the next layout issue, and is on signoff/pending until then.
+The plan's first budgeted step holds each sub-cell's placed cells within 1.8 times its devices and the block's devices within 9,800 um2. The sub-cells' configuration reads both from the build: the cells bench (benches/parts/cells.py) takes the union of the placed cells' boxes from the sub-cell's GDS and the live devices' area from its extracted netlist (a device whose terminals all lie on one net is a dummy), and goals bound them. The devices' area read so equals the area reports' in every sub-cell, and tests/test_cells_bench.py holds cmfb1's 264 um2 against the sum of its units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sub-cell
+     - Devices (um2)
+     - Placed cells (um2)
+     - Cells over devices
+   * - stage1
+     - 3,488
+     - 6,273
+     - 1.798, within 1.8
+   * - cmfb1
+     - 264
+     - 676
+     - 2.561
+   * - stage2_half (twice)
+     - 1,747
+     - 2,831
+     - 1.620, within 1.8
+   * - cmfb2
+     - 638
+     - 1,591
+     - 2.492
+   * - bias
+     - 1,008
+     - 2,501
+     - 2.481
+
+stage1 was redrawn first, as the design review's finding 15 asks. Three drawings were recorded for each sub-cell.
+
+- Drawing 1 (in the working tree, not committed): the families, the abutment, and an HVNTM keep in every NMOS ring so that NMOS groups could share bars. stage1 1.81, cmfb1 2.51, stage2_half 1.62, cmfb2 2.96, bias 2.49.
+- Drawing 2 (commit 016aa12): the keep dropped, which took 0.16 um off the width and height of every NMOS ring and brought stage1 to 1.798, and the sense resistor's capacitors side by side, which brought cmfb2 to 2.49. bias 2.48, cmfb1 2.51.
+- Drawing 3: cmfb1's family in two rows for the balance of its tails (commit 02dab25), 2.56; and a trial outside the tree that folded bias's and cmfb2's arrays into single rows (mn_ref, mn_fol and the stage 2 loop's tail), which read bias 2.39 and cmfb2 2.44 but made those sub-cells 18% and 36% larger, and was not kept.
+
+So stage1 and stage2_half meet the budget and cmfb1, cmfb2 and bias do not, and the three stay on signoff/pending with their best figures. The cause in each is devices that no ring makes dense.
+
+- cmfb1: its six cells hold one to six units each. With no ring and no dummy its units would take 400 um2, 1.52 times its 264 um2, which leaves 75 um2 of the budget for six rings and their end dummies; they take 276.
+- cmfb2: the sense resistor is 47% of its devices and 2.74 times its strips and lead capacitors, the strips at a pitch of 0.56 um for 0.35 um of body, each with a contact head at both ends.
+- bias: its four resistors are 48% of its devices and 2.73 times their strips, each with two dummy strips and a ring of its own; r_ref's three strips carry two dummies.
+
+The levers are the sizing's (fewer and wider strips, larger units in cmfb1) and a strip array that holds several resistors between one pair of dummies, and neither is this step's. The block's cells are 1.88 times its devices, against the 1.8 that the plan's arithmetic assumes for all of them together.
+
+Designs drawn by seed
+~~~~~~~~~~~~~~~~~~~~~
+
+scripts/draw_designs.py draws designs as a review outside the project did: for each seed, the tail current from 80 to 120 uA, stage 2's current from 90 to 120 uA a side, the unity-gain frequency from 43 to 59 MHz, the stage 2 loop's tail from 4 to 8 units and the pair's offset sigma from 0.75 to 1.14 mV, drawn uniformly until the sizing code accepts one (every assertion met) within 20 draws. It builds that design's five sub-cells and runs signoff's DRC, LVS and extraction on them through a configuration of its own, and fails on a build that stops or an item that fails. The sizing takes the tail in steps of 10 uA and stage 2's current in steps of 10 uA, and refuses an odd count of the loop's tail units, since its diodes take half each; the script draws every count and the sizing refuses those. ``make draws`` runs seeds 1 and 2 in CI.
+
+Seeds 1 to 12, drawn from commit 17b371f, whose layout code is that of commit d6f0de1 (``scripts/draw_designs.py 1 2 ... 12``, one run outside CI, 6 minutes on eight cores). Every seed passed DRC, LVS and extraction. The areas are the sub-cells' in um2, with their placed cells over their devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Tail, stage 2 (uA), UGB (MHz), loop tail, sigma (mV)
+     - Counts that differ from the committed design
+     - stage1
+     - cmfb1
+     - stage2_half
+     - cmfb2
+   * - 1
+     - 90, 90, 51, 4, 1.06
+     - mp_tail 20 to 18, mp_src 14 to 13, mp_pcasc 14 to 13, mn_ncasc 14 to 13, mn_sink 12 to 11, mn_trim 23 to 21, mn_out 11 to 9, mp_load 22 to 18, mp_cm2 3 to 2, mp_cm2_load 3 to 2, mn_cm2_tail 6 to 4, mn_cm2_pair 3 to 2, cc 13 to 12
+     - 9085 (1.83)
+     - 2249 (2.56)
+     - 3422 (1.38)
+     - 3095 (2.67)
+   * - 2
+     - 80, 90, 45.5, 6, 0.85
+     - mp_tail 20 to 16, mp_in 48 to 72, mp_src 14 to 11, mp_pcasc 14 to 11, mn_ncasc 14 to 11, mn_sink 12 to 9, mn_trim 23 to 24, mn_cm1 4 to 5, mn_cm1_load 4 to 5, mn_out 11 to 9, mp_load 22 to 18, cc 13 to 12
+     - 11054 (1.95)
+     - 2554 (2.46)
+     - 3422 (1.38)
+     - 3805 (2.49)
+   * - 3
+     - 90, 100, 54.5, 8, 1.05
+     - mp_tail 20 to 18, mp_src 14 to 13, mp_pcasc 14 to 13, mn_ncasc 14 to 13, mn_sink 12 to 11, mn_trim 23 to 21, mn_out 11 to 10, mp_load 22 to 20, mp_cm2 3 to 4, mp_cm2_load 3 to 4, mn_cm2_tail 6 to 8, mn_cm2_pair 3 to 4, cc 13 to 11
+     - 9085 (1.83)
+     - 2249 (2.56)
+     - 3252 (1.49)
+     - 4810 (2.49)
+   * - 4
+     - 90, 90, 45, 4, 1
+     - mp_tail 20 to 18, mp_src 14 to 13, mp_pcasc 14 to 13, mn_ncasc 14 to 13, mn_sink 12 to 11, mn_trim 23 to 21, mn_out 11 to 9, mp_load 22 to 18, mp_cm2 3 to 2, mp_cm2_load 3 to 2, mn_cm2_tail 6 to 4, mn_cm2_pair 3 to 2
+     - 9085 (1.83)
+     - 2249 (2.56)
+     - 4423 (1.59)
+     - 3095 (2.67)
+   * - 5
+     - 100, 110, 49, 8, 0.88
+     - mp_cm2 3 to 4, mp_cm2_load 3 to 4, mn_cm2_tail 6 to 8, mn_cm2_pair 3 to 4
+     - 9160 (1.80)
+     - 2249 (2.56)
+     - 4423 (1.62)
+     - 4810 (2.49)
+   * - 6
+     - 120, 90, 58.5, 6, 0.77
+     - mp_tail 20 to 24, mp_in 48 to 72, mp_src 14 to 17, mp_pcasc 14 to 17, mn_ncasc 14 to 17, mn_sink 12 to 15, mn_trim 23 to 20, mn_cm1 4 to 3, mn_cm1_load 4 to 3, mn_out 11 to 9, mp_load 22 to 18, cc 13 to 14
+     - 13005 (1.87)
+     - 1944 (2.69)
+     - 4423 (1.50)
+     - 3805 (2.49)
+   * - 7
+     - 100, 100, 55.5, 4, 0.79
+     - mp_in 48 to 72, mn_out 11 to 10, mp_load 22 to 20, mp_cm2 3 to 2, mp_cm2_load 3 to 2, mn_cm2_tail 6 to 4, mn_cm2_pair 3 to 2, cc 13 to 12
+     - 11062 (1.90)
+     - 2249 (2.56)
+     - 3252 (1.39)
+     - 3095 (2.67)
+   * - 8
+     - 110, 90, 44.5, 6, 0.9
+     - mp_tail 20 to 22, mp_src 14 to 15, mp_pcasc 14 to 15, mn_ncasc 14 to 15, mn_sink 12 to 13, mn_trim 23 to 25, mn_out 11 to 9, mp_load 22 to 18, cc 13 to 16
+     - 9803 (1.80)
+     - 2249 (2.56)
+     - 4423 (1.34)
+     - 3805 (2.49)
+   * - 9
+     - 80, 90, 47, 8, 1.12
+     - mp_tail 20 to 16, mp_src 14 to 11, mp_pcasc 14 to 11, mn_ncasc 14 to 11, mn_sink 12 to 9, mn_trim 23 to 19, mn_out 11 to 9, mp_load 22 to 18, mp_cm2 3 to 4, mp_cm2_load 3 to 4, mn_cm2_tail 6 to 8, mn_cm2_pair 3 to 4, cc 13 to 12
+     - 8723 (1.87)
+     - 2249 (2.56)
+     - 3422 (1.38)
+     - 4810 (2.49)
+   * - 10
+     - 90, 90, 58.5, 6, 0.79
+     - mp_tail 20 to 18, mp_in 48 to 72, mp_src 14 to 13, mp_pcasc 14 to 13, mn_ncasc 14 to 13, mn_sink 12 to 11, mn_trim 23 to 21, mn_out 11 to 9, mp_load 22 to 18, cc 13 to 11
+     - 10285 (1.94)
+     - 2249 (2.56)
+     - 3422 (1.48)
+     - 3805 (2.49)
+   * - 11
+     - 90, 90, 57, 6, 0.84
+     - mp_tail 20 to 18, mp_in 48 to 72, mp_src 14 to 13, mp_pcasc 14 to 13, mn_ncasc 14 to 13, mn_sink 12 to 11, mn_trim 23 to 21, mn_out 11 to 9, mp_load 22 to 18, cc 13 to 11
+     - 10285 (1.94)
+     - 2249 (2.56)
+     - 3422 (1.48)
+     - 3805 (2.49)
+   * - 12
+     - 80, 110, 58, 6, 1.04
+     - mp_tail 20 to 16, mp_src 14 to 11, mp_pcasc 14 to 11, mn_ncasc 14 to 11, mn_sink 12 to 9, mn_trim 23 to 19, cc 13 to 9
+     - 8723 (1.87)
+     - 2249 (2.56)
+     - 3020 (1.50)
+     - 3805 (2.49)
+
+bias is 7,164 um2 (2.48) in every draw, since none of the five choices reaches it. stage1 meets its 1.8 in seed 5, whose stage1 is the committed design's, and in seed 8 (1.798); elsewhere it reads 1.83 to 1.95, the most where the pair has 72 units a side, because the pair's rows are 2.1 times their gate. The draws leave parts of the layout unexercised: bias, an input pair of other than 48 and 72 units a side, and an odd loop tail.
 
 Extraction study
 ----------------
@@ -1708,6 +1922,86 @@ The projection takes the runs of the amplifier's last sign-off on the schematic 
 With the primitives' and the sub-cells' simulations (175 s and 17 s in the CI run at 0536e54) the amplifier on the view comes to about 29 minutes of the 40 that the plan allows every simulation on two cores, before the top cell's own wires, which will add resistors to the view and time to each run that this study did not measure. No bench needs a shorter form on the view. On signoff's RC netlist every bench would need one. The figure to hold is the full CI run under ``taskset -c 0,1`` on the top cell, before the view is adopted (design review, finding 14).
 
 Each fault of the amplifier patches its circuit, so on the top cell each must simulate a view of its own patched layout (design review, finding 17). Today the faults build with ``make amplifier-netlist`` and run on the schematic. With the top cell, the build of each fault becomes a target that remakes the amplifier's netlist, the layouts of the sub-cells and of the top, and then the view, from the patched copy, so that signoff's run of the fault finds a view extracted from what the patch drew. The view's Magic runs took about 4 s for the five sub-cells in ``make stitched``, so the three faults add about 15 s of extraction to CI on top of their rebuilds. The test that a fault copy's view differs from the clean view in the patched devices, and keeps the net naming (NET__* pieces, the labelled nets, x1_n for an inner net of the top), comes with the top cell.
+
+After the mirror families
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same benches ran on the sub-cells of commit d6f0de1 (``scripts/extraction_study.py --variants schematic,c,rc,view --benches ac,supply,cmloop1,cmloop2,offset --corners tt,ff_hot_3v6``, one run outside CI on the build of ``make``). Against the first drawing's figures above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - C only, first drawing and now
+     - Signoff's RC, first drawing and now
+     - Project's view, first drawing and now
+   * - unity-gain frequency (MHz)
+     - tt
+     - 52.27, 52.18
+     - 44.69, 52.05
+     - 43.92, 53.77
+   * - 
+     - ff_hot_3v6
+     - 34.08, 34.04
+     - 30.28, 33.57
+     - 29.80, 34.29
+   * - phase margin (deg)
+     - tt
+     - 67.50, 67.07
+     - 65.75, 66.96
+     - 65.42, 66.52
+   * - 
+     - ff_hot_3v6
+     - 60.19, 59.80
+     - 58.09, 60.23
+     - 57.60, 60.14
+   * - stage 1 loop margin (deg)
+     - tt
+     - 58.87, 58.54
+     - 58.80, 59.98
+     - 58.15, 58.68
+   * - 
+     - ff_hot_3v6
+     - 57.17, 56.83
+     - 56.87, 57.89
+     - 56.39, 57.01
+   * - stage 2 loop margin (deg)
+     - tt
+     - 61.43, 61.25
+     - 61.83, 62.90
+     - 61.45, 61.29
+   * - 
+     - ff_hot_3v6
+     - 61.19, 61.01
+     - 61.37, 62.27
+     - 61.11, 61.13
+   * - supply current (mA)
+     - tt
+     - 0.5845, 0.5845
+     - 0.5242, 0.5715
+     - 0.5200, 0.5809
+   * - 
+     - ff_hot_3v6
+     - 0.4757, 0.4757
+     - 0.4320, 0.4654
+     - 0.4293, 0.4737
+   * - offset with no mismatch (mV)
+     - tt
+     - 0.00, 0.00
+     - 2.12, 0.11
+     - 3.51, 0.01
+   * - 
+     - ff_hot_3v6
+     - 0.00, 0.00
+     - 1.17, 0.09
+     - 2.28, 0.01
+
+The supplies moved most. stage1's families take their sources out of both sides, each from a source track that spans its array, so every source reaches a channel within half a family's width, and the supply current on signoff's RC netlist lies 2.2% under the schematic's at tt in place of 10.3%; the unity-gain frequency follows the current, and the offset with no mismatch falls to 0.1 mV. An intermediate drawing, whose sources left stage1's families at one side only, read the unity-gain frequency at 55.82 and 35.05 MHz with the supplies' resistance shorted (the study's variant ``rc_no_supplies``, one run), against the first drawing's 55.75 and 35.03, and at 42.18 and 28.71 MHz with the supplies' resistance alone kept: the supply wiring makes the whole difference.
+
+Capacitance costs a little more than it did, since each folding node's track now spans its family (Sub-cells, Routing balance): on the capacitance-only netlist every margin lies 0.2 to 0.4 degrees under the first drawing's and the unity-gain frequency 0.1 to 0.2% under it. On the project's view every figure is better than the first drawing's at both corners but one: the stage 2 loop's margin at tt, 61.29 against 61.45 degrees, 0.16 degrees under. Its capacitance-only figure moved by as much (61.25 against 61.43); o1 in cmfb1 carries 1.0 fF more, 0.7 fF of it to vrep, which now leaves the PMOS family on both sides. It stays a miss of this drawing, small against the row's 45 degrees.
+
+The view and signoff's RC netlist no longer agree within the view's bounds at tt: the view reads the unity-gain frequency 3.3% and the supply current 1.6% above signoff's RC (53.77 against 52.05 MHz, 0.5809 against 0.5715 mA). The families' source tracks now carry most of the supply current, and their pieces between two column vias are 2 to 3 ohm each, which the view joins into one node, so it hides the drop along them (design review, finding 19). tests/test_view.py keeps that comparison as a listed miss. Two trials of the remedy that finding 19 asks for were run outside the tree and dropped: joining no supply pieces read the frequency 4.2% under signoff's RC, and keeping every body on its own piece as well read it 3.8% under, with 43,044 resistors against signoff's 28,499.
 
 CI timing
 ---------

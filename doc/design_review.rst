@@ -118,11 +118,11 @@ The findings of the review of the first plan, the cases of the second review tha
    * - Mirrors that cross sub-cells (the stage 2 loads from the diodes in cmfb2, the output NMOS from the replica, the trimmed sinks, the bias legs) would have output-only parts drawn as plain rows, which the ring and dummy check never visits, so a stage 2 load without a ring would pass.
      - high
      - Split groups: the circuit description names each member of such a mirror with its cell and role, each member is a unit array with its own ring and dummies, and the ring check checks every member and names the one that fails.
-     - tests/test_rings.py on drawn split groups (both members clean, one a level down, each member broken in turn, garbled descriptions); the signed-off split mirror nmos_mirror_6to1_split; and the faults split_output_ring_deleted and split_reference_dummies_deleted, which ``make rings`` must fail naming the member.
+     - tests/test_rings.py on drawn split groups (both members clean, one a level down, each member broken in turn, garbled descriptions) and on drawn mirror families (clean, ring deleted, one row's dummies deleted, gates outside the ring, garbled descriptions); the signed-off split mirror nmos_mirror_6to1_split; the faults split_output_ring_deleted and split_reference_dummies_deleted, which ``make rings`` must fail naming the member; and the faults family_ring_deleted and family_dummies_deleted on the amplifier's sub-cells, which it must fail naming every member of the family or of the row (design notes, Sub-cells, Groups and rings).
    * - The mirror generator refuses a ratio under 2 and any odd ratio, so a patch that cuts the output-stage CMFB tail to one unit would stop the fault copy's build, which signoff counts as no catch.
      - medium
      - The unit array draws any count of units from one, odd counts included, on a gate line fed from outside.
-     - The arrays sweep (one, two, four and seven units at the corners of W and L, and random sizes), whose 70 cells passed DRC, LVS and the ring check in one run outside CI (design notes, Unit arrays and split groups); nmos_array_w4_l1_u1 and pmos_array_w4_l1_u7 are signed off. The fault cm2_tail_one_unit itself waits for the amplifier.
+     - The arrays sweep (one, two, four and seven units at the corners of W and L, and random sizes), whose 70 cells passed DRC, LVS and the ring check in one run outside CI (design notes, Unit arrays and split groups); nmos_array_w4_l1_u1 and pmos_array_w4_l1_u7 are signed off. The fault cm2_tail_one_unit is caught on the schematic; on the layout it waits for the top cell. Designs drawn by seed with loop tails of 4, 6 and 8 units pass DRC, LVS and extraction (design notes, Sub-cells, Designs drawn by seed).
    * - The schematic netlists carried no AD or AS, so schematic figures missed the junction capacitance that extraction finds.
      - medium
      - Every transistor carries the AD, AS, PD and PS of its drawn diffusion, shared between the gates beside each column as Magic shares them.
@@ -147,7 +147,7 @@ The findings of the review of the first plan, the cases of the second review tha
    * - Steps that land halfway put the block over the limit: 1.71, 1.56 and 1.28 give 3.41 times today's devices, 30,300 um2.
      - high
      - The devices allowed 9,800 um2 and the three steps 2.5 times together, with the cells at 1.8 times their devices; stage1 is redrawn first and its factors measured before the other sub-cells follow.
-     - The goal rows of each step in the sub-cells' configuration and the top-cell estimate under 27,000 um2, which come with the compact sub-cells; until then the area row stays on signoff/pending with today's estimate.
+     - The cells' goals of the sub-cells' configuration: stage1 1.798 and stage2_half 1.62 within 1.8, cmfb1 2.56, cmfb2 2.49 and bias 2.48 over it after three drawings and on signoff/pending with the analysis, the devices 8,893 um2 within 9,800 (design notes, Sub-cells, Area). The sub-cells' budget and the top-cell estimate under 27,000 um2 come with the routing over the cells; until then the area row stays on signoff/pending with today's estimate, 46,407 um2 as tiles.
    * - Routing over the cells breaks the differential balance: a 20 um met2 wire over one drain track adds about 1 fF to one side of the input pair, whose 1% is about 1 fF.
      - high
      - The input pair, the folding-node devices and the first-stage output wires are kept out of over-cell routing, except for wires that cross every row and are mirrored about the axis; nets pass the MiM arrays on met2.

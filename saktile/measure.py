@@ -138,15 +138,12 @@ def device_area_um2(path):
 def placed_area_um2(path, cell):
     """The area in um2 that the cells placed in a GDS cell cover: the union of their bounding boxes, so that a bar
     that two rings share counts once."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such GDS file")
     import klayout.db as db     # here, as for gdstk above
-    layout = db.Layout()
+    from saktile.checks.rings import RingCheckError, read_layout
     try:
-        layout.read(str(path))
-    except Exception as error:
-        raise MeasureError(f"{path}: not a readable GDS file ({error})") from None
+        layout = read_layout(path)
+    except RingCheckError as error:
+        raise MeasureError(str(error)) from None
     top = layout.cell(cell)
     if top is None:
         raise MeasureError(f"{path}: no cell named {cell!r}")

@@ -107,7 +107,7 @@ def test_the_bench_fails_and_prints_no_figure_on_bad_input(args, netlist, messag
     assert message in errors
 
 
-def test_cmfb1s_devices_by_hand(built):
+def test_cmfb1s_devices_are_the_sum_of_its_units(built):
     # W = 4 um fingers, two a unit: the replica's source and both tails, 2 units each at L = 2 um (96 um2); the
     # two diodes, 4 units each at L = 2 um (128); the replica, 1 unit at L = 1 um (8); both pairs, 1 unit a side at
     # L = 1 um (32)

@@ -34,7 +34,7 @@ from saktile.tech.templates import TAP_BAR_WIDTH, TAP_M1_OVERHANG, TRACK_WIDTH, 
 PITCH = R.snap_up(MET3_PAD + R.M3_SPACE.value)  # met3 trunks, vertical exits and met2 gap tracks
 SPACE = 2000                # beside a cell side with no ring: nwell.8 between separate thick-oxide wells
 TAP_SPACE = max(R.MV_DIFF_SPACE.value, R.MV_DIFF_TAP_SPACE.value)   # between the taps of two rings that abut
-NTAP_PTAP_SPACE = 760       # diff/tap.20 with diff/tap.17 and .19: an n-tap in its well to a p-tap
+NTAP_PTAP_SPACE = R.MV_NTAP_PTAP_SPACE.value
 # layers inside a cell's ring that keep their spacing to another cell's across the rings between them
 INNER = {"rpm": R.RPM_SPACE.value, "hvntm": R.HVNTM_SPACE.value, "npc": R.NPC_SPACE.value,
          "diff": R.MV_DIFF_SPACE.value, "poly": R.POLY_SPACE.value}
@@ -58,8 +58,9 @@ class FloorplanError(Exception):
 @dataclass
 class Place:
     """One cell placed in a sub-cell: name is the circuit's instance name, nets the sub-cell net on each of the
-    cell's ports, exits the way out of each port: left, right, both (a left and a right exit), up or down; '@left' or '@right' takes a vertical exit near that end of its pin, '@top' a horizontal exit
-    from a ring's top bar in place of its bottom bar, and '>left' or '>right' names the channel of a vertical exit."""
+    cell's ports, exits the way out of each port: left, right, both (a left and a right exit), up or down; '@left' or
+    '@right' takes a vertical exit near that end of its pin, '@top' a horizontal exit from a ring's top bar in place
+    of its side bar, and '>left' or '>right' names the channel of a vertical exit."""
     name: str
     design: Design
     nets: dict
@@ -429,9 +430,10 @@ def _band_exits(bands, router):
 
 
 # PLACEMENT. Cells abut at their rings. Two rings of one tap kind on one net whose facing sides are equal lay one
-# bar on the other, so that the two share it; with unequal sides their taps keep TAP_SPACE. A p-tap ring and an
-# n-well touch, since the well keeps the 185 nm of thick-oxide marker around the tap from it, past the 130 nm that the
-# kit asks; two n-wells on different nets keep nwell.8. A side without a ring keeps SPACE.
+# bar on the other, so that the two share it, unless the layers inside them would come too close; otherwise their
+# taps keep TAP_SPACE, with implant drawn between them. A p-tap ring and an n-well keep their thick-oxide markers
+# hvi.5 apart, as markers that do not touch must, which holds the n-tap past diff/tap.20 from the p-tap; two n-wells
+# on different nets keep nwell.8. A side without a ring keeps SPACE.
 
 def _ring_side(place, x, y, side):
     """(kind, net, inset, tap box) of the ring on one side of the cell placed with its origin at (x, y), or None

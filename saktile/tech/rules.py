@@ -23,6 +23,7 @@ TAP_WIDTH = Rule(150, "diff/tap.1", "magic")
 MV_DIFF_TAP_SPACE = Rule(270, "diff/tap.3", "magic")
 MV_NDIFF_PTAP_SPACE = Rule(370, "diff/tap.15b", "magic")
 MV_DIFF_SPACE = Rule(300, "diff/tap.15a", "magic")
+MV_NTAP_PTAP_SPACE = Rule(760, "diff/tap.20 + diff/tap.17,19", "magic")     # an n-tap in its well to a p-tap
 POLY_SPACE = Rule(210, "poly.2", "magic")
 DIFF_GATE_OVERHANG = Rule(250, "poly.7", "magic")
 POLY_ENDCAP = Rule(130, "poly.8", "magic")
