@@ -304,7 +304,7 @@ The kit's cells are drawn by scripts/kit_reference.tcl (``magic::gencell`` with 
 
 The kit's cell has no dummies, so the rows with ``_d0`` are the like-for-like comparison, and both meet their goal of 0.85. The rows with a dummy at each end miss their goal of 0.9, because two dummy fingers cost about 15 um2. The design notes (Unit row area) give the analysis, and both goals stay on signoff/pending.
 
-The passive cells, from build/report/areas.md and build/signoff/primitives/spec/values.csv of the clean-clone CI run at commit ecc5b77. Each value is its bench's reading on the Magic-extracted cell at tt (the capacitor bench and the resistor bench of benches/primitives), and the density is that value over the cell's area: femtofarads a square micrometre for the Cc array, and ohms or kilohms for the resistors, both sides counted for the sense resistor. The sense resistor's row is from the CI run at commit 0d71294, after its lead capacitors were redrawn as mirror images about the cm tap. The last two cells hold the generators' other options (a dummy ring round a part-filled array; a 1.41 um strip in series with two dummies at each end) and no bench reads them.
+The passive cells, from build/report/areas.md and build/signoff/primitives/spec/values.csv of the clean-clone CI run at commit ecc5b77. Each value is its bench's reading on the Magic-extracted cell at tt (the capacitor bench and the resistor bench of benches/primitives), and the density is that value over the cell's area: femtofarads a square micrometre for the Cc array, and ohms or kilohms for the resistors, both sides counted for the sense resistor. The sense resistor's row is from the CI run at commit d6f0de1, after its lead capacitors were placed side by side with their plates facing across the cm landing. The last two cells hold the generators' other options (a dummy ring round a part-filled array; a 1.41 um strip in series with two dummies at each end) and no bench reads them.
 
 .. list-table::
    :header-rows: 1
@@ -328,11 +328,11 @@ The passive cells, from build/report/areas.md and build/signoff/primitives/spec/
      - 1.999 kOhm
      - 32.2 Ohm/um2
    * - cm_sense_resistor
-     - 26.2 x 42.795
-     - 1121.23
+     - 19.34 x 42.795
+     - 827.66
      - 302.30
      - 300.0 kOhm and 0.1015 pF a side
-     - 0.535 kOhm/um2
+     - 0.725 kOhm/um2
    * - mim_w4_l4_u5_ring
      - 25.22 x 19.38
      - 488.76
