@@ -1999,7 +1999,7 @@ The same benches ran on the sub-cells of commit d6f0de1 (``scripts/extraction_st
 
 The supplies moved most. stage1's families take their sources out of both sides, each from a source track that spans its array, so every source reaches a channel within half a family's width, and the supply current on signoff's RC netlist lies 2.2% under the schematic's at tt in place of 10.3%; the unity-gain frequency follows the current, and the offset with no mismatch falls to 0.1 mV. An intermediate drawing, whose sources left stage1's families at one side only, read the unity-gain frequency at 55.82 and 35.05 MHz with the supplies' resistance shorted (the study's variant ``rc_no_supplies``, one run), against the first drawing's 55.75 and 35.03, and at 42.18 and 28.71 MHz with the supplies' resistance alone kept: the supply wiring makes the whole difference.
 
-Capacitance costs a little more than it did, since each folding node's track now spans its family (Sub-cells, Routing balance): on the capacitance-only netlist every margin lies 0.2 to 0.4 degrees under the first drawing's and the unity-gain frequency 0.1 to 0.2% under it. On the project's view every figure is better than the first drawing's at both corners but one: the stage 2 loop's margin at tt, 61.29 against 61.45 degrees, 0.16 degrees under. Its capacitance-only figure moved by as much (61.25 against 61.43); o1 in cmfb1 carries 1.0 fF more, 0.7 fF of it to vrep, which now leaves the PMOS family on both sides. It stays a miss of this drawing, small against the row's 45 degrees.
+Capacitance costs a little more than it did, since each folding node's track now spans its family (Sub-cells, Routing balance): on the capacitance-only netlist every margin lies 0.2 to 0.4 degrees under the first drawing's and the unity-gain frequency 0.1 to 0.2% under it. On the project's view every figure is better than the first drawing's at both corners but one: the stage 2 loop's margin at tt, 61.29 against 61.45 degrees, 0.16 degrees under. Its capacitance-only figure moved by as much (61.25 against 61.43). Stitching the capacitance-only netlists of the two drawings sub-cell by sub-cell (one-off runs outside CI, tt) puts it on stage1 and cmfb1: with the first drawing's stage1 in place of the new one the margin reads 61.38, with its cmfb1 61.39, and with its cmfb2 61.15, since the new cmfb2 gains 0.10 degrees; stage2_half and bias move it by less than 0.01. The new stage1's folding nodes carry more (pfoldp 107 fF against 64, foldp 273 against 243, the tail 634 against 595), because each member's drain track spans its family's rows and lies between source tracks, and cmfb1's o1 1.0 fF more, 0.7 fF of it to vrep, which leaves the PMOS family on both sides. It stays a miss of this drawing, small against the row's 45 degrees.
 
 The view and signoff's RC netlist no longer agree within the view's bounds at tt: the view reads the unity-gain frequency 3.3% and the supply current 1.6% above signoff's RC (53.77 against 52.05 MHz, 0.5809 against 0.5715 mA). The families' source tracks now carry most of the supply current, and their pieces between two column vias are 2 to 3 ohm each, which the view joins into one node, so it hides the drop along them (design review, finding 19). tests/test_view.py keeps that comparison as a listed miss. Two trials of the remedy that finding 19 asks for were run outside the tree and dropped: joining no supply pieces read the frequency 4.2% under signoff's RC, and keeping every body on its own piece as well read it 3.8% under, with 43,044 resistors against signoff's 28,499.
 
@@ -3339,7 +3339,7 @@ The same benches ran on the sub-cells of commit d6f0de1 (``scripts/extraction_st
 
 The supplies moved most. stage1's families take their sources out of both sides, each from a source track that spans its array, so every source reaches a channel within half a family's width, and the supply current on signoff's RC netlist lies 2.2% under the schematic's at tt in place of 10.3%; the unity-gain frequency follows the current, and the offset with no mismatch falls to 0.1 mV. An intermediate drawing, whose sources left stage1's families at one side only, read the unity-gain frequency at 55.82 and 35.05 MHz with the supplies' resistance shorted (the study's variant ``rc_no_supplies``, one run), against the first drawing's 55.75 and 35.03, and at 42.18 and 28.71 MHz with the supplies' resistance alone kept: the supply wiring makes the whole difference.
 
-Capacitance costs a little more than it did, since each folding node's track now spans its family (Sub-cells, Routing balance): on the capacitance-only netlist every margin lies 0.2 to 0.4 degrees under the first drawing's and the unity-gain frequency 0.1 to 0.2% under it. On the project's view every figure is better than the first drawing's at both corners but one: the stage 2 loop's margin at tt, 61.29 against 61.45 degrees, 0.16 degrees under. Its capacitance-only figure moved by as much (61.25 against 61.43); o1 in cmfb1 carries 1.0 fF more, 0.7 fF of it to vrep, which now leaves the PMOS family on both sides. It stays a miss of this drawing, small against the row's 45 degrees.
+Capacitance costs a little more than it did, since each folding node's track now spans its family (Sub-cells, Routing balance): on the capacitance-only netlist every margin lies 0.2 to 0.4 degrees under the first drawing's and the unity-gain frequency 0.1 to 0.2% under it. On the project's view every figure is better than the first drawing's at both corners but one: the stage 2 loop's margin at tt, 61.29 against 61.45 degrees, 0.16 degrees under. Its capacitance-only figure moved by as much (61.25 against 61.43). Stitching the capacitance-only netlists of the two drawings sub-cell by sub-cell (one-off runs outside CI, tt) puts it on stage1 and cmfb1: with the first drawing's stage1 in place of the new one the margin reads 61.38, with its cmfb1 61.39, and with its cmfb2 61.15, since the new cmfb2 gains 0.10 degrees; stage2_half and bias move it by less than 0.01. The new stage1's folding nodes carry more (pfoldp 107 fF against 64, foldp 273 against 243, the tail 634 against 595), because each member's drain track spans its family's rows and lies between source tracks, and cmfb1's o1 1.0 fF more, 0.7 fF of it to vrep, which leaves the PMOS family on both sides. It stays a miss of this drawing, small against the row's 45 degrees.
 
 The view and signoff's RC netlist no longer agree within the view's bounds at tt: the view reads the unity-gain frequency 3.3% and the supply current 1.6% above signoff's RC (53.77 against 52.05 MHz, 0.5809 against 0.5715 mA). The families' source tracks now carry most of the supply current, and their pieces between two column vias are 2 to 3 ohm each, which the view joins into one node, so it hides the drop along them (design review, finding 19). tests/test_view.py keeps that comparison as a listed miss. Two trials of the remedy that finding 19 asks for were run outside the tree and dropped: joining no supply pieces read the frequency 4.2% under signoff's RC, and keeping every body on its own piece as well read it 3.8% under, with 43,044 resistors against signoff's 28,499.
 
