@@ -572,7 +572,6 @@ def subcell_layout(name, bands, partners=(), ports=()):
                 p.size = _flip_box(bbox(p.design), p.flip)
                 p.layers = {layer: _flip_box(box, p.flip) for layer, box in layer_bboxes(p.design).items()}
                 p.tap = p.layers.get("tap")
-    size = {p.name: p.size for band in bands for element in band for p in element}
 
     # x: elements side by side, each band centred on the axis at x = 0, neighbours as close as their cells allow;
     # y: the cells of an element stacked, each as close to the one below as the two allow
@@ -600,7 +599,7 @@ def subcell_layout(name, bands, partners=(), ports=()):
     for band in bands:
         for e, element in enumerate(band):
             for k, p in enumerate(element):
-                bx0, by0, bx1, by1 = size[p.name]
+                bx0, by0, bx1, by1 = p.size
                 p.box = (p.x + bx0, p.y + by0, p.x + bx1, p.y + by1)
                 for port, way in p.exits.items():
                     kind = parse(way)[0]
@@ -669,7 +668,7 @@ def subcell_layout(name, bands, partners=(), ports=()):
         for element in band:
             for p in element:
                 p.y += band_y[index]
-                bx0, by0, bx1, by1 = size[p.name]
+                bx0, by0, bx1, by1 = p.size
                 p.box = (p.x + bx0, p.y + by0, p.x + bx1, p.y + by1)
                 if p.x % step or p.y % step:
                     raise FloorplanError(f"{p.name} placed off the grid")
