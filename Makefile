@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := signoff/primitives.toml signoff/amplifier_parts.toml signoff/amplifier.toml
 
-.PHONY: all check rings draws netlists amplifier-netlist subcells lookup sizing stitched clean
+.PHONY: all check rings draws netlists amplifier-netlist subcells lookup sizing stitched pictures clean
 JOBS ?= 2
 
 # BUILD: every netlist, layout and report from source
@@ -65,6 +65,10 @@ stitched: $(VENV)/.installed
 			--cells $(subst $(space),$(comma),$(SUBCELLS)) --out build/stitched/amplifier_$$form.spice || exit 1; \
 	done
 
+# PICTURES of the sub-cells for the design notes, drawn from the built GDS; they renew committed files
+pictures: $(VENV)/.installed
+	$(PY) scripts/draw_pictures.py stage1 cmfb1 stage2_half cmfb2 bias
+
 # RING AND DUMMY CHECK of every matched group in the built GDS
 rings:
 	$(PY) -m saktile.checks.rings build/gds build/report/circuits.json
@@ -88,6 +92,11 @@ check: all
 		signoff run $$config || status=1; \
 		echo "time: signoff run $$config $$(( $$(date +%s) - start )) s"; \
 	done; \
+	echo "== the offset row over its samples on the stitched view (the schematic's is in signoff run amplifier)"; \
+	start=$$(date +%s); \
+	signoff sim signoff/amplifier.toml offset -D netlist=build/stitched/amplifier_view.spice --corner tt \
+		--samples 30 -j $(JOBS) --out build/signoff/offset_view || status=1; \
+	echo "time: offset on the stitched view $$(( $$(date +%s) - start )) s"; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 

@@ -1158,12 +1158,80 @@ Cells stand as close as their rings allow (``clearance`` in saktile/blocks/floor
 - Two n-wells on different nets keep nwell.8's 2 um, and a side with no ring (the Cc array) keeps 2 um.
 - Layers inside two rings that face each other keep their own spacings too (rpm, hvntm, npc, diffusion and poly): two resistors that abut keep their RPM 0.84 um apart.
 
-A ring's left or right exit now leaves from low on the ring's side bar, its met1 pad grown outwards only. The first drawing dropped it from the bottom bar's corner with the pad below the ring, which reached into a cell that abuts below and shorted to that cell's exits. The sub-cells keep the first drawing's routing otherwise: met2 across to a met3 trunk in a side channel, or met3 up or down to a met2 track in the gap between bands. A family spans its band, so each of its ports leaves by one or both sides (an exit ``both``), and the two matched nets leave on the two sides. In stage1 the gate line and the ring of each family leave vertically, so that the two folding nodes' runs do not pass one of them at unlike heights; the sources leave on both sides, from their track between the two matched tracks, which also feeds every source from both channels.
+The sub-cells are routed over their cells (Routing over the cells), and their supplies come from a met4 grid (Supply grid).
+
+Routing over the cells
+~~~~~~~~~~~~~~~~~~~~~~
+
+saktile/blocks/floorplan.py places a sub-cell's cells in bands and saktile/blocks/routing.py routes them. The first drawing kept a channel at each side of every sub-cell with a met3 trunk for each net, a routing gap between every two bands and a bridge band under the lowest; those are gone. Bands abut as their rings allow, and a gap stands between two only where met2 tracks must run across, as wide as its tracks.
+
+- Every port of a placed cell names its way out. A tap (``left``, ``right`` or ``both``) is a pin that its net's met3 trunk lands on where it crosses it: a via2 on a met2 track, a via1 and via2 on a ring bar or a resistor's head. An exit ``up`` or ``down`` runs met3 from the pin to its net's met2 track in the gap above or below the band. A port on vdd or vss takes the grid.
+- A net's taps that one x reaches form a cluster, and each cluster gets one vertical met3 trunk over the cells at the x nearest the cluster's middle that keeps met3.2 (0.4 um from met3 wider than 3 um) to every cell's met3 and via2, to the other nets' routing and to the vertical exits still to be drawn. The trunk spans its taps and the tracks of the net's vertical exits. A net with two clusters joins them in one gap, the gap of its vertical exits or one that the floorplan names.
+- The two nets of a differential pair take trunks at x and -x over the heights of both, and share one track index in a gap, so that they get the same wire on every layer (tests/test_subcells.py holds every declared pair equal per layer and per via kind).
+- The input pair, the folding-node families and the NMOS cascodes are keep-outs in stage1: only the mirrored trunks of partner nets may cross them, which then cross every row of them. No other stage1 net needs a trunk, since its vertical exits meet in one gap.
+- Vertical exits of one net that meet its track less than a pitch apart share one via2, their met3 joined along the track.
+- The router's own short check covers every layer that it draws (met1 to met4 and the three vias), and tests/test_floorplan.py holds it with two nets at exactly each layer's space and 5 nm closer, in both orders.
+
+The MiM arrays stay at a sub-cell's edge and take no trunk over them; their top plates leave upwards on met4 to a landing past the bottom plate, as before.
+
+Supply grid
+~~~~~~~~~~~
+
+Each cell with a port on the grid lies under a met4 plate of that supply: the supply of its rows' sources, or else its ring's. The plates of one supply are joined across any gap or channel narrower than 4 um and kept 0.3 um from the other supply's and 0.3 um from a MiM array's met4; a plate that still stands apart from its supply's largest is joined to it by a met3 trunk with a via3 at each end. Under the plates:
+
+- every source column of every row on a supply gets a via2 and via3 stack from the row's met2 source track up to the plate, unless the cell's own met3 or a trunk stands there, or the stack's mirror image about the axis could not be placed, so that the grid keeps a symmetric sub-cell symmetric;
+- each supply ring gets a via1, via2 and via3 stack near both ends of its bottom and top bars;
+- a resistor's head on a supply gets one stack along the head.
+
+A supply pin that no plate of its net covers (the sense resistor's ring in cmfb2, r_pcas's vdd end and the PMOS cascode diode's ring in bias) is routed as a signal is, with a trunk that lands on the plate of its net. A sub-cell's vdd and vss ports are labelled on their largest plates.
+
+``scripts/supply_drop.py`` reads an operating point of a stitched netlist and prints each sub-cell's largest drop on each supply, from its port to a MOS source terminal, and, for each mirror, each output's mean source potential less its reference's, on either supply; it takes the mirrors that cross sub-cells from the amplifier's split groups and every member's devices from the circuit description, matched to the extracted devices by model, W, L, gate and channel nets. It fails on a drop over 2 mV, a mirror difference over 0.7 mV, and on an operating point that is missing, garbled or lacks a node that it needs. tests/test_supply_drop.py holds each bound with a case 5 uV inside and outside, the greatest of two drops in both orders, and the missing and garbled cases; and, on signoff's RC netlist, one stage1 source's drop against the sum over every source of its current times its transfer resistance, whose own term equals scripts/net_resistance.py's figure for that source.
+
+On the stitched netlists of this build (one run of the script at each corner, outside CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sub-cell, supply
+     - Largest drop (mV), signoff's RC, tt and fs_cold_3v6
+     - The project's view, tt and fs_cold_3v6
+   * - stage1, vdd
+     - 0.330, 0.405
+     - 0.374, 0.458
+   * - stage1, vss
+     - 0.185, 0.228
+     - 0.196, 0.241
+   * - cmfb1, vdd
+     - 0.329, 0.402
+     - 0.330, 0.403
+   * - cmfb1, vss
+     - 0.177, 0.216
+     - 0.178, 0.217
+   * - stage2_half, vdd
+     - 0.407, 0.494
+     - 0.410, 0.498
+   * - stage2_half, vss
+     - 0.355, 0.431
+     - 0.366, 0.445
+   * - cmfb2, vdd
+     - 0.201, 0.243
+     - 0.202, 0.244
+   * - cmfb2, vss
+     - 0.174, 0.213
+     - 0.175, 0.214
+   * - bias, vdd
+     - 0.363, 0.443
+     - 0.365, 0.445
+   * - bias, vss
+     - 0.177, 0.216
+     - 0.177, 0.217
+
+Every drop lies within the plan's 2 mV, where the first drawing's stage1 read 5.24 mV on vdd and 3.52 mV on vss at tt (the same script on the build of commit fb5be14). Every mirror's outputs lie within 0.2 mV of its reference on signoff's RC netlist at tt (the largest: stage2_half's loads 0.200 mV under cmfb2's diode on vdd, and its output NMOS 0.187 mV over the replica on vss) and within 0.25 mV at fs_cold_3v6, against the plan's 0.7 mV; the first drawing read stage1's branch sources 3.9 mV under bias's diode. On the view the largest drops lie within 0.053 mV of signoff's RC figures at both corners (stage1's vdd), within the 0.1 mV that its comparison allows.
 
 Floorplans
 ~~~~~~~~~~
 
-The bands, bottom to top, as placed in the build of commit d6f0de1:
+The bands, bottom to top, as placed in the build of this section:
 
 .. list-table::
    :header-rows: 1
@@ -1175,36 +1243,56 @@ The bands, bottom to top, as placed in the build of commit d6f0de1:
      - Placed cells (um2)
    * - stage1
      - the trimmed sinks' family; the fixed sinks' family; the NMOS cascode under the PMOS cascode, the input pair on the axis, and their mirror images; the family of the tail and the branch sources
-     - 130.4 x 70.3
-     - 9,160
+     - 116.3 x 63.1
+     - 7,343
      - 6,273
    * - cmfb1
-     - mn_cm1_load, the replica on the axis, mn_cm1; the two pairs; the family of the replica's source and the two tails
-     - 67.6 x 33.3
-     - 2,249
-     - 676
+     - mn_cm1_load and mn_cm1 as mirror images, two units a row; the two pairs with the replica between them on the axis; the family of the replica's source and the two tails
+     - 30.9 x 33.8
+     - 1,043
+     - 728
    * - stage2_half
-     - one band: the output NMOS under its load (outer side), the Cc array, the Rz array (inner side, towards stage1)
-     - 92.4 x 47.9
-     - 4,423
-     - 2,831
+     - one band: the output NMOS in one row under its load, with Rz above it towards the outer edge; the Cc array on the inner side, towards stage1
+     - 79.7 x 46.2
+     - 3,681
+     - 2,805
    * - cmfb2
-     - the sense resistor, its cm tap on the axis; the tail; the pair on the axis; mp_cm2_load and mp_cm2 as mirror images, sharing a bar
-     - 49.1 x 77.5
-     - 3,805
-     - 1,591
+     - the sense resistor, its cm tap on the axis; the tail, two units a row; the pair on the axis; mp_cm2_load and mp_cm2 as mirror images, one unit a row
+     - 27.5 x 85.8
+     - 2,358
+     - 1,731
    * - bias
-     - one band: the NMOS of the reference, the legs and the NMOS bias family stacked on the left, r_su, r_ref, r_ncas and r_pcas, the PMOS bias family with the start-up injector and the PMOS cascode diode stacked on the right
-     - 122.8 x 58.3
-     - 7,164
-     - 2,501
+     - one band: the NMOS of the reference, the NMOS bias family, the PMOS bias family (folded to the reference's width) and the start-up injector stacked on the left; r_su; r_ref under the NCAS diode and the PMOS cascode diode; r_ncas; r_pcas
+     - 65.3 x 51.6
+     - 3,368
+     - 2,540
 
-The sense resistor's lead capacitors now stand side by side under its strips with their plates facing across the cm landing, capm.11 from it on each side, and met2 jogs from the outp and outn taps to the plates' pin strips. The first drawing placed each plate under its own tap, reaching outwards, which made the cell 26.2 um wide for 13 um of strips; it is now 19.3 um wide, 828 um2 in place of 1,121.
+Pictures of the built sub-cells (``make pictures``, scripts/draw_pictures.py, from the GDS of this build; each PNG says so in a comment chunk): diffusion green, poly red, met1 blue, met2 magenta, met3 cyan, met4 orange, MiM top plates brown.
+
+.. figure:: pictures/stage1.png
+
+   stage1. The vss plate covers the two NMOS families and the NMOS cascodes; the vdd plate the PMOS cascodes and the PMOS family. The folding nodes' and the PMOS branch nodes' trunks stand at mirrored places at the outer parts of the bands.
+
+.. figure:: pictures/cmfb1.png
+
+   cmfb1.
+
+.. figure:: pictures/stage2_half.png
+
+   stage2_half, drawn for the amplifier's left edge.
+
+.. figure:: pictures/cmfb2.png
+
+   cmfb2.
+
+.. figure:: pictures/bias.png
+
+   bias.
 
 Routing balance
 ~~~~~~~~~~~~~~~
 
-After Magic's RC extraction (the balance benches of the sub-cells' configuration in the clean-clone CI run at commit d6f0de1, which read every capacitor of each net and its pieces):
+After Magic's RC extraction (the balance benches of the sub-cells' configuration, in a run of ``signoff run signoff/amplifier_parts.toml`` on this build, which read every capacitor of each net and its pieces):
 
 .. list-table::
    :header-rows: 1
@@ -1215,40 +1303,40 @@ After Magic's RC extraction (the balance benches of the sub-cells' configuration
      - Apart
    * - stage1
      - inp, inn
-     - 166.05, 165.94
+     - 162.92, 162.83
      - 0.06%
    * - stage1
      - foldp, foldn
-     - 273.01, 272.21
-     - 0.29%
+     - 287.90, 287.21
+     - 0.24%
    * - stage1
      - pfoldp, pfoldn
-     - 106.78, 106.14
-     - 0.60%
+     - 112.49, 111.61
+     - 0.78%
    * - stage1
      - o1p, o1n
-     - 48.28, 48.29
-     - 0.02%
+     - 51.13, 51.36
+     - 0.46%
    * - cmfb1
      - o1p, o1n
-     - 7.30, 7.30
-     - 0.05%
+     - 3.70, 3.71
+     - 0.15%
    * - cmfb1
      - cm1tp, cm1tn
-     - 37.72, 37.73
-     - 0.03%
+     - 35.89, 35.77
+     - 0.31%
    * - cmfb2
      - outp, outn
-     - 10.40, 10.37
-     - 0.29%
+     - 8.38, 8.37
+     - 0.02%
    * - cmfb2
      - cm2l, cm2
-     - 22.20, 22.15
-     - 0.24%
+     - 26.29, 26.29
+     - 0.03%
 
-Every pair lies within the plan's 1%, and tests/test_subcells.py extracts stage1 itself with ``signoff extract`` and holds each of its pairs within 1% too, and the routing of every declared pair equal per layer and per via kind, exactly. The folding nodes carry more than in the first drawing (foldp 273 fF against 243, pfoldp 107 against 64), because a member's drain track now spans the whole row of its family, over its mate's units as well as its own. pfoldp and pfoldn were 0.08% apart while the sources left stage1's PMOS family at one side; leaving at both sides, which the supplies need (Extraction study, After the mirror families), puts them 0.60% apart, since the sources' first track lies below both matched tracks.
+Every pair lies within the plan's 1%. pfoldp and pfoldn come closest: the PMOS family's own rows put them 0.60% apart, and the vertical exits of the tail and the gate line, which cross the sources' rows, stand on the axis so as to pass both branches alike (0.92% with both at the left end). Two first routings missed: cmfb2's outp and outn read 6.4% apart while the cm net's trunk ran 5 um beside outp's exit over the whole sense resistor (cm now leaves upwards on the axis, between the two exits), and cmfb1's o1p and o1n 5.0% apart while their gate exits ran down past unlike neighbours (they are now taps at mirrored places).
 
-o1p carries 48.3 fF in stage1 and 7.3 fF in cmfb1 (the balance benches), and o1 34.2 fF in stage2_half (``signoff extract`` of that cell, one run on the same build, outside CI): 89.8 fF of the plan's 100 fF for a first-stage output before the top cell joins them, 0.8 fF more than in the first drawing.
+o1p carries 51.1 fF in stage1, 3.7 fF in cmfb1 and o1 32.3 fF in stage2_half (``signoff extract`` of each with signoff's RC, one run on this build outside CI): 87.1 fF of the plan's 100 fF for a first-stage output before the top cell joins them, 2.7 fF less than after the mirror families.
 
 Groups and rings
 ~~~~~~~~~~~~~~~~
@@ -1263,66 +1351,69 @@ Area
 
    * - Stage
      - First drawing (um2)
+     - After the mirror families (um2)
      - Now (um2)
    * - devices: gate area, MiM plates and resistor bodies of the six placed sub-cells
+     - 8,893
      - 8,893
      - 8,893
    * - the placed cells, with their rings, dummies, wells and internal wiring, a shared bar counted once
      - 17,922 (2.02 times the devices)
      - 16,703 (1.88)
-   * - the sub-cells, with the space between cells, the empty parts of bands, the gaps, channels and bridges
+     - 16,881 (1.90)
+   * - the sub-cells, with the space between cells, the empty parts of bands and the gaps
      - 33,417 (1.86 times the cells)
      - 31,224 (1.87)
-   * - the top cell as tiles with no gap: each sub-cell grown by an 11.45 um channel (15 nets at the 0.63 um pitch and 1 um margins) on one side and one end, and a 5 um ring
-     - 48,842
-     - 46,407
-   * - the top cell in the plan's rows: the two stage2_half beside stage1, then cmfb1, cmfb2 and bias side by side, channels between, and the ring
-     - 64,699
-     - 58,882 (348.0 x 169.2 um)
+     - 21,473 (1.27)
+   * - the top cell in the plan's rows: the two stage2_half beside stage1, then cmfb1, cmfb2 and bias side by side, the sub-cells 2 um apart inside a 1.5 um p-tap ring
+     - 64,699 (with channels)
+     - 58,882 (with channels)
+     - 43,515 (282.7 x 153.9 um), 1.95 times the sub-cells with the ring, 4.89 times the devices
 
-The plan's first budgeted step holds each sub-cell's placed cells within 1.8 times its devices and the block's devices within 9,800 um2. The sub-cells' configuration reads both from the build: the cells bench (benches/parts/cells.py) takes the union of the placed cells' boxes from the sub-cell's GDS and the live devices' area from its extracted netlist (a device whose terminals all lie on one net is a dummy), and goals bound them. The devices' area read so equals the area reports' in every sub-cell, and tests/test_cells_bench.py holds cmfb1's 264 um2 against the sum of its units.
+The plan's budgets are goals of the sub-cells' configuration: the cells within 1.8 times their devices and the devices within 9,800 um2 (the first step), each sub-cell within 1.25 times its placed cells (the second), and the top-cell estimate within 1.1 times the sub-cells with the ring, within 2.5 times the devices and under 27,000 um2 (the third). The cells bench (benches/parts/cells.py) reads the union of the placed cells' boxes and the sub-cell's outline from its GDS, and the live devices' area from its extracted netlist (a device whose terminals all lie on one net is a dummy); tests/test_cells_bench.py holds the outline's factor at 1 for two abutted cells and with a 0.54 um gap between them. The estimate bench (benches/parts/estimate.py) reads the estimate that ``make`` writes to build/report/floorplan.json.
 
 .. list-table::
    :header-rows: 1
 
    * - Sub-cell
      - Devices (um2)
-     - Placed cells (um2)
-     - Cells over devices
+     - Placed cells (um2), over devices
+     - Sub-cell (um2), over cells
    * - stage1
      - 3,488
-     - 6,273
-     - 1.798, within 1.8
+     - 6,273, 1.798
+     - 7,343, 1.171
    * - cmfb1
      - 264
-     - 676
-     - 2.561
+     - 728, 2.758
+     - 1,043, 1.433
    * - stage2_half (twice)
      - 1,747
-     - 2,831
-     - 1.620, within 1.8
+     - 2,805, 1.605
+     - 3,681, 1.312
    * - cmfb2
      - 638
-     - 1,591
-     - 2.492
+     - 1,731, 2.712
+     - 2,358, 1.362
    * - bias
      - 1,008
-     - 2,501
-     - 2.481
+     - 2,540, 2.519
+     - 3,368, 1.326
 
-stage1 was redrawn first, as the design review's finding 15 asks. Three drawings were recorded for each sub-cell.
+stage1 meets both steps' budgets, stage2_half the cells' alone, and the others neither. Three drawings of the sub-cells' outlines were recorded (each figure is the sub-cell over its placed cells):
 
-- Drawing 1 (in the working tree, not committed): the families, the abutment, and an HVNTM keep in every NMOS ring so that NMOS groups could share bars. stage1 1.81, cmfb1 2.51, stage2_half 1.62, cmfb2 2.96, bias 2.49.
-- Drawing 2 (commit 016aa12): the keep dropped, which took 0.16 um off the width and height of every NMOS ring and brought stage1 to 1.798, and the sense resistor's capacitors side by side, which brought cmfb2 to 2.49. bias 2.48, cmfb1 2.51.
-- Drawing 3: cmfb1's family in two rows for the balance of its tails (commit 02dab25), 2.56; and a trial outside the tree that folded bias's and cmfb2's arrays into single rows (mn_ref, mn_fol and the stage 2 loop's tail), which read bias 2.39 and cmfb2 2.44 but made those sub-cells 18% and 36% larger, and was not kept.
+- Drawing 1: the routing over the cells and the grid on the floorplans of the mirror families, with r_ref and the injector moved beside bias's resistors. stage1 1.17, cmfb1 2.43, stage2_half 1.47, cmfb2 1.80, bias 1.40.
+- Drawing 2: mn_cm1 and mn_cm1_load in two rows of two (cmfb1 1.75); the output NMOS in one row and Rz stacked over the load (stage2_half 1.31); the NCAS diode over r_ref (bias 1.33); the stage 2 loop's tail at two units a row and its diodes at one (cmfb2 1.36).
+- Drawing 3: the replica between cmfb1's two pairs (cmfb1 1.43), and the grid's stacks placed in mirror-image pairs.
 
-So stage1 and stage2_half meet the budget and cmfb1, cmfb2 and bias do not, and the three stay on signoff/pending with their best figures. The cause in each is devices that no ring makes dense.
+The folds of drawing 2 cost the first step: cmfb1's cells rose from 2.56 to 2.76 times its devices, cmfb2's from 2.49 to 2.71, since every row carries its end dummies; together drawings 2 and 3 took 2,210 um2 off the sub-cells' outlines (stage2_half counted twice) and added 140 um2 of cells. A trial of cmfb1 in rows of one unit read 1.48 for 122 um2 more cells, and was not kept. What is left in each:
 
-- cmfb1: its six cells hold one to six units each. With no ring and no dummy its units would take 400 um2, 1.52 times its 264 um2, which leaves 75 um2 of the budget for six rings and their end dummies; they take 276.
-- cmfb2: the sense resistor is 47% of its devices and 2.74 times its strips and lead capacitors, the strips at a pitch of 0.56 um for 0.35 um of body, each with a contact head at both ends.
-- bias: its four resistors are 48% of its devices and 2.73 times their strips, each with two dummy strips and a ring of its own; r_ref's three strips carry two dummies.
+- cmfb1: its pbias family (20.2 um) and its NMOS band (25.5 um) are narrower than the band of the two pairs and the replica (30.9 um), and a 2.26 um gap carries cm1l, cm1 and vrep.
+- stage2_half: the Cc array's 13 units take a 4 by 4 grid with three places empty, and Rz leaves 25 um of the column beside it empty.
+- cmfb2: the sense resistor, 19.3 um wide, stands in a band 27.5 um wide, since the tail is not folded narrower than two units of L = 4 um a row.
+- bias: the injector stands above the resistors' height, and the gap above the band carries six nets.
 
-The levers are the sizing's (fewer and wider strips, larger units in cmfb1) and a strip array that holds several resistors between one pair of dummies, and neither is this step's. The block's cells are 1.88 times its devices, against the 1.8 that the plan's arithmetic assumes for all of them together.
+The top-cell estimate misses its budgets by far, because the outlines do not tile in the plan's rows. The first row (the two stage2_half beside stage1) is 283 um wide and 63 um high, the second (cmfb1, cmfb2 and bias) 131 um wide and 86 um high: half of the estimate's box is empty, most of it beside cmfb2, whose stack of sense resistor, tail, pair and diodes on the axis stands 86 um high against 34 and 52 um beside it, and under the stage2_half, which are 46 um high against stage1's 63. The sub-cells' outlines must therefore be drawn to the top cell's floorplan, tall stage2_half beside stage1 and a wide, low cmfb2, which is the assembly's work. The three area rows stay on signoff/pending with these figures.
 
 Designs drawn by seed
 ~~~~~~~~~~~~~~~~~~~~~
@@ -2027,1349 +2118,6 @@ One run of .ci/run on a clean clone of main at commit d6f0de1, with an empty HOM
      - 36
    * - make check: signoff run amplifier (rebuilt, spec of 21 corners for ac, supply, startup, swing, rejection, noise, settling, cmloop1 and cmloop2, 30 samples for cmloop1, cmloop2, rejection and offset, goals, and three faults)
      - 1158
-   * - whole run
-     - 1884
-
-The simulations of the three configurations, spec and faults, take 1377 s (the amplifier's 973 and 185 s, the primitives' 28 and 156 s, the sub-cells' benches 20 and faults 15 s), within the 30 minutes allotted to them on two cores. These run on the schematic; the extraction study projects the amplifier's share on the project's RC view at 26 minutes on two cores (Extraction study, The decision). One run of each bench at tt, by itself on one core, at commit b49a713: ac 4 s, supply 4 s, startup 9 s, rejection 7 s, noise 6 s, swing 8 s, settling 11 s, offset 4 s, cmloop1 and cmloop2 about 6 s each; the swing bench has since gained one AC point and the offset bench lost its second operating point. The startup, swing and settling transients were cut to a third or a quarter of their first time by longer steps (100 ns, 50 ns and 0.5 ns), each of which read the same figure at tt as the shorter step, and the faults rebuild the amplifier's netlist alone.
-
-Start-up ratio
-   * - tt
-     - 120.7
-     - 54.3
-     - 74.1
-     - 61.7
-     - 66.0
-     - 0.584
-     - 1.000
-   * - tt_cold_3v0
-     - 125.2
-     - 102.2
-     - 75.9
-     - 63.9
-     - 67.2
-     - 0.662
-     - 1.000
-   * - tt_cold_3v6
-     - 126.9
-     - 104.4
-     - 74.7
-     - 63.5
-     - 67.2
-     - 0.661
-     - 1.000
-   * - tt_hot_3v0
-     - 114.7
-     - 36.9
-     - 66.8
-     - 61.0
-     - 66.3
-     - 0.513
-     - 1.000
-   * - tt_hot_3v6
-     - 115.9
-     - 37.7
-     - 66.2
-     - 60.2
-     - 65.7
-     - 0.515
-     - 1.000
-   * - ss_cold_3v0
-     - 122.2
-     - 102.3
-     - 76.2
-     - 63.0
-     - 66.7
-     - 0.694
-     - 1.000
-   * - ss_cold_3v6
-     - 123.0
-     - 101.8
-     - 74.8
-     - 62.0
-     - 66.4
-     - 0.685
-     - 1.000
-   * - ss_hot_3v0
-     - 112.7
-     - 38.7
-     - 66.3
-     - 60.0
-     - 65.6
-     - 0.547
-     - 1.000
-   * - ss_hot_3v6
-     - 113.0
-     - 39.6
-     - 64.3
-     - 58.2
-     - 64.4
-     - 0.544
-     - 1.000
-   * - ff_cold_3v0
-     - 125.1
-     - 96.8
-     - 76.3
-     - 63.8
-     - 67.5
-     - 0.617
-     - 1.000
-   * - ff_cold_3v6
-     - 126.6
-     - 98.9
-     - 75.1
-     - 63.2
-     - 67.1
-     - 0.617
-     - 1.000
-   * - ff_hot_3v0
-     - 114.0
-     - 34.4
-     - 66.5
-     - 60.8
-     - 66.5
-     - 0.474
-     - 1.000
-   * - ff_hot_3v6
-     - 115.1
-     - 35.2
-     - 65.8
-     - 59.9
-     - 65.9
-     - 0.476
-     - 1.000
-   * - sf_cold_3v0
-     - 124.4
-     - 85.9
-     - 78.5
-     - 63.4
-     - 67.2
-     - 0.610
-     - 1.000
-   * - sf_cold_3v6
-     - 125.8
-     - 87.9
-     - 77.3
-     - 62.7
-     - 66.8
-     - 0.610
-     - 1.000
-   * - sf_hot_3v0
-     - 112.4
-     - 32.9
-     - 64.7
-     - 60.5
-     - 66.6
-     - 0.465
-     - 1.000
-   * - sf_hot_3v6
-     - 113.5
-     - 33.6
-     - 64.0
-     - 59.6
-     - 65.9
-     - 0.467
-     - 1.000
-   * - fs_cold_3v0
-     - 125.6
-     - 121.0
-     - 71.7
-     - 64.0
-     - 66.8
-     - 0.714
-     - 1.000
-   * - fs_cold_3v6
-     - 127.6
-     - 123.0
-     - 70.5
-     - 64.2
-     - 67.6
-     - 0.713
-     - 1.000
-   * - fs_hot_3v0
-     - 116.3
-     - 41.1
-     - 68.8
-     - 61.4
-     - 65.9
-     - 0.562
-     - 1.000
-   * - fs_hot_3v6
-     - 117.7
-     - 42.0
-     - 68.2
-     - 60.8
-     - 65.7
-     - 0.564
-     - 1.000
-
-The stretch rows at the same corners. CMRR and PSRR of the symmetric schematic are numerical residue; the mismatch rows below carry them.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Swing (V)
-     - CMRR (dB)
-     - PSRR (dB)
-     - Noise (nV/rtHz)
-     - Settling (ns)
-   * - tt
-     - 6.58
-     - 256.8
-     - 266.9
-     - 11.19
-     - 74.1
-   * - tt_cold_3v0
-     - 5.99
-     - 246.7
-     - 239.5
-     - 8.90
-     - 62.2
-   * - tt_cold_3v6
-     - 7.19
-     - 269.5
-     - 250.9
-     - 8.74
-     - 61.4
-   * - tt_hot_3v0
-     - 5.98
-     - 266.8
-     - 234.3
-     - 13.83
-     - 88.1
-   * - tt_hot_3v6
-     - 7.17
-     - 254.1
-     - 235.3
-     - 13.59
-     - 87.1
-   * - ss_cold_3v0
-     - 5.98
-     - 255.6
-     - 235.9
-     - 8.75
-     - 60.8
-   * - ss_cold_3v6
-     - 7.18
-     - 255.3
-     - 275.8
-     - 8.52
-     - 60.1
-   * - ss_hot_3v0
-     - 5.97
-     - 253.3
-     - 237.9
-     - 13.38
-     - 84.9
-   * - ss_hot_3v6
-     - 7.17
-     - 259.4
-     - 230.0
-     - 12.99
-     - 83.8
-   * - ff_cold_3v0
-     - 5.99
-     - 250.1
-     - 235.7
-     - 9.07
-     - 64.3
-   * - ff_cold_3v6
-     - 7.19
-     - 255.4
-     - 240.6
-     - 8.91
-     - 63.6
-   * - ff_hot_3v0
-     - 5.98
-     - 263.4
-     - 236.3
-     - 14.28
-     - 92.3
-   * - ff_hot_3v6
-     - 7.18
-     - 248.0
-     - 260.8
-     - 14.03
-     - 91.4
-   * - sf_cold_3v0
-     - 5.99
-     - 254.8
-     - 236.9
-     - 9.21
-     - 65.6
-   * - sf_cold_3v6
-     - 7.19
-     - 258.1
-     - 242.5
-     - 9.03
-     - 64.7
-   * - sf_hot_3v0
-     - 5.97
-     - 249.0
-     - 255.7
-     - 14.48
-     - 94.4
-   * - sf_hot_3v6
-     - 7.17
-     - 268.2
-     - 228.0
-     - 14.22
-     - 93.5
-   * - fs_cold_3v0
-     - 5.99
-     - 274.2
-     - 247.5
-     - 8.63
-     - 59.2
-   * - fs_cold_3v6
-     - 7.19
-     - 270.3
-     - 261.6
-     - 8.48
-     - 58.4
-   * - fs_hot_3v0
-     - 5.98
-     - 247.4
-     - 234.7
-     - 13.25
-     - 82.7
-   * - fs_hot_3v6
-     - 7.18
-     - 267.9
-     - 238.7
-     - 13.04
-     - 81.8
-
-Over the 30 fixed-seed samples at tt: the stage 1 loop's margin from 59.0 to 64.6 degrees and the stage 2 loop's from 63.6 to 68.2, CMRR from 84.6 to 120.6 dB and PSRR from 82.8 to 120.2 dB, and the offset from -2.54 to +2.96 mV with a mean of +0.00 mV and a sigma of 1.15 mV. signoff's three sigma about the mean reads 3.45 mV on the high side against 5 mV, and -3.45 mV on the low side. The servo's residue vod_mv is the same offset, within 3.0 mV in every sample.
-
-The mirror families changed the netlist: each member's subcircuit lost its own end dummies, and each family's subcircuit holds the dummies of its rows. The 30 samples therefore draw other numbers for each device again. The CI run at commit 0d71294 read a sigma of 1.58 mV and three sigma of 4.98 mV over its 30 samples, and that at b49a713 1.34 and 3.63 mV; 100 samples at tt had read 1.40 mV on the netlist of 0d71294 (one-off runs outside CI), so the spread of 30 samples moves by about as much as these runs differ, and no 100-sample run was made on this netlist. The least or greatest figure of each binding row over the 21 corners is the same as in the run at 0d71294, to the digits that signoff/pending gives.
-
-Against the sizing code
-~~~~~~~~~~~~~~~~~~~~~~~
-
-tests/test_amplifier.py runs the netlist in ngspice at the corners that the design review named, and a one-off run of the same decks gave these figures.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Corner
-     - Sizing code
-     - Netlist
-     - Test holds
-   * - supply current
-     - fs, -40 C, 3.6 V, low passives
-     - 0.826 mA
-     - 0.845 mA (+2.3%)
-     - within 5%
-   * - stage 2 current, a side
-     - tt, 27 C, 3.3 V
-     - 118.0 uA
-     - 123.5 uA (+4.7%)
-     - within 10%
-   * - stage 2 current, a side
-     - tt, 27 C, 3.6 V
-     - 119.8 uA
-     - 122.2 uA (+2.0%)
-     - within 10%
-   * - VDS - VDSAT of the stage 1 and stage 2 loop tails
-     - ss, -40 C, 3.0 V
-     - 0.45 and 0.21 V
-     - 0.445 and 0.200 V
-     - at least 0.1 V
-   * - VDS - VDSAT of the stage 1 and stage 2 loop tails
-     - sf, 85 C, 3.0 V
-     - 0.87 and 0.38 V
-     - 0.870 and 0.379 V
-     - at least 0.1 V
-
-Faults
-~~~~~~
-
-startup_deleted removes mp_su_inject, the device that starts the reference, from a copy's bias cell; signoff rebuilds the netlist there and the startup row must fail. In a one-off run of the patched netlist at tt, both runs stayed at zero (ratios of 1.6e-4), and signoff caught it, comp_cap_quarter and cm2_tail_one_unit in the clean-clone CI runs at commits b49a713, 0d71294 and d6f0de1. comp_cap_quarter cuts every MiM array of the amplifier to a quarter of its units, so each Cc holds 3 units in place of 13, and the phase margin row must fail; in a one-off run of the patched netlist at ss, 85 C, 3.6 V, the margin fell from 63 to 0 degrees.
-
-Rejection, noise and swing
---------------------------
-
-Each of these benches holds the amplifier as the ac bench does (2 pF on each output, vocm at VDD/2, the inputs at 1.0 V, the 1 GOhm and 1 F servo closing the differential loop at DC only), and each method was first run on a toy in its test.
-
-- rejection: three AC runs at 1 kHz, each driving one source at 1 V: the differential input, both inputs together, and a source in series between the supply and the amplifier's vdd pin. cmrr_db and psrr_db are the differential gain over the common-mode-to-differential and supply-to-differential gains, and psrr_cm_db the differential gain over the supply-to-output-common-mode gain, for the datasheet. Each gain goes through ``db`` on its own before the difference is taken, so a zero or a nan gain stops ngspice with an error and voids the run rather than printing an infinite figure. On the symmetric schematic the common-mode and supply paths to the differential output are numerical residue (over 200 dB), so the mismatch rows carry the specification. Its toy, of known gains with a pole at 1 kHz, reads all three figures within 0.001 dB, and a toy whose common mode gains more than its differential reads negative figures.
-- noise: one source drives both inputs through noiseless behavioural sources, half each in antiphase, and ``.noise`` of v(outp, outn) runs at 1 MHz with ``sqrnoise`` set, so each element's share prints in V2/Hz. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, which without ``sqrnoise`` shows only as a nan in its own line while the total reads low. benches/amplifier/noise_density.py therefore fails the run and names every element whose share or part is negative or not finite, and it also checks that the run is at 1 MHz, that the shares add up to the total, and that nothing outside the amplifier adds more than a millionth of the output noise power (the servo's 1 GOhm resistor adds about 3e-27 of it). vn_nv is the square root of the input-referred density. At tt stage 1's sinks set most of it (the trimmed sinks about 44%, the fixed sinks 28%, the input pair 16% and the PMOS sources 12%). Its toy, 10 kOhm in series with each input of a noiseless gain, reads the hand figure of sqrt(8kTR), 18.21 nV/rtHz, to 2e-7, and the same toy driven on one side only reads twice that.
-- swing: a 50 mV sine at 100 kHz across the inputs, one and a half periods from the operating point; vpp_diff_v is the peak to peak of v(outp) - v(outn) from 5 to 15 us. The figure is the clip's only where the amplifier is overdriven, so the bench first runs one AC point at 100 kHz with the sine's amplitude as its drive and prints vsmall_v, the peak to peak that the gain alone would give, and the run fails unless vsmall_v is at least twice vpp_diff_v: a measurement looks for the sine reaching vtwice_mv, the input at which the gain alone would span twice the swing, and a later line uses it. The drive was 10 mV, which overdrives the amplifier only where the differential gain at 100 kHz exceeds about 250; on a stand-in of 12 MHz unity-gain frequency the bench read the gain-limited 2.52 V, not the clip. At 50 mV the check holds down to a unity-gain frequency of about 9 to 13 MHz, under the specification's 20 MHz. At tt (signoff sim, one run on this change) it read vpp_diff_v 6.58 V with vsmall_v 48.9 V, 7.4 times the swing. Its toy clips each output at known levels and reads them within 1%, and two toys with the same clip behind a 200 kHz pole, at 1.98 and 2.02 times the swing, must fail and pass. Where the amplifier is fully overdriven the figure reads where the outputs clip, within 10 mV of the rails, and says nothing about the swing over which the tails keep their headroom. The method is the specification's and is kept.
-
-Settling and offset
--------------------
-
-The settling bench closes the amplifier in a resistive loop of gain -1, 20 kOhm in and 20 kOhm back on each side. The outputs' common mode, through an RC of 1e9 s, sets the sources' common mode so that the inputs sit at 1.0 V at DC and the sources hold still during the steps. The output steps up by 1 V at 10 ns and down at 310 ns, and each edge is named by the output's sense. wrdata writes the source and output differentials to settling.txt, and benches/amplifier/settling_time.py reads each edge's time from the input's midpoint to the output's last exit from a band of 1% of its step around its last value before the next step, the slew rate as the slope between the first crossings of 10% and 90% of the step, and t1pct_ns as the worse edge. It fails the run on a missing, garbled or backward waveform, on an input that does not step once each way, on an output step that is not the input's inverted within 10%, and on an edge still outside the band in the last third of its window. Its toys: a first-order loop of 10 ns reads 4.605 time constants on both edges within 0.01%, and a slew-limited toy (20 and 10 uA into 1 pF) reads both slew rates and takes the slower edge in either order.
-
-The resistors are a trade. The inputs sit 0.65 V under the outputs, so each output feeds 33 uA into its resistors at rest, against the 123 uA of its output stage, and the output common mode sits 45 mV under vocm at tt. Against that, the resistors and the pair's gate capacitance, about 0.6 pF a side, make a pole near 30 MHz in the feedback, near the loop's crossing. In a first draft at tt, without the servo, the settling time was 38, 48, 74 and 148 ns at 5, 10, 20 and 40 kOhm, with 0.5, 3, 12 and 26% overshoot. 20 kOhm was chosen on load current and the feedback pole before the corner runs and was not tuned after them.
-
-The differential edges are mirror images, so the bench's differential slew rates agree by symmetry (their ratio is 1.000 at every corner) and cannot show the asymmetry that the design review feared. The deck therefore also writes outp alone, and the script prints outp's slew on each edge (slew_outp_rise_v_us, slew_outp_fall_v_us and their ratio); a synthetic case of equal differential edges and an outp that rises at 10 and falls at 5 V/us, in both orders, holds it. In ``signoff sim`` runs of the bench outp rose at 17.2 and fell at 17.8 V/us at tt (ratio 0.96) and at 13.1 and 13.3 V/us at sf, 85 C, 3.0 V (0.98), within the review's 20%, and a one-off run found the folding nodes between 0.38 and 0.53 V, so neither cascode cut off.
-
-The offset bench runs the same loop at DC, with the same servo. A 0 V source in series with inp is set to 1 mV in a second operating point, which gives the loop's gain from the amplifier's input (2.000). vos_mv is the first point's differential output over that gain, positive when outp sits above outn. Its toy, a known 1.00 mV source in series with one input, reads +1.000 mV with the source on inp and -1.000 mV on inn. The offset that the sizing code expects is compared with 30 samples of the bench in tests/test_offset.py, which holds the two within a factor of 1.5 (30 samples in the CI run at commit 0d71294 gave a sigma of 1.58 mV against 1.28 mV expected). By the sizing code's model the pair gives 46% of the variance, the branch sources 27%, the trimmed sinks 20% and the fixed sinks 7%. signoff's three-sigma statistic is taken about the mean, so the row judges the mean plus three sigma against its lone maximum, and the other end of the spread is not judged.
-
-Common-mode loops
------------------
-
-Each common-mode loop is broken at its control net, between the diode that sets the net and the gates that it drives: cm1 between mn_cm1 and the trimmed sinks, cm2 between mp_cm2 and the stage 2 loads. benches/amplifier/cmloop.py is the command bench of both. It reads the netlist that signoff hands it, flattens every subcircuit of the file into one list of elements (inner nets take their path, as xstage1_foldp), and moves to a probe node the gate of every MOS finger whose gate lies on the control net or any piece of it (cm1, cm1__1 and so on) while its drain and source do not. That leaves the diode on the driving side. It fails unless the fingers moved are exactly those that design/amplifier.toml gives for the load side (92 for cm1, 88 for cm2), and on a netlist that it cannot read. It never reads a device's name, so it serves the extracted netlist as well.
-
-At the break it places Tian's probe: a voltage source from the control net to the probe node and a current source into the control net. One AC run drives the voltage source and one the current source, from 1 Hz to 1 GHz, with the differential loop closed at DC by the ac bench's servo. The loop gain is T = -1 / (1 - 1 / (2 (i1 v2 - v1 i2) + v1 + i2)), where v is the control net's voltage and i the current through the voltage source, 1 in the voltage run and 2 in the current run. That is (y12 + y21) / (y11 + y22) of the two-port that the break sees, which is y12 / (y11 + y22) for a loop without reverse transmission, worked out here for the probe's polarity. The bench prints pm_deg (180 degrees plus T's phase where its magnitude first falls through 1), gain_db at 1 Hz, the crossing frequency and vod_mv.
-
-tests/test_cmloop.py checks the probe three ways.
-
-- On a toy loop of ideal elements (tests/cases/cmloop/toy_loop.sp), two transconductors whose second pole is the driver's resistance against the load side's capacitance, the probe reads the phase margin of the toy's own transfer function within 1 degree, at 43 and 71 degrees. The voltage injection alone reads that toy wrong: the source drives the load, so the second pole drops out and the ratio grows without bound where the load shorts.
-- On the amplifier at tt, with no injection, the spliced netlist's operating point equals the unspliced one within 1 mV on every one of its 71 nodes, for both control nets.
-- At tt, a 10 mV step of vocm moves the outputs' common mode, and the damping read from the decay of the first overshoot to the undershoot after it agrees within 30% with the damping of a second-order loop of the stage 2 loop's probed margin. The size of the first overshoot (14%) is not compared, because the step also reaches the outputs through the sense divider's pole and the lead capacitors' zero, which lie outside the loop's poles.
-
-The first run of the benches found the stage 1 loop at 41.8 degrees at tt, under the specification's 45. Its non-dominant pole is the control net cm1: mn_cm1's transconductance against the gates of the trimmed sinks, which at L = 4 um and half of each sink came to about 2.8 pF. With the trim mirror at L = 2 um the same currents take a quarter of that gate, and the margin rose to 61.7 degrees at tt. The offset that the sizing code expects rose from 1.19 to 1.28 mV sigma, 3.8 mV at three sigma against the specification's 5 mV.
-
-The fault cm2_tail_one_unit draws the stage 2 loop's tail as one unit cell. In one-off runs of a patched copy, the loop is starved: cmloop2 finds no loop gain above 1 at 1 Hz and fails, and the DC gain falls to 74.8, 66.9 and 70.0 dB at ss_cold_3v0, ss_hot_3v0 and tt, against the specification's 75. The fault's entry therefore names spec:dc_gain.
-
-Sub-cells
----------
-
-saktile/blocks/amplifier_layout.py draws the five sub-cells of the plan's hierarchy from the same circuit description as netlists/amplifier.spice, and ``make`` writes netlists/NAME.spice for each: the amplifier's subcircuit of that name with the cells that it places, which tests/test_subcells.py holds equal, text for text, to the subcircuits of netlists/amplifier.spice. signoff/amplifier_parts.toml signs each sub-cell off alone (drc, lvs, pex, rebuilt, a balance bench on its extracted netlist, and the cells' area against the devices'), and ``make rings`` checks every group that the sub-cells place. The configuration is named amplifier-parts, a variant of the amplifier, since its open items are the amplifier's.
-
-The figures of this section are from the build of commit d6f0de1, which the clean-clone CI run at that commit made and signed off (build/report/NAME.area.json, build/report/floorplan.md and the run's build/signoff/amplifier-parts), unless a sentence names another run. The build is the same from run to run.
-
-Mirror families
-~~~~~~~~~~~~~~~
-
-The first drawing stood every member of a mirror in its own ring, well and end dummies. The members of one mirror that sit in one sub-cell, with one device kind, one W and L, one gate line and one source net, are now one mirror family: one array of two-finger units, the members interleaved, one pair of end dummies a row, one ring and, for PMOS, one well (``family`` in the library guide). A one-unit member joins its family's array like any other. The netlists keep each member's subcircuit, the devices of a unit array of its count without the dummies, placed in the family's subcircuit beside the family's dummies, so LVS and every bench see the same devices as before; a member's devices come out the same wherever it stands in the rows, because every active finger shares both its columns once the rows carry end dummies.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Sub-cell
-     - Family
-     - Members (units)
-     - L (um), rows
-     - Size (um), area (um2)
-     - Its members' cells before (um2)
-   * - stage1
-     - amp_stage1_pbias
-     - mptail (20), mpsrcp and mpsrcn (14 each)
-     - 2, 2
-     - 116.3 x 10.8, 1,252
-     - 1,510
-   * - stage1
-     - amp_stage1_nbias
-     - mnsinkp and mnsinkn (12 each)
-     - 4, 2
-     - 113.3 x 10.8, 1,223
-     - 1,417
-   * - stage1
-     - amp_stage1_cm1
-     - mntrimp and mntrimn (23 each)
-     - 2, 2
-     - 111.7 x 10.8, 1,206
-     - 1,364
-   * - cmfb1
-     - amp_cmfb1_pbias
-     - mprepsrc, mpcm1tailp and mpcm1tailn (2 each)
-     - 2, 2
-     - 20.2 x 10.8, 217
-     - 279
-   * - bias
-     - amp_bias_pbias
-     - mpref (2, the reference), mpcore (2), mpsusense (3), mplegn and mplegncas (1 each)
-     - 2, 1
-     - 47.6 x 6.0, 284
-     - 437
-   * - bias
-     - amp_bias_nbias
-     - mnnbias (1, the reference), mnlegpcas (1)
-     - 4, 1
-     - 27.5 x 5.7, 158
-     - 217
-
-Every pattern and fold comes from the design file's unit counts, and the table of fixed patterns is gone. ``pair_pattern`` draws a common-centroid pair of any count, ABBA along each row with AB at the end of an odd count and the sides swapped in odd rows, at most 12 units a side a row: the input pair's 48 units a side come out as the four rows of the signed-off pair, and the loops' pairs as the rows of the first drawing. ``family_pattern`` shares each member's units evenly over the rows, spreads them along each row mirrored about its middle, and reverses odd rows. stage1's families fold to the width of the input pair's band, the pair with a column of the two cascodes on each side, so that all four bands stand within 5 um of 116 um; an array in a column folds to at most a set count of units a row (``ROW_UNITS``).
-
-The two members of a differential branch in one family (stage1's sources and both sinks, cmfb1's tails) are matched. Their drain tracks lie at mirrored places in each row and swap places in odd rows, and their met3 joins stand at mirrored places with every other net's join between them. The first drawing of cmfb1's family, in one row, read its tails 1.36% apart after extraction, and in two rows 1.57%: the row below and the gates above each row gave the lower and the upper track different neighbours, and the joins stood in a row with the gate line's next to one side. With the sources' tracks below and above all drain tracks, the joins at mirrored places and two rows, the tails read 0.03% apart. A family with matched members therefore takes an even count of rows.
-
-Cells abut
-~~~~~~~~~~
-
-Cells stand as close as their rings allow (``clearance`` in saktile/blocks/floorplan.py), in place of the first drawing's 2 um between every two cells.
-
-- Two rings of one tap kind on one net whose facing sides are equal lay one bar on the other and share it. Every ring bar holds its contacts back from both corners, so that the shared bar's contacts and its neighbours' never come near. Two PMOS groups on vdd share so (mp_cm2_load and mp_cm2 in cmfb2).
-- Two NMOS groups do not share a bar, because their HVNTM would then stand 0.54 um apart, against hvntm.2's 0.7 um. Widening every NMOS ring by the 0.08 um that sharing needs was tried and cost stage1 more than it saved, since no two of its NMOS groups have equal sides. They keep their taps 0.3 um apart instead, with p implant drawn over the gap so that the two rings' implants merge (psdm.1); two wells on one net do the same with n implant.
-- A p-tap ring beside an n-well keeps the two thick-oxide markers 0.7 um apart (hvi.5, which lets markers touch or stand 0.7 um apart and no closer), which also holds the n-tap 1.2 um from the p-tap, past diff/tap.20's 0.76 um.
-- Two n-wells on different nets keep nwell.8's 2 um, and a side with no ring (the Cc array) keeps 2 um.
-- Layers inside two rings that face each other keep their own spacings too (rpm, hvntm, npc, diffusion and poly): two resistors that abut keep their RPM 0.84 um apart.
-
-A ring's left or right exit now leaves from low on the ring's side bar, its met1 pad grown outwards only. The first drawing dropped it from the bottom bar's corner with the pad below the ring, which reached into a cell that abuts below and shorted to that cell's exits. The sub-cells keep the first drawing's routing otherwise: met2 across to a met3 trunk in a side channel, or met3 up or down to a met2 track in the gap between bands. A family spans its band, so each of its ports leaves by one or both sides (an exit ``both``), and the two matched nets leave on the two sides. In stage1 the gate line and the ring of each family leave vertically, so that the two folding nodes' runs do not pass one of them at unlike heights; the sources leave on both sides, from their track between the two matched tracks, which also feeds every source from both channels.
-
-Floorplans
-~~~~~~~~~~
-
-The bands, bottom to top, as placed in the build of commit d6f0de1:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Sub-cell
-     - Bands, bottom to top (p side left, its mirror image right)
-     - Size (um)
-     - Area (um2)
-     - Placed cells (um2)
-   * - stage1
-     - the trimmed sinks' family; the fixed sinks' family; the NMOS cascode under the PMOS cascode, the input pair on the axis, and their mirror images; the family of the tail and the branch sources
-     - 130.4 x 70.3
-     - 9,160
-     - 6,273
-   * - cmfb1
-     - mn_cm1_load, the replica on the axis, mn_cm1; the two pairs; the family of the replica's source and the two tails
-     - 67.6 x 33.3
-     - 2,249
-     - 676
-   * - stage2_half
-     - one band: the output NMOS under its load (outer side), the Cc array, the Rz array (inner side, towards stage1)
-     - 92.4 x 47.9
-     - 4,423
-     - 2,831
-   * - cmfb2
-     - the sense resistor, its cm tap on the axis; the tail; the pair on the axis; mp_cm2_load and mp_cm2 as mirror images, sharing a bar
-     - 49.1 x 77.5
-     - 3,805
-     - 1,591
-   * - bias
-     - one band: the NMOS of the reference, the legs and the NMOS bias family stacked on the left, r_su, r_ref, r_ncas and r_pcas, the PMOS bias family with the start-up injector and the PMOS cascode diode stacked on the right
-     - 122.8 x 58.3
-     - 7,164
-     - 2,501
-
-The sense resistor's lead capacitors now stand side by side under its strips with their plates facing across the cm landing, capm.11 from it on each side, and met2 jogs from the outp and outn taps to the plates' pin strips. The first drawing placed each plate under its own tap, reaching outwards, which made the cell 26.2 um wide for 13 um of strips; it is now 19.3 um wide, 828 um2 in place of 1,121.
-
-Routing balance
-~~~~~~~~~~~~~~~
-
-After Magic's RC extraction (the balance benches of the sub-cells' configuration in the clean-clone CI run at commit d6f0de1, which read every capacitor of each net and its pieces):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Sub-cell
-     - Pair
-     - Capacitance (fF)
-     - Apart
-   * - stage1
-     - inp, inn
-     - 166.05, 165.94
-     - 0.06%
-   * - stage1
-     - foldp, foldn
-     - 273.01, 272.21
-     - 0.29%
-   * - stage1
-     - pfoldp, pfoldn
-     - 106.78, 106.14
-     - 0.60%
-   * - stage1
-     - o1p, o1n
-     - 48.28, 48.29
-     - 0.02%
-   * - cmfb1
-     - o1p, o1n
-     - 7.30, 7.30
-     - 0.05%
-   * - cmfb1
-     - cm1tp, cm1tn
-     - 37.72, 37.73
-     - 0.03%
-   * - cmfb2
-     - outp, outn
-     - 10.40, 10.37
-     - 0.29%
-   * - cmfb2
-     - cm2l, cm2
-     - 22.20, 22.15
-     - 0.24%
-
-Every pair lies within the plan's 1%, and tests/test_subcells.py extracts stage1 itself with ``signoff extract`` and holds each of its pairs within 1% too, and the routing of every declared pair equal per layer and per via kind, exactly. The folding nodes carry more than in the first drawing (foldp 273 fF against 243, pfoldp 107 against 64), because a member's drain track now spans the whole row of its family, over its mate's units as well as its own. pfoldp and pfoldn were 0.08% apart while the sources left stage1's PMOS family at one side; leaving at both sides, which the supplies need (Extraction study, After the mirror families), puts them 0.60% apart, since the sources' first track lies below both matched tracks.
-
-o1p carries 48.3 fF in stage1 and 7.3 fF in cmfb1 (the balance benches), and o1 34.2 fF in stage2_half (``signoff extract`` of that cell, one run on the same build, outside CI): 89.8 fF of the plan's 100 fF for a first-stage output before the top cell joins them, 0.8 fF more than in the first drawing.
-
-Groups and rings
-~~~~~~~~~~~~~~~~
-
-Each sub-cell's entry in build/report/circuits.json lists the groups of every cell that it places, a family with its rows and each member's name, role and devices. ``make rings`` checks 24 groups in the five sub-cells, 6 of them families with 17 members between them, and 32 with the primitives, all passing in the CI run. A family is analysed once and reported member by member (library guide, Generators). The faults family_ring_deleted (amp_bias_pbias drawn without its ring's tap) and family_dummies_deleted (the lowest row of amp_stage1_cm1 drawn without end dummies) are patches in tests/faults, planted by the sub-cells' configuration, which rebuilds the copy's sub-cells with ``make subcells`` and expects ``make rings`` to fail: the first names all five members of amp_bias_pbias, the second both members of the trimmed sinks. tests/test_faults.py plants the first in a copy of the tree and holds that every member is named and every other group passes. A split group as a whole names members in several sub-cells and is checked on the top cell, where they all meet.
-
-Area
-~~~~
-
-.. list-table::
-   :header-rows: 1
-
-   * - Stage
-     - First drawing (um2)
-     - Now (um2)
-   * - devices: gate area, MiM plates and resistor bodies of the six placed sub-cells
-     - 8,893
-     - 8,893
-   * - the placed cells, with their rings, dummies, wells and internal wiring, a shared bar counted once
-     - 17,922 (2.02 times the devices)
-     - 16,703 (1.88)
-   * - the sub-cells, with the space between cells, the empty parts of bands, the gaps, channels and bridges
-     - 33,417 (1.86 times the cells)
-     - 31,224 (1.87)
-   * - the top cell as tiles with no gap: each sub-cell grown by an 11.45 um channel (15 nets at the 0.63 um pitch and 1 um margins) on one side and one end, and a 5 um ring
-     - 48,842
-     - 46,407
-   * - the top cell in the plan's rows: the two stage2_half beside stage1, then cmfb1, cmfb2 and bias side by side, channels between, and the ring
-     - 64,699
-     - 58,882 (348.0 x 169.2 um)
-
-The plan's first budgeted step holds each sub-cell's placed cells within 1.8 times its devices and the block's devices within 9,800 um2. The sub-cells' configuration reads both from the build: the cells bench (benches/parts/cells.py) takes the union of the placed cells' boxes from the sub-cell's GDS and the live devices' area from its extracted netlist (a device whose terminals all lie on one net is a dummy), and goals bound them. The devices' area read so equals the area reports' in every sub-cell, and tests/test_cells_bench.py holds cmfb1's 264 um2 against the sum of its units.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Sub-cell
-     - Devices (um2)
-     - Placed cells (um2)
-     - Cells over devices
-   * - stage1
-     - 3,488
-     - 6,273
-     - 1.798, within 1.8
-   * - cmfb1
-     - 264
-     - 676
-     - 2.561
-   * - stage2_half (twice)
-     - 1,747
-     - 2,831
-     - 1.620, within 1.8
-   * - cmfb2
-     - 638
-     - 1,591
-     - 2.492
-   * - bias
-     - 1,008
-     - 2,501
-     - 2.481
-
-stage1 was redrawn first, as the design review's finding 15 asks. Three drawings were recorded for each sub-cell.
-
-- Drawing 1 (in the working tree, not committed): the families, the abutment, and an HVNTM keep in every NMOS ring so that NMOS groups could share bars. stage1 1.81, cmfb1 2.51, stage2_half 1.62, cmfb2 2.96, bias 2.49.
-- Drawing 2 (commit 016aa12): the keep dropped, which took 0.16 um off the width and height of every NMOS ring and brought stage1 to 1.798, and the sense resistor's capacitors side by side, which brought cmfb2 to 2.49. bias 2.48, cmfb1 2.51.
-- Drawing 3: cmfb1's family in two rows for the balance of its tails (commit 02dab25), 2.56; and a trial outside the tree that folded bias's and cmfb2's arrays into single rows (mn_ref, mn_fol and the stage 2 loop's tail), which read bias 2.39 and cmfb2 2.44 but made those sub-cells 18% and 36% larger, and was not kept.
-
-So stage1 and stage2_half meet the budget and cmfb1, cmfb2 and bias do not, and the three stay on signoff/pending with their best figures. The cause in each is devices that no ring makes dense.
-
-- cmfb1: its six cells hold one to six units each. With no ring and no dummy its units would take 400 um2, 1.52 times its 264 um2, which leaves 75 um2 of the budget for six rings and their end dummies; they take 276.
-- cmfb2: the sense resistor is 47% of its devices and 2.74 times its strips and lead capacitors, the strips at a pitch of 0.56 um for 0.35 um of body, each with a contact head at both ends.
-- bias: its four resistors are 48% of its devices and 2.73 times their strips, each with two dummy strips and a ring of its own; r_ref's three strips carry two dummies.
-
-The levers are the sizing's (fewer and wider strips, larger units in cmfb1) and a strip array that holds several resistors between one pair of dummies, and neither is this step's. The block's cells are 1.88 times its devices, against the 1.8 that the plan's arithmetic assumes for all of them together.
-
-Designs drawn by seed
-~~~~~~~~~~~~~~~~~~~~~
-
-scripts/draw_designs.py draws designs as a review outside the project did: for each seed, the tail current from 80 to 120 uA, stage 2's current from 90 to 120 uA a side, the unity-gain frequency from 43 to 59 MHz, the stage 2 loop's tail from 4 to 8 units and the pair's offset sigma from 0.75 to 1.14 mV, drawn uniformly until the sizing code accepts one (every assertion met) within 20 draws. It builds that design's five sub-cells and runs signoff's DRC, LVS and extraction on them through a configuration of its own, and fails on a build that stops or an item that fails. The sizing takes the tail in steps of 10 uA and stage 2's current in steps of 10 uA, and refuses an odd count of the loop's tail units, since its diodes take half each; the script draws every count and the sizing refuses those. ``make draws`` runs seeds 1 and 2 in CI.
-
-Seeds 1 to 12, drawn from commit 17b371f, whose layout code is that of commit d6f0de1 (``scripts/draw_designs.py 1 2 ... 12``, one run outside CI, 6 minutes on eight cores). Every seed passed DRC, LVS and extraction. The areas are the sub-cells' in um2, with their placed cells over their devices.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Seed
-     - Tail, stage 2 (uA), UGB (MHz), loop tail, sigma (mV)
-     - Counts that differ from the committed design
-     - stage1
-     - cmfb1
-     - stage2_half
-     - cmfb2
-   * - 1
-     - 90, 90, 51, 4, 1.06
-     - mp_tail 20 to 18, mp_src 14 to 13, mp_pcasc 14 to 13, mn_ncasc 14 to 13, mn_sink 12 to 11, mn_trim 23 to 21, mn_out 11 to 9, mp_load 22 to 18, mp_cm2 3 to 2, mp_cm2_load 3 to 2, mn_cm2_tail 6 to 4, mn_cm2_pair 3 to 2, cc 13 to 12
-     - 9085 (1.83)
-     - 2249 (2.56)
-     - 3422 (1.38)
-     - 3095 (2.67)
-   * - 2
-     - 80, 90, 45.5, 6, 0.85
-     - mp_tail 20 to 16, mp_in 48 to 72, mp_src 14 to 11, mp_pcasc 14 to 11, mn_ncasc 14 to 11, mn_sink 12 to 9, mn_trim 23 to 24, mn_cm1 4 to 5, mn_cm1_load 4 to 5, mn_out 11 to 9, mp_load 22 to 18, cc 13 to 12
-     - 11054 (1.95)
-     - 2554 (2.46)
-     - 3422 (1.38)
-     - 3805 (2.49)
-   * - 3
-     - 90, 100, 54.5, 8, 1.05
-     - mp_tail 20 to 18, mp_src 14 to 13, mp_pcasc 14 to 13, mn_ncasc 14 to 13, mn_sink 12 to 11, mn_trim 23 to 21, mn_out 11 to 10, mp_load 22 to 20, mp_cm2 3 to 4, mp_cm2_load 3 to 4, mn_cm2_tail 6 to 8, mn_cm2_pair 3 to 4, cc 13 to 11
-     - 9085 (1.83)
-     - 2249 (2.56)
-     - 3252 (1.49)
-     - 4810 (2.49)
-   * - 4
-     - 90, 90, 45, 4, 1
-     - mp_tail 20 to 18, mp_src 14 to 13, mp_pcasc 14 to 13, mn_ncasc 14 to 13, mn_sink 12 to 11, mn_trim 23 to 21, mn_out 11 to 9, mp_load 22 to 18, mp_cm2 3 to 2, mp_cm2_load 3 to 2, mn_cm2_tail 6 to 4, mn_cm2_pair 3 to 2
-     - 9085 (1.83)
-     - 2249 (2.56)
-     - 4423 (1.59)
-     - 3095 (2.67)
-   * - 5
-     - 100, 110, 49, 8, 0.88
-     - mp_cm2 3 to 4, mp_cm2_load 3 to 4, mn_cm2_tail 6 to 8, mn_cm2_pair 3 to 4
-     - 9160 (1.80)
-     - 2249 (2.56)
-     - 4423 (1.62)
-     - 4810 (2.49)
-   * - 6
-     - 120, 90, 58.5, 6, 0.77
-     - mp_tail 20 to 24, mp_in 48 to 72, mp_src 14 to 17, mp_pcasc 14 to 17, mn_ncasc 14 to 17, mn_sink 12 to 15, mn_trim 23 to 20, mn_cm1 4 to 3, mn_cm1_load 4 to 3, mn_out 11 to 9, mp_load 22 to 18, cc 13 to 14
-     - 13005 (1.87)
-     - 1944 (2.69)
-     - 4423 (1.50)
-     - 3805 (2.49)
-   * - 7
-     - 100, 100, 55.5, 4, 0.79
-     - mp_in 48 to 72, mn_out 11 to 10, mp_load 22 to 20, mp_cm2 3 to 2, mp_cm2_load 3 to 2, mn_cm2_tail 6 to 4, mn_cm2_pair 3 to 2, cc 13 to 12
-     - 11062 (1.90)
-     - 2249 (2.56)
-     - 3252 (1.39)
-     - 3095 (2.67)
-   * - 8
-     - 110, 90, 44.5, 6, 0.9
-     - mp_tail 20 to 22, mp_src 14 to 15, mp_pcasc 14 to 15, mn_ncasc 14 to 15, mn_sink 12 to 13, mn_trim 23 to 25, mn_out 11 to 9, mp_load 22 to 18, cc 13 to 16
-     - 9803 (1.80)
-     - 2249 (2.56)
-     - 4423 (1.34)
-     - 3805 (2.49)
-   * - 9
-     - 80, 90, 47, 8, 1.12
-     - mp_tail 20 to 16, mp_src 14 to 11, mp_pcasc 14 to 11, mn_ncasc 14 to 11, mn_sink 12 to 9, mn_trim 23 to 19, mn_out 11 to 9, mp_load 22 to 18, mp_cm2 3 to 4, mp_cm2_load 3 to 4, mn_cm2_tail 6 to 8, mn_cm2_pair 3 to 4, cc 13 to 12
-     - 8723 (1.87)
-     - 2249 (2.56)
-     - 3422 (1.38)
-     - 4810 (2.49)
-   * - 10
-     - 90, 90, 58.5, 6, 0.79
-     - mp_tail 20 to 18, mp_in 48 to 72, mp_src 14 to 13, mp_pcasc 14 to 13, mn_ncasc 14 to 13, mn_sink 12 to 11, mn_trim 23 to 21, mn_out 11 to 9, mp_load 22 to 18, cc 13 to 11
-     - 10285 (1.94)
-     - 2249 (2.56)
-     - 3422 (1.48)
-     - 3805 (2.49)
-   * - 11
-     - 90, 90, 57, 6, 0.84
-     - mp_tail 20 to 18, mp_in 48 to 72, mp_src 14 to 13, mp_pcasc 14 to 13, mn_ncasc 14 to 13, mn_sink 12 to 11, mn_trim 23 to 21, mn_out 11 to 9, mp_load 22 to 18, cc 13 to 11
-     - 10285 (1.94)
-     - 2249 (2.56)
-     - 3422 (1.48)
-     - 3805 (2.49)
-   * - 12
-     - 80, 110, 58, 6, 1.04
-     - mp_tail 20 to 16, mp_src 14 to 11, mp_pcasc 14 to 11, mn_ncasc 14 to 11, mn_sink 12 to 9, mn_trim 23 to 19, cc 13 to 9
-     - 8723 (1.87)
-     - 2249 (2.56)
-     - 3020 (1.50)
-     - 3805 (2.49)
-
-bias is 7,164 um2 (2.48) in every draw, since none of the five choices reaches it. stage1 meets its 1.8 in seed 5, whose stage1 is the committed design's, and in seed 8 (1.798); elsewhere it reads 1.83 to 1.95, the most where the pair has 72 units a side, because the pair's rows are 2.1 times their gate. The draws leave parts of the layout unexercised: bias, an input pair of other than 48 and 72 units a side, and an odd loop tail.
-
-Extraction study
-----------------
-
-The block is signed off after extraction, so we measured what extraction does to it before the top cell exists. ``make`` (its target ``stitched``) extracts the five sub-cells and writes, in build/stitched, the amplifier's netlist with each sub-cell's subcircuit replaced by its extracted netlist, in three forms:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Form
-     - Sub-cells from
-     - Resistors
-   * - amplifier_c.spice
-     - ``signoff extract`` with ``parasitics = "c"`` (capacitance only)
-     - 0
-   * - amplifier_rc.spice
-     - ``signoff extract`` with ``parasitics = "rc"``, as signoff signs the sub-cells off
-     - 29,014
-   * - amplifier_view.spice
-     - the project's RC view (saktile/view.py and scripts/extract_view.tcl, below)
-     - 2,649
-
-saktile/stitch.py does the replacing. It fails when a sub-cell is not in the schematic or has no extracted file, when the extracted subcircuit's ports differ from the schematic's in name or order, and on a card it cannot read (tests/test_stitch.py). Every bench of the amplifier runs on each form through signoff, for example ``signoff sim signoff/amplifier.toml ac --corner ff_hot_3v6 -D netlist=build/stitched/amplifier_rc.spice``, since the schematic path of signoff/amplifier.toml is the entry ``netlist`` of its ``[vars]``. Nothing under build/stitched is committed.
-
-Two benches had to change to run on an extracted netlist. The startup bench read the start-up leg's current by a device's schematic name, which extraction renumbers, so it failed on all three forms; it now prints the leg's sense node. cmloop.py gave a piece of a sub-cell's port net (cm1__t3 inside stage1) the instance's path, so the splice found no finger on the control net; a piece of a port net now stays a piece of the net that the port is on (tests/test_cmloop.py).
-
-The figures of this section are from runs of scripts/extraction_study.py on 2026-12-25, on the build that this change commits. Each run is one ``signoff sim`` of one bench at one corner with no mismatch samples, on one core, and the script writes the figures and times to build/study/results.json.
-
-Figures on the three forms
-~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Corner
-     - Schematic
-     - C only
-     - Signoff's RC
-     - Project's view
-   * - DC gain (dB)
-     - tt
-     - 120.65
-     - 120.65
-     - 120.39
-     - 120.56
-   * - 
-     - ff_hot_3v6
-     - 115.10
-     - 115.10
-     - 114.57
-     - 114.72
-   * - unity-gain frequency (MHz)
-     - tt
-     - 54.31
-     - 52.27
-     - 44.69
-     - 43.92
-   * - 
-     - ff_hot_3v6
-     - 35.16
-     - 34.08
-     - 30.28
-     - 29.80
-   * - phase margin (deg)
-     - tt
-     - 74.13
-     - 67.50
-     - 65.75
-     - 65.42
-   * - 
-     - ff_hot_3v6
-     - 65.81
-     - 60.19
-     - 58.09
-     - 57.60
-   * - stage 1 loop margin (deg)
-     - tt
-     - 61.69
-     - 58.87
-     - 58.80
-     - 58.15
-   * - 
-     - ff_hot_3v6
-     - 59.90
-     - 57.17
-     - 56.87
-     - 56.39
-   * - stage 2 loop margin (deg)
-     - tt
-     - 65.99
-     - 61.43
-     - 61.83
-     - 61.45
-   * - 
-     - ff_hot_3v6
-     - 65.89
-     - 61.19
-     - 61.37
-     - 61.11
-   * - supply current (mA)
-     - tt
-     - 0.5845
-     - 0.5845
-     - 0.5242
-     - 0.5200
-   * - 
-     - ff_hot_3v6
-     - 0.4757
-     - 0.4757
-     - 0.4320
-     - 0.4293
-   * - offset with no mismatch (mV)
-     - tt
-     - 0.00
-     - 0.00
-     - 2.12
-     - 3.51
-   * - 
-     - ff_hot_3v6
-     - 0.00
-     - 0.00
-     - 1.17
-     - 2.28
-   * - 1% settling (ns)
-     - tt
-     - 74.1
-     - 104.7
-     - 112.5
-     - 113.4
-   * - 
-     - ff_hot_3v6
-     - 91.4
-     - 127.0
-     - 134.3
-     - 136.1
-   * - CMRR, PSRR at 1 kHz with no mismatch (dB)
-     - tt
-     - 248, 232
-     - 177, 180
-     - 90.6, 90.4
-     - 87.1, 85.6
-   * - start-up ratio
-     - tt, ff_hot_3v6
-     - 1.00
-     - 1.00
-     - 1.00
-     - 1.00
-
-Capacitance alone costs 6.6 degrees of phase margin at tt and 5.6 at ff_hot_3v6, and the resistance of signoff's RC netlist 1.8 and 2.1 more, leaving 58.1 degrees at ff_hot_3v6 against the specification's 55 before the top cell adds a wire. The resistance also takes 10.3% of the supply current at tt and 9.2% at ff_hot_3v6, 14.5% and 11.1% of the unity-gain frequency, and puts 2.1 mV of systematic offset on a netlist with no mismatch. CMRR and PSRR with no mismatch fall from numerical residue to about 90 dB. The loop margins move by less than half a degree.
-
-What moves them
-~~~~~~~~~~~~~~~
-
-We split signoff's RC netlist by net and by sub-cell: each variant keeps the resistance of some nets and shorts the rest, every piece of a shorted net joined on one node (``short_nets`` in saktile/stitch.py).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Resistance kept
-     - Corner
-     - Unity-gain frequency (MHz)
-     - Phase margin (deg)
-     - Supply current (mA)
-     - Offset (mV)
-   * - none (C only)
-     - tt
-     - 52.27
-     - 67.50
-     - 0.5845
-     - 0.00
-   * - every net (signoff's RC)
-     - tt
-     - 44.69
-     - 65.75
-     - 0.5242
-     - 2.12
-   * - vdd and vss only, every sub-cell
-     - tt
-     - 42.98
-     - 64.80
-     - 0.5218
-     - 2.11
-   * - every net but vdd and vss
-     - tt
-     - 55.75
-     - 68.29
-     - 0.5870
-     - 0.00
-   * - every net of stage1, C only elsewhere
-     - tt
-     - 43.78
-     - 65.79
-     - 0.5286
-     - 2.10
-   * - vdd of stage1 only
-     - tt
-     - 40.23
-     - 59.00
-     - 0.4798
-     - -7.90
-   * - vss of stage1 only
-     - tt
-     - 58.12
-     - 74.38
-     - 0.6607
-     - 10.55
-   * - every net of stage2_half but vdd and vss
-     - tt
-     - 55.32
-     - 68.44
-     - 0.5844
-     - 0.00
-   * - vdd and vss, and o1, xz and out of stage2_half
-     - tt
-     - 44.56
-     - 66.60
-     - 0.5217
-     - 2.11
-   * - every net of stage1 but vdd and vss, C only elsewhere
-     - tt
-     - 52.34
-     - 67.24
-     - 0.5844
-     - 0.00
-   * - every net of cmfb1, cmfb2 and bias but vdd and vss, C only elsewhere
-     - tt
-     - 52.58
-     - 67.66
-     - 0.5871
-     - 0.00
-   * - vdd and vss only, every sub-cell
-     - ff_hot_3v6
-     - 29.76
-     - 56.75
-     - 0.4304
-     - 1.16
-   * - every net but vdd and vss
-     - ff_hot_3v6
-     - 35.03
-     - 62.09
-     - 0.4774
-     - 0.00
-   * - every net of stage2_half but vdd and vss
-     - ff_hot_3v6
-     - 34.88
-     - 61.98
-     - 0.4757
-     - 0.00
-   * - vdd and vss, and o1, xz and out of stage2_half
-     - ff_hot_3v6
-     - 30.24
-     - 58.62
-     - 0.4304
-     - 1.16
-
-Two things move the figures.
-
-- The supply wiring of stage1. Its vdd and vss are met3 trunks in one side channel, fed at the port label, and the sources of its tail, branch sources and sinks sit up to 212 ohm (vdd) and 129 ohm (vss) from that label (scripts/net_resistance.py on signoff's RC netlist). An ``op`` of the stitched RC netlist at tt (one ngspice run outside CI) put the farthest piece of stage1's vdd 17 mV below the pin and of its vss 8 mV above it, against at most 2.1 mV in the other sub-cells. With pbias and nbias made in bias, whose supplies barely drop, the PMOS in stage1 see 17 mV less source-gate voltage and the NMOS 8 mV less, so the tail and the branches run 10% short, and the unity-gain frequency, which follows the input pair's gm, falls by 14.5%. vdd alone and vss alone move the current in opposite senses and the offset by -7.9 and +10.6 mV; together they leave 2.1 mV, because the drops differ between the two sides of the folding branches, which are mirror images about the axis while the port pins of both supplies stand in the left channel. The supplies' resistance alone gives the whole current drop and the offset, and a unity-gain frequency 1.7 MHz under the full RC netlist's, which the Rz path gives back.
-- The wiring of the Rz and Cc path in stage2_half (o1, xz and out): it puts about 100 ohm in series with Rz's 1,528 ohm (27 ohm from o1's port to the resistor's head and 71 ohm from its other head to xz's), which moves the zero down and raises the unity-gain frequency by 3 MHz (5.8%) and the phase margin by 0.9 degrees on its own. That is why the signal nets raise the unity-gain frequency while the supplies lower it.
-
-The resistance of every other net (the gates, the folding nodes, the bias lines and the loops' nets) moves the unity-gain frequency by at most 0.6%, the supply current by at most 0.5%, the phase margin by at most 0.3 degrees and each loop margin by at most 0.1 degrees (the last rows: the signal nets of stage1 and of cmfb1, cmfb2 and bias with ac and supply alone, and every net but the supplies against stage2_half's signal nets).
-
-Signoff's RC netlist
-~~~~~~~~~~~~~~~~~~~~
-
-Signoff's RC netlists of the five sub-cells hold 29,014 resistors with stage2_half counted twice, and 6,139 of them are above 1 MOhm, up to 7.2e14 Ohm, 5,719 of those on vss. They are not bodies hanging on near-open resistors. Magic's own network (build/stitched/logs_rc/cells/NAME/rc/flat.spice) tops out at 73 kOhm; signoff takes out its inner nodes, and the values above 1 MOhm are the meshes that this leaves between terminals, each in parallel with a path of a few hundred ohm. scripts/net_resistance.py solves each net's network and gives the greatest resistance from each kind of terminal to the net's port node:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Sub-cell
-     - Net
-     - Sources (ohm)
-     - Bodies (ohm)
-     - Gates (ohm)
-   * - stage1
-     - vdd, vss
-     - 212, 129
-     - 165, 211
-     - 500, 499
-   * - cmfb1
-     - vdd, vss
-     - 141, 96
-     - 127, 188
-     - 429, 434
-   * - stage2_half
-     - vdd, vss
-     - 94, 50
-     - 46, 137
-     - 382, 389
-   * - cmfb2
-     - vdd, vss
-     - 125, 58
-     - 111, 80
-     - 413, 429
-   * - bias
-     - vdd, vss
-     - 83, 55
-     - 71, 125
-     - 384, 414
-
-Every body reaches its tap net through at most 211 ohm, and no terminal of any net is farther than 630 ohm from its port (the gate of vrep in cmfb1). Shorting every resistor above 1 MOhm, as the review did, shorts parts of the supply meshes and takes out a part of the drop, which is why the current rose halfway back. The netlist is physically right as far as we could measure it, so it needs no 'tool:' row. Its fault is its cost: 8 to 12 times the capacitance-only time per run (below).
-
-The project's RC view
-~~~~~~~~~~~~~~~~~~~~~
-
-saktile/view.py runs scripts/extract_view.tcl in Magic on each sub-cell's GDS and reduces the netlist that it writes. The Magic script flattens the cell, drops its cells' own pin labels and labels every net once with its schematic name, from build/view/NAME.labels, which the build writes from the floorplan: a port over its own met3 pin, as the GDS labels it, and an inner net at a point on the first cell pin on it. Magic then names the nets as the schematic does, and the view writes a piece n.t3 as n__t3, as signoff does. A net labelled twice would lose its resistance between the two labels, since Magic joins them into one node; a first try with a label at every cell pin put the whole supply drop of stage1 on the port node. The script gives resistance (``extresist include``) only to the nets where it moves a figure: vdd and vss in every sub-cell, and o1, xz and out in stage2_half. The reduction then, on each resistive net:
-
-- moves every terminal that carries no current to the port node: the gates and bodies on a supply, every terminal of a dummy wholly on it, and a resistor's body;
-- joins the two pieces of every resistor under 10 ohm;
-- takes out every piece that no device terminal holds (and on a signal net every piece with a capacitor stays), fewest neighbours first, each by the exact star-to-mesh step, leaving out a fill-in under a millionth of both ends' conductance, so the resistance between the pieces that stay is kept;
-- moves the capacitors of a piece taken out to its best-joined neighbour and adds the capacitors between the same two pieces into one.
-
-tests/test_view.py holds the reduction exact on a small network, the moves of bodies, gates and dummies, the 10 ohm edge, and a refusal of each garbled card. The view holds 2,649 resistors, 11.0 times fewer than signoff's 29,014, and 685 capacitors against 1,565; stage1 takes 2,305 of the resistors, as meshes among the sources of each trunk. A copy of the sub-cells' configuration with ``extracted = "build/stitched/view/{cell}.spice"`` passed signoff's pex on all five sub-cells (one run outside CI), which holds a view to the schematic and to at least half of Magic's capacitance.
-
-Against signoff's RC netlist, the view lies within the bounds that the plan sets at both corners:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Bound
-     - tt
-     - ff_hot_3v6
-   * - DC gain
-     - 0.5 dB
-     - +0.17 dB
-     - +0.15 dB
-   * - unity-gain frequency
-     - 3%
-     - -1.7%
-     - -1.6%
-   * - phase margin
-     - 1 degree
-     - -0.33
-     - -0.49
-   * - stage 1 loop margin
-     - 1 degree
-     - -0.65
-     - -0.48
-   * - stage 2 loop margin
-     - 1 degree
-     - -0.38
-     - -0.26
-   * - supply current
-     - 1%
-     - -0.8%
-     - -0.6%
-
-The offset with no mismatch is not within such a bound: 3.5 mV on the view against 2.1 mV at tt, and 2.3 against 1.2 mV at ff_hot_3v6. It is the difference of two drops of 8 to 17 mV on the two sides of stage1, so a small difference in the supply networks shows in it several times larger: the view joins pieces under 10 ohm and puts quiet terminals on the port, and Magic's network for the view is simplified where signoff's is not. Both forms say the same thing: stage1's supplies must be fed symmetrically before the offset row can be judged after extraction. With the 30-sample three sigma of 4.7 mV about the mean from the schematic, a mean of 2.1 mV would put the offset's upper side at 6.9 mV, over the specification's 5 mV.
-
-tests/test_view.py runs ac and supply at tt on the view and on signoff's RC netlist and holds the four figures of the plan within their bounds, and shows that the comparison catches what it must: the capacitance-only netlist, which is the view with every resistor network lost, misses on the supply current, and the view with every capacitance doubled misses on the unity-gain frequency or the phase margin.
-
-Run times
-~~~~~~~~~
-
-One run of scripts/extraction_study.py at tt, every bench on the three forms in turn on one core (``--cores 2``), no other simulation on that core, gives each bench's time, model loading included:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - C only (s)
-     - Project's view (s)
-     - Signoff's RC (s)
-     - View / C
-     - RC / C
-   * - ac
-     - 4.6
-     - 6.2
-     - 44.3
-     - 1.35
-     - 9.6
-   * - supply
-     - 3.5
-     - 4.3
-     - 19.6
-     - 1.23
-     - 5.6
-   * - noise
-     - 4.8
-     - 6.7
-     - 36.2
-     - 1.40
-     - 7.5
-   * - offset
-     - 3.9
-     - 5.8
-     - 54.1
-     - 1.49
-     - 13.9
-   * - rejection
-     - 6.8
-     - 8.4
-     - 62.5
-     - 1.24
-     - 9.2
-   * - cmloop1
-     - 5.9
-     - 8.0
-     - 61.3
-     - 1.36
-     - 10.4
-   * - cmloop2
-     - 5.9
-     - 8.0
-     - 57.3
-     - 1.36
-     - 9.7
-   * - startup (transient)
-     - 10.4
-     - 13.5
-     - 106.1
-     - 1.30
-     - 10.2
-   * - swing (transient)
-     - 7.9
-     - 11.7
-     - 99.3
-     - 1.48
-     - 12.6
-   * - settling (transient)
-     - 12.2
-     - 14.1
-     - 148.6
-     - 1.16
-     - 12.2
-
-Every AC, DC and noise bench on the view lies within the plan's 1.5 times its capacitance-only time in this run, the offset bench at the edge: five paired runs of the offset bench alone under farm-bench (view and C only in turn on one core) read 1.57 at the median, 1.52 to 1.65, so it stays on signoff/pending. The cost is the operating point, not the resistors' share of each solve: the view's takes about 1,300 Newton iterations at tt against about 770 on the capacitance-only netlist (one ngspice run of the offset deck each), and every bench pays it once; with stage1's view alone it took 1,240 and with stage2_half's alone 1,020. The offset bench, one operating point and one AC point, pays it most. Its second operating point, which gave the loop's gain from a 1 mV step, is now an AC point at 1 mHz from the first one's small signal, which read the same offset on both forms and took the view's ratio from 1.75 to 1.49 in the same kind of run. The ceiling that we set for each transient on the view is 1.5 times its capacitance-only time and 15 s a run at tt on one core; startup, swing and settling meet it. Signoff's RC netlist costs 5.6 to 13.9 times the capacitance-only time.
-
-Not timed here: the 21 corners and the mismatch samples, which the projection below takes from these runs, and ``make stitched`` itself, which took 18 to 25 s on two cores (two ``signoff extract`` runs and the view's five Magic runs).
-
-The decision
-~~~~~~~~~~~~
-
-The top cell will be signed off on the project's view. Its configuration will name the view that saktile.view writes from the top cell's GDS with ``extracted = "path"``, which signoff holds to the schematic and to at least half of Magic's capacitance; the five sub-cells' views already pass that check. Signoff's own RC netlist is physically right, and it stays the reference that the view is compared with (tests/test_view.py at tt, and the study at two corners), but it does not fit: the amplifier's sign-off on it would take about 3.4 hours on two cores.
-
-The projection takes the runs of the amplifier's last sign-off on the schematic (signoff run signoff/amplifier.toml on this change, outside CI: 309 runs of spec and 63 of the three faults, each fault 21 corners of its row's bench) and the times per run of the table above:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Runs
-     - On the view (core-s)
-     - On signoff's RC (core-s)
-   * - ac (21 corners, and the faults comp_cap_quarter and cm2_tail_one_unit)
-     - 63
-     - 391
-     - 2,791
-   * - supply
-     - 21
-     - 90
-     - 412
-   * - startup (21 corners, and the fault startup_deleted)
-     - 42
-     - 567
-     - 4,456
-   * - rejection (21 corners, 30 samples)
-     - 51
-     - 428
-     - 3,188
-   * - noise
-     - 21
-     - 141
-     - 760
-   * - swing
-     - 21
-     - 246
-     - 2,085
-   * - settling
-     - 21
-     - 296
-     - 3,121
-   * - offset (30 samples)
-     - 30
-     - 174
-     - 1,623
-   * - cmloop1 (21 corners, 30 samples)
-     - 51
-     - 408
-     - 3,126
-   * - cmloop2 (21 corners, 30 samples)
-     - 51
-     - 408
-     - 2,922
-   * - all
-     - 372
-     - 3,149 (26 minutes on two cores)
-     - 24,484 (3.4 hours)
-
-With the primitives' and the sub-cells' simulations (175 s and 17 s in the CI run at 0536e54) the amplifier on the view comes to about 29 minutes of the 40 that the plan allows every simulation on two cores, before the top cell's own wires, which will add resistors to the view and time to each run that this study did not measure. No bench needs a shorter form on the view. On signoff's RC netlist every bench would need one. The figure to hold is the full CI run under ``taskset -c 0,1`` on the top cell, before the view is adopted (design review, finding 14).
-
-Each fault of the amplifier patches its circuit, so on the top cell each must simulate a view of its own patched layout (design review, finding 17). Today the faults build with ``make amplifier-netlist`` and run on the schematic. With the top cell, the build of each fault becomes a target that remakes the amplifier's netlist, the layouts of the sub-cells and of the top, and then the view, from the patched copy, so that signoff's run of the fault finds a view extracted from what the patch drew. The view's Magic runs took about 4 s for the five sub-cells in ``make stitched``, so the three faults add about 15 s of extraction to CI on top of their rebuilds. The test that a fault copy's view differs from the clean view in the patched devices, and keeps the net naming (NET__* pieces, the labelled nets, x1_n for an inner net of the top), comes with the top cell.
-
-After the mirror families
-~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The same benches ran on the sub-cells of commit d6f0de1 (``scripts/extraction_study.py --variants schematic,c,rc,view --benches ac,supply,cmloop1,cmloop2,offset --corners tt,ff_hot_3v6``, one run outside CI on the build of ``make``). Against the first drawing's figures above:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Corner
-     - C only, first drawing and now
-     - Signoff's RC, first drawing and now
-     - Project's view, first drawing and now
-   * - unity-gain frequency (MHz)
-     - tt
-     - 52.27, 52.18
-     - 44.69, 52.05
-     - 43.92, 53.77
-   * - 
-     - ff_hot_3v6
-     - 34.08, 34.04
-     - 30.28, 33.57
-     - 29.80, 34.29
-   * - phase margin (deg)
-     - tt
-     - 67.50, 67.07
-     - 65.75, 66.96
-     - 65.42, 66.52
-   * - 
-     - ff_hot_3v6
-     - 60.19, 59.80
-     - 58.09, 60.23
-     - 57.60, 60.14
-   * - stage 1 loop margin (deg)
-     - tt
-     - 58.87, 58.54
-     - 58.80, 59.98
-     - 58.15, 58.68
-   * - 
-     - ff_hot_3v6
-     - 57.17, 56.83
-     - 56.87, 57.89
-     - 56.39, 57.01
-   * - stage 2 loop margin (deg)
-     - tt
-     - 61.43, 61.25
-     - 61.83, 62.90
-     - 61.45, 61.29
-   * - 
-     - ff_hot_3v6
-     - 61.19, 61.01
-     - 61.37, 62.27
-     - 61.11, 61.13
-   * - supply current (mA)
-     - tt
-     - 0.5845, 0.5845
-     - 0.5242, 0.5715
-     - 0.5200, 0.5809
-   * - 
-     - ff_hot_3v6
-     - 0.4757, 0.4757
-     - 0.4320, 0.4654
-     - 0.4293, 0.4737
-   * - offset with no mismatch (mV)
-     - tt
-     - 0.00, 0.00
-     - 2.12, 0.11
-     - 3.51, 0.01
-   * - 
-     - ff_hot_3v6
-     - 0.00, 0.00
-     - 1.17, 0.09
-     - 2.28, 0.01
-
-The supplies moved most. stage1's families take their sources out of both sides, each from a source track that spans its array, so every source reaches a channel within half a family's width, and the supply current on signoff's RC netlist lies 2.2% under the schematic's at tt in place of 10.3%; the unity-gain frequency follows the current, and the offset with no mismatch falls to 0.1 mV. An intermediate drawing, whose sources left stage1's families at one side only, read the unity-gain frequency at 55.82 and 35.05 MHz with the supplies' resistance shorted (the study's variant ``rc_no_supplies``, one run), against the first drawing's 55.75 and 35.03, and at 42.18 and 28.71 MHz with the supplies' resistance alone kept: the supply wiring makes the whole difference.
-
-Capacitance costs a little more than it did, since each folding node's track now spans its family (Sub-cells, Routing balance): on the capacitance-only netlist every margin lies 0.2 to 0.4 degrees under the first drawing's and the unity-gain frequency 0.1 to 0.2% under it. On the project's view every figure is better than the first drawing's at both corners but one: the stage 2 loop's margin at tt, 61.29 against 61.45 degrees, 0.16 degrees under. Its capacitance-only figure moved by as much (61.25 against 61.43). Stitching the capacitance-only netlists of the two drawings sub-cell by sub-cell (one-off runs outside CI, tt) puts it on stage1 and cmfb1: with the first drawing's stage1 in place of the new one the margin reads 61.38, with its cmfb1 61.39, and with its cmfb2 61.15, since the new cmfb2 gains 0.10 degrees; stage2_half and bias move it by less than 0.01. The new stage1's folding nodes carry more (pfoldp 107 fF against 64, foldp 273 against 243, the tail 634 against 595), because each member's drain track spans its family's rows and lies between source tracks, and cmfb1's o1 1.0 fF more, 0.7 fF of it to vrep, which leaves the PMOS family on both sides. It stays a miss of this drawing, small against the row's 45 degrees.
-
-The view and signoff's RC netlist no longer agree within the view's bounds at tt: the view reads the unity-gain frequency 3.3% and the supply current 1.6% above signoff's RC (53.77 against 52.05 MHz, 0.5809 against 0.5715 mA). The families' source tracks now carry most of the supply current, and their pieces between two column vias are 2 to 3 ohm each, which the view joins into one node, so it hides the drop along them (design review, finding 19). tests/test_view.py keeps that comparison as a listed miss. Two trials of the remedy that finding 19 asks for were run outside the tree and dropped: joining no supply pieces read the frequency 4.2% under signoff's RC, and keeping every body on its own piece as well read it 3.8% under, with 43,044 resistors against signoff's 28,499.
-
-CI timing
----------
-
-One run of .ci/run on a clean clone of main at commit 0536e54, with an empty HOME, under ``taskset -c 0,1``, on 2026-12-25.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Part
-     - Time (s)
-   * - install (venv and Python packages)
-     - 15
-   * - build (kit reference in Magic, 28 signed-off cells, the amplifier's netlist, its five sub-cells placed and routed, 39 ngspice sweeps of the operating-point tables, the sizing, and the stitched netlists: two ``signoff extract`` runs of the sub-cells and the project's RC view)
-     - 48
-   * - make check: pytest (1208 tests and two listed misses; the bench, passive, sizing and amplifier tests run ngspice, the passive, pair and sub-cell tests signoff extract, the offset test 30 samples through signoff sim, and the view's tests ac and supply at tt on four stitched netlists)
-     - 295
-   * - make check: signoff run primitives (drc, lvs, pex, spec with 69 ngspice runs, four faults)
-     - 176
-   * - make check: signoff run amplifier_parts (drc, lvs, pex of the five sub-cells, rebuilt, and the three balance benches)
-     - 17
-   * - make check: signoff run amplifier (rebuilt, spec of 21 corners for ac, supply, startup, swing, rejection, noise, settling, cmloop1 and cmloop2, 30 samples for cmloop1, cmloop2, rejection and offset, goals, and three faults)
-     - 1220
-   * - whole run
-     - 1821
-
-The simulations of the three configurations, spec and faults, take 1411 s (the amplifier's 1008 and 211 s, the primitives' 27 and 148 s, the sub-cells' balance benches 17 s), within the 30 minutes allotted to them on two cores. These run on the schematic; the extraction study projects the amplifier's share on the project's RC view at 26 minutes on two cores (Extraction study, The decision). One run of each bench at tt, by itself on one core, at commit b49a713: ac 4 s, supply 4 s, startup 9 s, rejection 7 s, noise 6 s, swing 8 s, settling 11 s, offset 4 s, cmloop1 and cmloop2 about 6 s each; the swing bench has since gained one AC point and the offset bench lost its second operating point. The startup, swing and settling transients were cut to a third or a quarter of their first time by longer steps (100 ns, 50 ns and 0.5 ns), each of which read the same figure at tt as the shorter step, and the faults rebuild the amplifier's netlist alone.
-
 Start-up ratio
 --------------
 

@@ -147,11 +147,11 @@ The findings of the review of the first plan, the cases of the second review tha
    * - Steps that land halfway put the block over the limit: 1.71, 1.56 and 1.28 give 3.41 times today's devices, 30,300 um2.
      - high
      - The devices allowed 9,800 um2 and the three steps 2.5 times together, with the cells at 1.8 times their devices; stage1 is redrawn first and its factors measured before the other sub-cells follow.
-     - The cells' goals of the sub-cells' configuration: stage1 1.798 and stage2_half 1.62 within 1.8, cmfb1 2.56, cmfb2 2.49 and bias 2.48 over it after three drawings and on signoff/pending with the analysis, the devices 8,893 um2 within 9,800 (design notes, Sub-cells, Area). The sub-cells' budget and the top-cell estimate under 27,000 um2 come with the routing over the cells; until then the area row stays on signoff/pending with today's estimate, 46,407 um2 as tiles.
+     - The goals of the sub-cells' configuration for the three steps (design notes, Sub-cells, Area): the cells of stage1 (1.798) and stage2_half (1.605) within 1.8 and those of cmfb1, cmfb2 and bias over it; each sub-cell over its cells, stage1 within 1.25 (1.171) and the others over it (1.31 to 1.43) after three drawings of the outlines; the devices 8,893 um2 within 9,800; the top-cell estimate 43,515 um2 in the plan's rows, over 27,000 and 1.95 times the sub-cells with the ring. Every unmet goal is on signoff/pending with its figure and the analysis.
    * - Routing over the cells breaks the differential balance: a 20 um met2 wire over one drain track adds about 1 fF to one side of the input pair, whose 1% is about 1 fF.
      - high
      - The input pair, the folding-node devices and the first-stage output wires are kept out of over-cell routing, except for wires that cross every row and are mirrored about the axis; nets pass the MiM arrays on met2.
-     - The balance benches of every sub-cell (every pair within 0.42% today, where no wire runs over a cell) after the compact sub-cells' redraw, and the same pairs on the top cell's extraction.
+     - The balance benches of every sub-cell, routed over their cells with stage1's input pair, folding-node families and NMOS cascodes kept out but for the mirrored trunks of partner nets: every pair within 0.78% (stage1's pfoldp and pfoldn), inp and inn 0.06% (design notes, Sub-cells, Routing balance). The same pairs on the top cell's extraction are the assembly's.
    * - Faults run on a stale extracted view: with ``extracted = "path"`` a fault build that rebuilds only the netlist and layout leaves the clean view in place, so a fault passes or errors, which is no catch.
      - high
      - Each fault's build target re-extracts the patched layout into the view, and the extractions count in CI's time.
@@ -160,3 +160,19 @@ The findings of the review of the first plan, the cases of the second review tha
      - medium
      - The margins are held on the stitched RC view chosen by the extraction study: 59 degrees at the 21 corners, 58 at the crossings with the passive corners, and 23 MHz at both.
      - The sizing with the layout's parasitics, which runs the 21 corners and the crossings on the view. The extraction study read 57.6 degrees on the view and 58.1 on signoff's RC netlist at ff_hot_3v6, under the 59 that the sizing must reach.
+   * - The RC view merges a supply grid into its port: a met4 grid tapped at every unit column is made of pieces under 10 ohm, which the view joined into one node, so it showed no drop and no offset where signoff's RC netlist shows both, and a body moved to the port gained a back-gate bias equal to the local drop.
+     - high
+     - The view joins no supply pieces by an absolute resistance and keeps every body on its own piece; the drops and the offset with no mismatch are read on signoff's RC netlist as well, and the view's comparison holds its offset within 0.2 mV and its drops within 0.1 mV of it.
+     - tests/test_view.py: a chain of small resistors on vss that carries a current keeps its end-to-end drop through the reduction, and a body on an inner piece stays there. On the stitched forms of the sub-cells on their grid (design notes, Extraction study, On the supply grid): the view's largest drop in each sub-cell within 0.053 mV of signoff's RC at tt and fs_cold_3v6, and its offset with no mismatch within 0.001 mV of it at tt and ff_hot_3v6. The same comparison on the top cell at three corners is the assembly's.
+   * - Drop targets per port do not bound mirrors that cross sub-cells: 2 mV in a sub-cell and 1 mV between ports let a reference's source and an output's differ by 3 mV, at least 1.05% of current per mV on vdd and 1.44% on vss.
+     - medium
+     - A target per mirror, at most 0.7 mV between its reference's sources and each output's on either supply, at tt and fs_cold_3v6, on the stitched RC netlist and then on the top cell.
+     - scripts/supply_drop.py and tests/test_supply_drop.py (cases 5 uV inside and outside 0.7 mV in both senses, unequal differences in both orders, a missing and a garbled operating point). On signoff's RC netlist of the stitched sub-cells every mirror lies within 0.200 mV at tt and 0.244 mV at fs_cold_3v6, every drop within 0.494 mV (design notes, Sub-cells, Supply grid). The top cell's figures, with the mirrors that span its sub-cells fed from one grid, are the assembly's.
+   * - The plan's systematic offset puts the offset row over its limit: mean plus three sigma read 4.98 mV in CI's 30 samples, so 0.5 mV of systematic offset reads 5.48 mV.
+     - medium
+     - The systematic offset on the stitched view at most 0.3 mV, and the sizing's 100-sample offset at most 4.5 mV.
+     - The stitched forms' offset with no mismatch: 0.014 mV at tt and 0.012 mV at ff_hot_3v6 on signoff's RC netlist and on the view (design notes, Extraction study, On the supply grid), against 2.1 mV on the first drawing; CI's offset row over its 30 samples runs on the stitched view as well as on the schematic (``make check``). The 100-sample run is the sizing issue's.
+   * - A supply ring at the edge does not fit the top cell's factor of 1.1: a met4 ring outside the cells for 0.3 mA over 200 um within 1 mV needs about 2.8 um a supply, which with a p-tap ring makes about 6.5 um, 20% of the block.
+     - low
+     - The supply ring runs on met4 over the outer device rows, clear of the MiM arrays, and the p-tap ring is at most 1.5 um wide.
+     - The top-cell estimate of the sub-cells' configuration counts a 1.5 um p-tap ring and no area for the supply ring; its goal of 1.1 times the sub-cells with the ring stays on signoff/pending (1.95, because the sub-cells' outlines do not tile in the plan's rows). The ring itself is drawn with the top cell.

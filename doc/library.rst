@@ -103,7 +103,7 @@ Blocks
 
 ``saktile.blocks.amplifier_layout`` draws the five sub-cells from the same description: ``subcells()`` returns the cells and the sub-cells' circuits, and ``draw(cells, circuit)`` places and routes one of them by its floorplan in ``FLOORPLANS``. ``make`` writes build/gds/NAME.gds and netlists/NAME.spice for each (the netlist is the amplifier's subcircuit of that name with the cells that it places), and build/report/NAME.area.json, which gives the sub-cell's area, its routing per net (``routing``: met2, met3 and met4 lengths in um and via1, via2 and via3 counts) and each net's routing together with the wiring that the placed groups draw on their ports (``wiring``). build/report/floorplan.md holds the estimate of the top cell (design notes, Sub-cells).
 
-``saktile.blocks.floorplan.subcell_layout(name, bands, partners, ports)`` is the placer and router under it, for any block. A sub-cell is a stack of bands, bottom to top; a band holds elements side by side, centred on the sub-cell's vertical axis; an element is a column of ``Place`` cells, each with the net on each of its cell's ports, the exit of each port and whether it is the mirror image (MY) of its cell. An exit is ``left`` or ``right`` (met2 along the pin's own height to the channel on that side, only from the first or last element of a band) or ``up`` or ``down`` (met3 to a met2 track in the gap above or below the band, only from the top or bottom cell of an element); ``@left`` or ``@right`` takes a vertical exit near that end of its pin, and ``>left`` or ``>right`` names its channel, which otherwise is the side of the axis where the exit lies. Each channel holds a met3 trunk for each net that reaches it, and a net with trunks on both sides gets a met2 bridge below the lowest band. Nets given as partners take mirrored trunks and runs, each partner trunk spans the heights of both, and a vertical exit whose mirror image leaves from a pin at another height runs its met3 to the farther pin, so the two nets get equal wire on every layer. ``both`` gives a port a left and a right exit. A ring's left or right exit leaves from low on the ring's side bar, its pad grown outwards only, so that it stays clear of a cell that abuts above or below. ``mirrored(exits)`` gives the exits of a mirror image. Every port is labelled on its trunk in met3.
+``saktile.blocks.floorplan.subcell_layout(name, bands, partners, ports, reports, keep_out, joins)`` is the placer under it, for any block, and ``saktile.blocks.routing`` the router. A sub-cell is a stack of bands, bottom to top; a band holds elements side by side, centred on the sub-cell's vertical axis; an element is a column of ``Place`` cells, each with the net on each of its cell's ports, the exit of each port and whether it is the mirror image (MY) of its cell. Bands abut as their rings allow, with a gap between two only where met2 tracks run across. An exit is a tap (``left``, ``right`` or ``both``: the net's met3 trunk over the cells lands on the pin where it crosses it, and left or right names the side of the axis for a partner net; ``@top`` lands on a ring's top bar), ``up`` or ``down`` (met3 to the net's met2 track in the gap above or below the band, only from the top or bottom cell of an element; ``@left`` or ``@right`` takes it near that end of its pin), or ``grid`` for a port on vdd or vss. Each cluster of a net's taps that one x reaches gets a trunk, and a net's clusters meet in one gap, the gap of its vertical exits or the one that ``joins`` names. Nets given as partners take trunks at x and -x over the heights of both and share a track index, so the two nets get equal wire on every layer; the cells named in ``keep_out`` take only partners' trunks over them. The grid lays a met4 plate of its supply over every cell with a port on it, joins the plates of one supply that stand less than 4 um apart, and stacks vias from every source column, every supply ring's bars and every supply head up to the plate; ``reports`` gives each placed cell's report, whose ``tracks`` locate its rows' source tracks. ``mirrored(exits)`` gives the exits of a mirror image. Every port is labelled on its trunk, track or exit in met3, and vdd and vss on their largest plates in met4.
 
 Cells abut at their rings (``clearance`` in the same module). Two rings of one tap kind on one net whose facing sides are equal lay one bar on the other and share it, unless the layers inside the rings would then come too close (HVNTM keeps two NMOS rings from sharing, so they keep their taps 0.3 um apart, with implant drawn between them); unequal sides keep their taps 0.3 um apart. A p-tap ring beside an n-well keeps the two thick-oxide markers 0.7 um apart (hvi.5), which also holds the n-tap 0.76 um from the p-tap (diff/tap.20); two n-wells on different nets keep nwell.8's 2 um; a side with no ring, such as a MiM array's, keeps 2 um. The router checks its own shapes before it returns: two shapes of different nets on one layer closer than that layer's space stop it with a FloorplanError; the cells' own shapes are left to DRC and LVS.
 

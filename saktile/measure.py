@@ -153,3 +153,19 @@ def placed_area_um2(path, cell):
     if region.is_empty():
         raise MeasureError(f"{path}: cell {cell!r} places no cell")
     return region.merged().area() * layout.dbu ** 2
+
+
+def outline_um(path, cell):
+    """The width and height in um of a GDS cell's bounding box."""
+    from saktile.checks.rings import RingCheckError, read_layout
+    try:
+        layout = read_layout(path)
+    except RingCheckError as error:
+        raise MeasureError(str(error)) from None
+    top = layout.cell(cell)
+    if top is None:
+        raise MeasureError(f"{path}: no cell named {cell!r}")
+    box = top.bbox()
+    if box.empty():
+        raise MeasureError(f"{path}: cell {cell!r} is empty")
+    return box.width() * layout.dbu, box.height() * layout.dbu

@@ -93,6 +93,23 @@ def test_the_bench_prints_cells_devices_and_their_ratio(tmp_path):
     assert float(figures["cells_um2"]) == pytest.approx(2 * one, rel=1e-5)
     assert float(figures["devices_um2"]) == pytest.approx(64.5)
     assert float(figures["cells_factor"]) == pytest.approx(2 * one / 64.5, rel=1e-5)
+    # two abutted boxes of one cell's height and twice its width: the outline is the cells, a factor of 1
+    assert float(figures["subcell_um2"]) == pytest.approx(2 * one, rel=1e-5)
+    assert float(figures["width_um"]) * float(figures["height_um"]) == pytest.approx(2 * one, rel=1e-5)
+    assert float(figures["subcell_factor"]) == pytest.approx(1.0, rel=1e-5)
+
+
+def test_a_gap_between_the_cells_counts_in_the_sub_cell_and_not_in_the_cells(tmp_path):
+    # a second cell 540 nm apart: the outline grows by 540 nm of the cells' height, the cells do not
+    path, one = two_cells(tmp_path, -540)
+    (tmp_path / "gds").mkdir()
+    path.rename(tmp_path / "gds" / "top.gds")
+    status, figures, _ = run_cells("top", str(tmp_path), netlist=CASES / "live_and_dummies.spice")
+    height = float(figures["height_um"])
+    assert status == 0
+    assert float(figures["cells_um2"]) == pytest.approx(2 * one, rel=1e-5)
+    assert float(figures["subcell_um2"]) == pytest.approx(2 * one + 0.54 * height, rel=1e-5)
+    assert float(figures["subcell_factor"]) == pytest.approx((2 * one + 0.54 * height) / (2 * one), rel=1e-5)
 
 
 @pytest.mark.parametrize("args, netlist, message", [

@@ -61,10 +61,10 @@ def test_families_that_hold_both_sides_sit_on_the_axis(drawn, name):
 
 
 @pytest.mark.parametrize("name", SUBCELLS)
-def test_every_port_is_labelled_on_met3_and_every_instance_placed(drawn, name):
+def test_every_port_is_labelled_on_met3_or_a_supply_on_its_plate_and_every_instance_placed(drawn, name):
     _, circuits, layouts = drawn
     labelled = {(net, str(layer)) for net, layer, *_ in pins(layouts[name].design)}
-    assert labelled == {(port, "met3") for port in circuits[name].ports}
+    assert labelled == {(port, "met4" if port in ("vdd", "vss") else "met3") for port in circuits[name].ports}
     assert sorted(layouts[name].places) == sorted(i.name for i in circuits[name].instances)
 
 
@@ -167,4 +167,19 @@ def test_every_net_is_labelled_once_and_each_port_on_its_own_pin(drawn, name, tm
     ports = {net: (str(layer), box) for net, layer, *box in pins(layouts[name].design)}
     for net, layer, *box in rows:
         if net in ports:
-            assert layer == "met3" and [float(v) for v in box] == pytest.approx([v / 1000 for v in ports[net][1]])
+            assert layer == ("met4" if net in ("vdd", "vss") else "met3") and [float(v) for v in box] == pytest.approx([v / 1000 for v in ports[net][1]])
+
+
+# FOLDS of a unit array in a column
+
+@pytest.mark.parametrize("units, most, rows", [
+    (5, 2, 2),      # 2, 2 and 1 would leave one unit beside two: 3 and 2
+    (7, 2, 3),      # 3, 2 and 2
+    (3, 1, 3),      # rows of one unit each are all alike
+    (4, 2, 2),
+    (22, 6, 4),
+    (1, 2, 1),
+])
+def test_an_array_folds_into_the_fewest_rows_with_no_lone_unit_beside_longer_rows(units, most, rows):
+    from saktile.blocks.amplifier import fold_rows
+    assert fold_rows(units, most) == rows

@@ -3,15 +3,18 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
-from saktile.measure import MeasureError, device_area_um2, placed_area_um2  # noqa: E402
+from saktile.measure import MeasureError, device_area_um2, outline_um, placed_area_um2  # noqa: E402
 
 USAGE = "cells: give the sub-cell, and the build folder if not build"
 
 
 def figures(cell, netlist, build):
-    cells = placed_area_um2(pathlib.Path(build) / "gds" / f"{cell}.gds", cell)
+    gds = pathlib.Path(build) / "gds" / f"{cell}.gds"
+    cells = placed_area_um2(gds, cell)
     devices = device_area_um2(netlist)
-    return {"cells_um2": cells, "devices_um2": devices, "cells_factor": cells / devices}
+    width, height = outline_um(gds, cell)
+    return {"cells_um2": cells, "devices_um2": devices, "cells_factor": cells / devices, "width_um": width,
+            "height_um": height, "subcell_um2": width * height, "subcell_factor": width * height / cells}
 
 
 def main(argv):

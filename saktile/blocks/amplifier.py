@@ -21,7 +21,7 @@ PREFIX = "amp_"
 # other cells holds at most ROW_UNITS units a row, so that the column keeps near its neighbours' height; the
 # mirror families of stage1 fill their band to the width of the input pair's band instead.
 PAIR_ROW_UNITS = 12
-ROW_UNITS = {"mn_out": 6, "mp_load": 6, "mn_ref": 5, "mn_fol": 5, "mn_cm2_tail": 3}
+ROW_UNITS = {"mn_out": 11, "mp_load": 6, "mn_ref": 5, "mn_fol": 5, "mn_cm2_tail": 2, "mn_cm1": 2, "mn_cm1_load": 2, "mp_cm2": 1, "mp_cm2_load": 1}
 
 
 def load(path=DESIGN):
@@ -31,6 +31,15 @@ def load(path=DESIGN):
 def rows_for(units, most):
     """The fewest rows that hold units with at most most units a row."""
     return max(1, math.ceil(units / most))
+
+
+def fold_rows(units, most):
+    """The fewest rows that hold units with at most most units a row, and no row of one unit beside longer ones,
+    whose drain track would end short of the rows' met3 join."""
+    rows = rows_for(units, most)
+    while rows > 1 and units % rows and units // rows < 2:
+        rows -= 1
+    return rows
 
 
 class Cells:
@@ -67,7 +76,7 @@ class Cells:
         """The unit array of one device of the design file: ports d g s b, or d s b for a diode. rows defaults to
         the fewest that keep ROW_UNITS, or one row."""
         mos = self.mos(name)
-        rows = rows or rows_for(mos["units"], ROW_UNITS.get(name, mos["units"]))
+        rows = rows or fold_rows(mos["units"], ROW_UNITS.get(name, mos["units"]))
         return self._keep(name, lambda cell: unit_array(mos["kind"], UNIT_W, mos["l_um"], mos["units"], diode=diode,
                                                         rows=rows, name=cell))
 
@@ -150,7 +159,8 @@ def bias(cells):
         # the PMOS bias line: its diode and every PMOS source of this sub-cell
         ("pbias_family", cells.family("bias_pbias", [("mpref", "mp_ref", True), ("mpcore", "mp_core", False),
                                                      ("mpsusense", "mp_su_sense", False), ("mplegn", "mp_leg_n", False),
-                                                     ("mplegncas", "mp_leg_ncas", False)]),
+                                                     ("mplegncas", "mp_leg_ncas", False)],
+                                      width_um=cells.width(a("mn_ref"))),
          "refd su nbias ncas pbias vdd vdd"),
         # threshold reference: I = VGS(mn_ref) / r_ref
         ("mnref", a("mn_ref"), "refd rtop vss vss"),

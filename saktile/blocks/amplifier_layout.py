@@ -8,10 +8,6 @@ devices on the outer (left) side, the Cc and Rz arrays between them and the firs
 from saktile.blocks import amplifier as amp
 from saktile.blocks.floorplan import Place, mirrored, subcell_layout
 
-LEFT_ARRAY = {"d": "left", "g": "left", "s": "left", "b": "left"}
-LEFT_DIODE = {"d": "left", "s": "left", "b": "left"}
-LEFT_PAIR = {"da": "left", "db": "left", "ga": "left", "gb": "left", "s": "left"}
-
 # the two nets of each differential pair that a sub-cell routes as mirror images
 PARTNERS = {
     "stage1": [("inp", "inn"), ("foldp", "foldn"), ("pfoldp", "pfoldn"), ("o1p", "o1n")],
@@ -21,73 +17,85 @@ PARTNERS = {
     "bias": [],
 }
 
+# the input pair and the folding-node devices, which only the mirrored trunks of partner nets may cross
+KEEP_OUT = {
+    "stage1": ("mpin", "cm1_family", "nbias_family", "mnncascp", "mnncascn"),
+}
+
+
+# where the trunks of a net over separate cells meet, where the lowest gap that it reaches is not the place
+JOINS = {"bias": {"ncas": 1}}
+
 
 def _floorplans():
-    def pair_of(name, exits):
-        """An instance on the axis's left and its mirror image, named ...p and ...n."""
-        return [(f"{name}p", exits, False)], [(f"{name}n", mirrored(exits), True)]
+    def family(name, sides, **more):
+        """A mirror family: its matched members' drains tapped on the sides given, as {member: side}, its gate
+        and every other port as more gives, its source and ring on the grid."""
+        exits = {f"d_{member}": side for member, side in sides.items()} | {"s": "grid", "b": "grid"}
+        return [[(name, exits | more, False)]]
 
-    def family(name, sides, way="both", **more):
-        """A mirror family spanning its band: its matched members' drains leave on the sides given, as
-        {member: side}, every other port both ways or as more gives."""
-        exits = {f"d_{member}": side for member, side in sides.items()} | {"g": way, "s": way, "b": way}
-        return [[(name, exits | {port: w for port, w in more.items()}, False)]]
-
+    cascode = {"d": "left", "s": "left", "b": "grid"}
     stage1 = [
-        family("cm1_family", {"mntrimp": "left", "mntrimn": "right"}, g="down@left", b="down@left"),
-        family("nbias_family", {"mnsinkp": "left", "mnsinkn": "right"}, g="up@left", b="up@left"),
+        family("cm1_family", {"mntrimp": "left", "mntrimn": "right"}, g="down@left"),
+        family("nbias_family", {"mnsinkp": "left", "mnsinkn": "right"}, g="up@left"),
         [
-            [("mnncascp", LEFT_ARRAY, False), ("mppcascp", LEFT_ARRAY, False)],
+            [("mnncascp", cascode | {"g": "down"}, False), ("mppcascp", cascode | {"g": "up"}, False)],
             [("mpin", {"da": "down@left", "db": "down@right", "ga": "down@left", "gb": "down@right",
-                       "s": "up@left"}, False)],
-            [("mnncascn", mirrored(LEFT_ARRAY), True), ("mppcascn", mirrored(LEFT_ARRAY), True)],
+                       "s": "up"}, False)],
+            [("mnncascn", mirrored(cascode) | {"g": "down"}, True), ("mppcascn", mirrored(cascode) | {"g": "up"},
+                                                                         True)],
         ],
-        family("pbias_family", {"mpsrcp": "left", "mpsrcn": "right", "mptail": "down@left"}, g="up@left", b="up@left"),
+        # the tail's and the gate line's exits cross the sources' rows on the axis, past both branches alike
+        family("pbias_family", {"mpsrcp": "left", "mpsrcn": "right", "mptail": "down"}, g="up"),
     ]
 
+    pair_left = {"da": "down@left", "db": "down@right", "ga": "left", "gb": "down", "s": "up@left"}
     cmfb1 = [
-        [[("mncm1load", LEFT_DIODE, False)], [("mnrep", {"d": "down", "s": "up@left", "b": "up@right"}, False)],
-         [("mncm1", mirrored(LEFT_DIODE), True)]],
-        list(pair_of("mpcm1pair", LEFT_PAIR)),
-        family("pbias_family", {"mpcm1tailp": "down@left", "mpcm1tailn": "down@right", "mprepsrc": "both"}),
+        [[("mncm1load", {"d": "up", "s": "grid", "b": "grid"}, False)],
+         [("mncm1", {"d": "up", "s": "grid", "b": "grid"}, True)]],
+        [[("mpcm1pairp", pair_left, False)], [("mnrep", {"d": "up", "s": "grid", "b": "grid"}, False)],
+         [("mpcm1pairn", mirrored(pair_left), True)]],
+        family("pbias_family", {"mpcm1tailp": "down@left", "mpcm1tailn": "down@right", "mprepsrc": "down"},
+               g="up"),
     ]
 
     stage2_half = [[
-        [("mnout", {"d": "left", "g": "down>right", "s": "left", "b": "left"}, False),
-         ("mpload", LEFT_ARRAY, False)],
-        [("cc", {"bot": "down", "top": "up>right"}, False)],
-        [("rz", {"r0": "right", "r1": "right", "b": "right"}, False)],
+        [("mnout", {"d": "left", "g": "left", "s": "grid", "b": "grid"}, False),
+         ("mpload", {"d": "left", "g": "left", "s": "grid", "b": "grid"}, False),
+         ("rz", {"r0": "left", "r1": "up", "b": "grid"}, False)],
+        [("cc", {"bot": "down", "top": "up"}, False)],
     ]]
 
     cmfb2 = [
-        [[("sense", {"outp": "up", "cm": "down", "outn": "up", "b": "left@top"}, False)]],
-        # vss leaves on both sides, so that each of outp's and outn's trunks has a vss trunk beside it
-        [[("mncm2tail", {"d": "up", "g": "left", "s": "left", "b": "right"}, False)]],
-        [[("mncm2pair", {"da": "up@left", "db": "up@right", "ga": "down@left", "gb": "down@right",
-                         "s": "down@right", "b": "right"}, False)]],
-        [[("mpcm2load", LEFT_DIODE, False)], [("mpcm2", mirrored(LEFT_DIODE), True)]],
+        [[("sense", {"outp": "up", "cm": "up", "outn": "up", "b": "left@top"}, False)]],
+        [[("mncm2tail", {"d": "up", "g": "left", "s": "grid", "b": "grid"}, False)]],
+        [[("mncm2pair", {"da": "left", "db": "right", "ga": "down@left", "gb": "down@right",
+                         "s": "down@right", "b": "grid"}, False)]],
+        [[("mpcm2load", {"d": "left", "s": "grid", "b": "grid"}, False)],
+         [("mpcm2", {"d": "right", "s": "grid", "b": "grid"}, True)]],
     ]
 
-    resistor_down = {"r0": "down", "r1": "down", "b": "down"}
-    right_array = mirrored(LEFT_ARRAY)
-    right_diode = mirrored(LEFT_DIODE)
+    resistor = {"r0": "down", "r1": "grid", "b": "grid"}
     bias = [[
-        [("mnref", LEFT_ARRAY, False), ("mnfol", LEFT_ARRAY, False),
-         ("nbias_family", {"d_mnlegpcas": "left", "g": "left", "s": "left", "b": "left"}, False),
-         ("mnncas", LEFT_DIODE, False)],
-        [("rsu", resistor_down, False)],
-        [("rref", resistor_down, False)],
-        [("rncas", resistor_down, False)],
-        [("rpcas", resistor_down, False)],
-        [("pbias_family", {port: "right" for port in ("d_mpcore", "d_mpsusense", "d_mplegn", "d_mplegncas", "g", "s",
-                                                      "b")}, False),
-         ("mpsuinject", right_array, False), ("mppcas", right_diode, False)],
+        [("mnref", {"d": "left", "g": "left", "s": "grid", "b": "grid"}, False),
+         ("mnfol", {"d": "left", "g": "left", "s": "left", "b": "grid"}, False),
+         ("nbias_family", {"d_mnlegpcas": "left", "g": "left", "s": "grid", "b": "grid"}, False),
+         ("pbias_family", {port: "left" for port in ("d_mpcore", "d_mpsusense", "d_mplegn", "d_mplegncas", "g")} |
+          {"s": "grid", "b": "grid"}, False),
+         ("mpsuinject", {"d": "up@left", "g": "up@right", "s": "grid", "b": "grid"}, False)],
+        [("rsu", resistor, False)],
+        [("rref", resistor, False), ("mnncas", {"d": "left", "s": "left", "b": "grid"}, False),
+         ("mppcas", {"d": "up@left", "s": "up@right", "b": "up"}, False)],
+        [("rncas", resistor, False)],
+        [("rpcas", {"r0": "up", "r1": "up", "b": "grid"}, False)],
     ]]
     return {"stage1": stage1, "cmfb1": cmfb1, "stage2_half": stage2_half, "cmfb2": cmfb2, "bias": bias}
 
 
 FLOORPLANS = _floorplans()
-CENTRES = {"sense": 6055}       # the sense's cm tap, between its outp and outn taps, on the axis
+# x in a cell's own frame set on its element's centre line: the sense's cm tap, between its outp and outn taps, on
+# the axis; Rz towards the outer edge, so that its trunk to o1 passes the load's joins
+CENTRES = {"sense": 6055, "rz": 15000}
 
 
 def subcells(design=None, cells=None):
@@ -113,14 +121,15 @@ def draw(cells, circuit):
                 cell = instance.cell
                 ring = (cell.ring, nets[cell.ring_net]) if cell.ring and cell.ring_net in nets else None
                 column.append(Place(name=name, design=cells.drawn[cell.name], nets=nets, exits=exits, flip=flip,
-                                    centre=CENTRES.get(name), ring=ring))
+                                    cell=cell.name, centre=CENTRES.get(name), ring=ring))
                 named.add(name)
             elements.append(column)
         bands.append(elements)
     missing = set(instances) - named
     if missing:
         raise ValueError(f"{circuit.name}: the floorplan places no {', '.join(sorted(missing))}")
-    return subcell_layout(circuit.name, bands, PARTNERS[circuit.name], circuit.ports)
+    return subcell_layout(circuit.name, bands, PARTNERS[circuit.name], circuit.ports, cells.reports,
+                          KEEP_OUT.get(circuit.name, ()), JOINS.get(circuit.name))
 
 
 def net_wiring(cells, circuit, routing):
@@ -137,18 +146,23 @@ def net_wiring(cells, circuit, routing):
 
 
 # FLOORPLAN ESTIMATE of the top cell, two ways. In rows, as the plan lays the block out: a stage2_half at each
-# outer edge of stage1, then cmfb1, cmfb2 (on the axis, below stage1) and bias side by side below them, with a
-# routing channel between neighbours and between the rows. As tiles: each placed sub-cell with a channel along one
-# side and one end, as if the sub-cells tiled the block without a gap, which no floorplan beats. Both add the
-# block's tap and supply ring round the outside.
+# outer edge of stage1, then cmfb1, cmfb2 (on the axis, below stage1) and bias side by side below them, the
+# sub-cells abutted, since the nets between them run over the cells. As tiles: the sub-cells' areas alone, as if
+# they tiled the block without a gap, which no floorplan beats. Both add the block's p-tap ring round the outside;
+# the supply ring runs on met4 over the outer device rows and takes no area of its own.
 TOP_NETS = ("inp", "inn", "outp", "outn", "vocm", "vdd", "vss", "o1p", "o1n", "pbias", "nbias", "ncas", "pcas", "cm1",
             "cm2")
 ROW_1 = ("stage2_half", "stage1", "stage2_half")
 ROW_2 = ("cmfb1", "cmfb2", "bias")
-BLOCK_RING_UM = 5.0         # p-tap ring and the met4 supply ring, each side
+BLOCK_RING_UM = 1.5         # the p-tap ring, each side
+ABUT_UM = 2.0               # between two sub-cells whose facing rings are of different nets
 PLAN_UM2 = 20000
 SPEC_UM2 = 30000
-CELLS_BUDGET = 1.8          # the plan's first step: each sub-cell's placed cells over its devices
+TOP_BUDGET_UM2 = 27000      # the specification's limit less room for the assembly
+CELLS_BUDGET = 1.8          # the plan's steps: each sub-cell's placed cells over its devices,
+SUBCELLS_BUDGET = 1.25      # each sub-cell over its placed cells,
+TOP_BUDGET = 1.1            # the top cell over its sub-cells and ring,
+STEPS_BUDGET = 2.5          # and all three together
 DEVICES_BUDGET_UM2 = 9800   # the devices of the block
 
 
@@ -163,25 +177,24 @@ def placed_cells_um2(layout):
 
 def estimate(reports):
     """The top cell's estimated size from the sub-cells' reports (cell: area report)."""
-    from saktile.blocks.floorplan import PITCH, TRACK_MARGIN
-    channel = (len(TOP_NETS) * PITCH + 2 * TRACK_MARGIN) / 1000
     ring = 2 * BLOCK_RING_UM
-    rows = [(sum(reports[c]["width_um"] for c in row) + (len(row) - 1) * channel,
+    rows = [(sum(reports[c]["width_um"] for c in row) + (len(row) - 1) * ABUT_UM,
              max(reports[c]["height_um"] for c in row)) for row in (ROW_1, ROW_2)]
     width = max(w for w, _ in rows) + ring
-    height = sum(h for _, h in rows) + channel + ring
+    height = sum(h for _, h in rows) + ABUT_UM + ring
     placed = ROW_1 + ROW_2
-    tiles = sum((reports[c]["width_um"] + channel) * (reports[c]["height_um"] + channel) for c in placed)
-    side = tiles ** 0.5
+    subcells = sum(reports[c]["area_um2"] for c in placed)
+    side = subcells ** 0.5
+    with_ring = (side + ring) ** 2
     return {
-        "channel_um": round(channel, 3),
         "width_um": round(width, 2),
         "height_um": round(height, 2),
         "area_um2": round(width * height),
-        "tiled_um2": round((side + ring) ** 2),
-        "subcells_um2": round(sum(reports[c]["area_um2"] for c in placed)),
+        "tiled_um2": round(with_ring),
+        "subcells_um2": round(subcells),
         "cells_um2": round(sum(reports[c]["cells_um2"] for c in placed)),
         "device_area_um2": round(sum(reports[c]["device_area_um2"] for c in placed)),
+        "top_over_subcells": round(width * height / with_ring, 3),
         "plan_um2": PLAN_UM2,
         "spec_um2": SPEC_UM2,
         "subcell_areas_um2": {c: reports[c]["area_um2"] for c in dict.fromkeys(placed)},
@@ -191,24 +204,30 @@ def estimate(reports):
 
 
 def estimate_table(e):
+    def verdict(value, budget):
+        return "within" if value <= budget else "over"
+
     lines = ["Generated by saktile.build (make) from the sub-cells just drawn; do not edit.", "",
              "| sub-cell | copies | area (um2) | its placed cells (um2) | its devices (um2) | cells over devices "
-             f"(budget {CELLS_BUDGET:g}) |", "|---|---|---|---|---|---|"]
+             f"(budget {CELLS_BUDGET:g}) | sub-cell over cells (budget {SUBCELLS_BUDGET:g}) |",
+             "|---|---|---|---|---|---|---|"]
     for cell, area in e["subcell_areas_um2"].items():
         copies = 2 if cell == "stage2_half" else 1
         cells, devices = e["subcell_cells_um2"][cell], e["subcell_devices_um2"][cell]
-        verdict = "within" if cells / devices <= CELLS_BUDGET else "over"
         lines.append(f"| {cell} | {copies} | {area:.0f} | {cells:.0f} | {devices:.0f} | {cells / devices:.3f}, "
-                     f"{verdict} |")
-    devices_verdict = "within" if e["device_area_um2"] <= DEVICES_BUDGET_UM2 else "over"
+                     f"{verdict(cells / devices, CELLS_BUDGET)} | {area / cells:.3f}, "
+                     f"{verdict(area / cells, SUBCELLS_BUDGET)} |")
+    steps = e["area_um2"] / e["device_area_um2"]
     lines += ["",
-              f"Devices (gate, MiM plate and resistor body area) {e['device_area_um2']} um2, {devices_verdict} the "
-              f"plan's {DEVICES_BUDGET_UM2} um2; the placed cells {e['cells_um2']} um2 "
-              f"({e['cells_um2'] / e['device_area_um2']:.2f} times the devices); the sub-cells {e['subcells_um2']} um2 "
-              f"({e['subcells_um2'] / e['cells_um2']:.2f} times the cells). The placed cells are the union of their "
-              "boxes, so that a bar that two rings share counts once.",
-              f"Top cell in the plan's rows: {e['width_um']} x {e['height_um']} um = {e['area_um2']} um2; as tiles "
-              f"with no gap: {e['tiled_um2']} um2. Channels of {e['channel_um']} um carry {len(TOP_NETS)} nets, and "
-              f"a {BLOCK_RING_UM:g} um ring goes round. The plan aims at {e['plan_um2']} um2 and the specification "
-              f"allows {e['spec_um2']} um2."]
+              f"Devices (gate, MiM plate and resistor body area) {e['device_area_um2']} um2, "
+              f"{verdict(e['device_area_um2'], DEVICES_BUDGET_UM2)} the plan's {DEVICES_BUDGET_UM2} um2; the placed "
+              f"cells {e['cells_um2']} um2 ({e['cells_um2'] / e['device_area_um2']:.2f} times the devices); the "
+              f"sub-cells {e['subcells_um2']} um2 ({e['subcells_um2'] / e['cells_um2']:.2f} times the cells). The "
+              "placed cells are the union of their boxes, so that a bar that two rings share counts once.",
+              f"Top cell in the plan's rows, the sub-cells abutted {ABUT_UM:g} um apart inside a {BLOCK_RING_UM:g} um "
+              f"p-tap ring: {e['width_um']} x {e['height_um']} um = {e['area_um2']} um2, "
+              f"{e['top_over_subcells']:.3f} times the sub-cells with the ring ({e['tiled_um2']} um2; budget "
+              f"{TOP_BUDGET:g}), {steps:.2f} times the devices (budget {STEPS_BUDGET:g}), "
+              f"{verdict(e['area_um2'], TOP_BUDGET_UM2)} the {TOP_BUDGET_UM2} um2 that the assembly may take. The "
+              f"plan aims at {e['plan_um2']} um2 and the specification allows {e['spec_um2']} um2."]
     return "\n".join(lines) + "\n"

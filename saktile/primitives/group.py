@@ -251,6 +251,7 @@ def matched_group(name, kind, w, l, rows, ports, ring_net="b", join_order=(), so
     circuit.groups.append(group)
     report = area_report(design, circuit)
     report["wiring"] = {net: wiring[net] for net in sorted(wiring)}
+    report["tracks"] = [[net] + [int(v) for v in box] for net, *box in tracks]
     return design, circuit, report
 
 

@@ -2,7 +2,7 @@
 
 saktile is a Python library of laygo2 templates, grids and generators for the SKY130 thick-oxide devices nfet_g5v0d10v5 and pfet_g5v0d10v5, the MiM capacitor cap_mim_m3_1 and the poly resistor res_high_po. It will be proved by a fully differential two-stage amplifier at 3.3 V, signed off over corners and mismatch after extraction.
 
-The library holds the technology (layers, rules, grids and templates that we draw ourselves, because the kit's KLayout PCells do not load) and the generators of unit rows, guard rings, differential pairs, ratioed mirrors, unit arrays, split mirrors whose members are cells of their own, mirror families (the members of one mirror in one array and one ring), cascode stacks, MiM capacitor arrays, high-poly strip arrays and the common-mode sense resistor. Fifteen rows, five matched groups, two unit arrays, a split mirror and five passive cells are signed off, with benches of the mirror ratio and its mismatch, the pair's mismatch offset and the passives' values on their extracted layouts. The netlists carry the junction areas and perimeters of the drawn diffusion. The amplifier is sized in code from operating-point tables of both devices over the five processes and three temperatures, into design/amplifier.toml, and its schematic netlist, built from that file in five sub-cells, meets every row of the specification over the 21 corners and the mismatch samples, with benches of gain, bandwidth and margin, both common-mode loops' margins by double injection, supply current, start-up, rejection, noise, swing, settling and offset. Its five sub-cells are placed and routed from the same description, the members of each mirror in a sub-cell drawn as one family and the cells abutted at their rings, and signed off alone in DRC, LVS and extraction, with the differential nets of each routed as mirror images; every pattern and fold follows the design file's unit counts, and designs drawn by seed from the sizing code build and pass DRC, LVS and extraction too. The top cell that assembles them is not built yet. Everything not built yet is listed in signoff/pending.
+The library holds the technology (layers, rules, grids and templates that we draw ourselves, because the kit's KLayout PCells do not load) and the generators of unit rows, guard rings, differential pairs, ratioed mirrors, unit arrays, split mirrors whose members are cells of their own, mirror families (the members of one mirror in one array and one ring), cascode stacks, MiM capacitor arrays, high-poly strip arrays and the common-mode sense resistor. Fifteen rows, five matched groups, two unit arrays, a split mirror and five passive cells are signed off, with benches of the mirror ratio and its mismatch, the pair's mismatch offset and the passives' values on their extracted layouts. The netlists carry the junction areas and perimeters of the drawn diffusion. The amplifier is sized in code from operating-point tables of both devices over the five processes and three temperatures, into design/amplifier.toml, and its schematic netlist, built from that file in five sub-cells, meets every row of the specification over the 21 corners and the mismatch samples, with benches of gain, bandwidth and margin, both common-mode loops' margins by double injection, supply current, start-up, rejection, noise, swing, settling and offset. Its five sub-cells are placed and routed from the same description, the members of each mirror in a sub-cell drawn as one family, the cells abutted at their rings, the nets routed over the cells and the supplies fed from a met4 grid, and signed off alone in DRC, LVS and extraction, with the differential nets of each routed as mirror images; every pattern and fold follows the design file's unit counts, and designs drawn by seed from the sizing code build and pass DRC, LVS and extraction too. The top cell that assembles them is not built yet. Everything not built yet is listed in signoff/pending.
 
 ## Set-up
 
@@ -19,7 +19,7 @@ make check
 
 The netlists in netlists/ are committed views. signoff's rebuilt check fails when one of them differs from the netlist that `make` has just written into build/netlists, or when a cell has one and not the other. `make netlists` renews the committed copies after a change of the generators, and `make amplifier-netlist` the amplifier's alone. The tables in data/lookup and design/amplifier.toml are held the same way against build/lookup and build/design.
 
-`make check` is the test command. It runs the pytest suite in tests/, then our ring and dummy check on every built cell (`make rings` runs it alone), then `make draws`, which sizes two designs from random choices of fixed seeds that the sizing accepts, builds their sub-cells into build/draws and runs signoff's DRC, LVS and extraction on them, then `signoff run` on each configuration in signoff/, then prints signoff/pending. `make subcells` rebuilds the amplifier's five sub-cells alone, as the faults that patch a family do.
+`make check` is the test command. It runs the pytest suite in tests/, then our ring and dummy check on every built cell (`make rings` runs it alone), then `make draws`, which sizes two designs from random choices of fixed seeds that the sizing accepts, builds their sub-cells into build/draws and runs signoff's DRC, LVS and extraction on them, then `signoff run` on each configuration in signoff/, then `signoff sim` of the offset row over its 30 samples on the stitched view, then prints signoff/pending. `make subcells` rebuilds the amplifier's five sub-cells alone, as the faults that patch a family do.
 
 ## Tools
 
@@ -49,11 +49,11 @@ The Python dependencies are laygo2 0.6.9, gdstk, numpy, klayout, pytest, pyyaml 
 | saktile/circuit.py, export.py | the circuit description, GDS and SPICE writing, area reports |
 | saktile/stitch.py, view.py | the stitched netlists of the amplifier, and the project's RC view of its sub-cells, made with scripts/extract_view.tcl in Magic |
 | benches/primitives | ngspice decks of the mirror ratio, the pair's mismatch offset, and the capacitance and resistance of the passive cells |
-| benches/parts | the balance bench, which reads each differential pair's capacitance from a sub-cell's extracted netlist, and the cells bench, which reads a sub-cell's placed cells from its GDS and its devices from its extracted netlist |
+| benches/parts | the balance bench, which reads each differential pair's capacitance from a sub-cell's extracted netlist; the cells bench, which reads a sub-cell's placed cells and outline from its GDS and its devices from its extracted netlist; the estimate bench, which reads the top-cell estimate that `make` writes; and the operating-point deck of the drop script |
 | benches/amplifier | the amplifier's ngspice decks (ac, supply, startup, rejection, noise, swing, settling, offset), the common-mode loops' command bench, and the scripts that read their runs |
 | netlists/ | schematic netlists of the signed-off cells, of the amplifier and of each of its sub-cells, generated and committed |
 | signoff/ | configurations, the copies of the locked limits, pending |
-| scripts/ | the Magic Tcl scripts that draw the kit reference device and extract the RC view, the designs drawn by seed (draw_designs.py, run by `make draws`), the size sweeps of rows, groups and passives, the tables' accuracy against ngspice, and the extraction study's runs and net resistances (outside CI) |
+| scripts/ | the Magic Tcl scripts that draw the kit reference device and extract the RC view, the designs drawn by seed (draw_designs.py, run by `make draws`), the size sweeps of rows, groups and passives, the tables' accuracy against ngspice, and the extraction study's runs, net resistances and supply drops (supply_drop.py), and the pictures of the sub-cells (draw_pictures.py, `make pictures`) (outside CI) |
 | doc/ | design notes, design review, library guide |
 | tests/ | pytest tests; cases/ for inputs we write, fixtures/ for files from elsewhere, faults/ for the deliberate test bugs |
 | build/ | everything built (not committed) |
