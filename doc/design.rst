@@ -1004,6 +1004,8 @@ Over the 30 fixed-seed samples at tt: the stage 1 loop's margin from 59.0 to 64.
 
 The mirror families changed the netlist: each member's subcircuit lost its own end dummies, and each family's subcircuit holds the dummies of its rows. The 30 samples therefore draw other numbers for each device again. The CI run at commit 0d71294 read a sigma of 1.58 mV and three sigma of 4.98 mV over its 30 samples, and that at b49a713 1.34 and 3.63 mV; 100 samples at tt had read 1.40 mV on the netlist of 0d71294 (one-off runs outside CI), so the spread of 30 samples moves by about as much as these runs differ, and no 100-sample run was made on this netlist. The least or greatest figure of each binding row over the 21 corners is the same as in the run at 0d71294, to the digits that signoff/pending gives.
 
+The routing over the cells refolded some rows (Sub-cells, Floorplans), which changed the dummies of the netlist at commit f07e624, and the 30 samples drew other numbers again. On that netlist (``signoff sim signoff/amplifier.toml offset --corner tt --samples 30``, outside CI) the offset reads -2.25 to +3.51 mV with a mean of +0.60 mV and a sigma of 1.53 mV, so three sigma about the mean reads +5.20 mV against the specification's 5 mV and -4.00 mV on the low side. The row is a stretch row, which signoff prints and which gates nothing, and it stands as a miss of this netlist. The same run with 100 samples reads a sigma of 1.48 mV and a mean of -0.02 mV, -4.48 and +4.43 mV at three sigma, on the stitched capacitance-only netlist 1.31 mV, -3.87 and +3.96 mV, and on the stitched view 1.30 mV, -3.86 and +3.97 mV (one run each). The 30 samples on the stitched view that ``make check`` runs read -3.19 to +1.26 mV with a sigma of 0.95 mV, -3.03 and +2.66 mV at three sigma. Each form draws each device's numbers in its own order, so these are separate draws of one spread. The 100-sample sigmas of the stitched forms lie 12% under the schematic's, a variance ratio of 1.3 that 100 samples give by chance about once in ten, and the view's 30-sample sigma 38% under it, a ratio of 2.6 that 30 samples give about once in two hundred. The stitched forms draw alike, since their devices are the same; no cause in the extraction was found. The view's 100 samples lie within finding 21's 4.5 mV on both sides on this netlist; the sizing's own 100-sample run on the view is the sizing issue's. Finding 21 asks for a systematic offset of at most 0.3 mV, which the grid gives (Extraction study, On the supply grid), and for 4.5 mV over 100 samples on the stitched view, which the sizing with the layout's parasitics takes up.
+
 Against the sizing code
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1090,7 +1092,7 @@ Sub-cells
 
 saktile/blocks/amplifier_layout.py draws the five sub-cells of the plan's hierarchy from the same circuit description as netlists/amplifier.spice, and ``make`` writes netlists/NAME.spice for each: the amplifier's subcircuit of that name with the cells that it places, which tests/test_subcells.py holds equal, text for text, to the subcircuits of netlists/amplifier.spice. signoff/amplifier_parts.toml signs each sub-cell off alone (drc, lvs, pex, rebuilt, a balance bench on its extracted netlist, and the cells' area against the devices'), and ``make rings`` checks every group that the sub-cells place. The configuration is named amplifier-parts, a variant of the amplifier, since its open items are the amplifier's.
 
-The figures of this section are from the build of commit d6f0de1, which the clean-clone CI run at that commit made and signed off (build/report/NAME.area.json, build/report/floorplan.md and the run's build/signoff/amplifier-parts), unless a sentence names another run. The build is the same from run to run.
+The figures of this section are from the build of commit f07e624 (``make``, then ``signoff run signoff/amplifier_parts.toml``: build/report/NAME.area.json, build/report/floorplan.md and the run's build/signoff/amplifier-parts), unless a sentence names another run. The build is the same from run to run, and the clean-clone CI run of CI timing repeats it.
 
 Mirror families
 ~~~~~~~~~~~~~~~
@@ -1197,22 +1199,22 @@ On the stitched netlists of this build (one run of the script at each corner, ou
      - The project's view, tt and fs_cold_3v6
    * - stage1, vdd
      - 0.330, 0.405
-     - 0.374, 0.458
+     - 0.330, 0.405
    * - stage1, vss
      - 0.185, 0.228
-     - 0.196, 0.241
+     - 0.185, 0.228
    * - cmfb1, vdd
-     - 0.329, 0.402
-     - 0.330, 0.403
+     - 0.337, 0.412
+     - 0.337, 0.412
    * - cmfb1, vss
      - 0.177, 0.216
-     - 0.178, 0.217
+     - 0.177, 0.217
    * - stage2_half, vdd
      - 0.407, 0.494
-     - 0.410, 0.498
+     - 0.407, 0.495
    * - stage2_half, vss
      - 0.355, 0.431
-     - 0.366, 0.445
+     - 0.355, 0.432
    * - cmfb2, vdd
      - 0.201, 0.243
      - 0.202, 0.244
@@ -1221,12 +1223,12 @@ On the stitched netlists of this build (one run of the script at each corner, ou
      - 0.175, 0.214
    * - bias, vdd
      - 0.363, 0.443
-     - 0.365, 0.445
+     - 0.364, 0.443
    * - bias, vss
      - 0.177, 0.216
      - 0.177, 0.217
 
-Every drop lies within the plan's 2 mV, where the first drawing's stage1 read 5.24 mV on vdd and 3.52 mV on vss at tt (the same script on the build of commit fb5be14). Every mirror's outputs lie within 0.2 mV of its reference on signoff's RC netlist at tt (the largest: stage2_half's loads 0.200 mV under cmfb2's diode on vdd, and its output NMOS 0.187 mV over the replica on vss) and within 0.25 mV at fs_cold_3v6, against the plan's 0.7 mV; the first drawing read stage1's branch sources 3.9 mV under bias's diode. On the view the largest drops lie within 0.053 mV of signoff's RC figures at both corners (stage1's vdd), within the 0.1 mV that its comparison allows.
+Every drop lies within the plan's 2 mV, where the first drawing's stage1 read 5.24 mV on vdd and 3.52 mV on vss at tt (the same script on the build of commit fb5be14). Every mirror's outputs lie within 0.2 mV of its reference on signoff's RC netlist at tt (the largest: stage2_half's loads 0.200 mV under cmfb2's diode on vdd, and its output NMOS 0.187 mV over the replica on vss) and within 0.25 mV at fs_cold_3v6, against the plan's 0.7 mV; the first drawing read stage1's branch sources 3.9 mV under bias's diode. On the view every largest drop lies within 0.002 mV of signoff's RC figure at both corners, and every mirror difference within 0.001 mV, against the 0.1 mV that the view's comparison allows for a drop; the view is the one that ``make`` writes from this build with the reduction of The project's RC view (Extraction study).
 
 Floorplans
 ~~~~~~~~~~
@@ -1825,14 +1827,15 @@ Every body reaches its tap net through at most 211 ohm, and no terminal of any n
 The project's RC view
 ~~~~~~~~~~~~~~~~~~~~~
 
-saktile/view.py runs scripts/extract_view.tcl in Magic on each sub-cell's GDS and reduces the netlist that it writes. The Magic script flattens the cell, drops its cells' own pin labels and labels every net once with its schematic name, from build/view/NAME.labels, which the build writes from the floorplan: a port over its own met3 pin, as the GDS labels it, and an inner net at a point on the first cell pin on it. Magic then names the nets as the schematic does, and the view writes a piece n.t3 as n__t3, as signoff does. A net labelled twice would lose its resistance between the two labels, since Magic joins them into one node; a first try with a label at every cell pin put the whole supply drop of stage1 on the port node. The script gives resistance (``extresist include``) only to the nets where it moves a figure: vdd and vss in every sub-cell, and o1, xz and out in stage2_half. The reduction then, on each resistive net:
+saktile/view.py runs scripts/extract_view.tcl in Magic on each sub-cell's GDS and reduces the netlist that it writes. The Magic script flattens the cell, drops its cells' own pin labels and labels every net once with its schematic name, from build/view/NAME.labels, which the build writes from the floorplan: each label is a point, for a port at the middle of its pin, where the GDS has the pin's text, and for an inner net on the first cell pin on it. A label over a whole pin would join the wire under it into one node. Magic then names the nets as the schematic does, and the view writes a piece n.t3 as n__t3, as signoff does. A net labelled twice would lose its resistance between the two labels, since Magic joins them into one node; a first try with a label at every cell pin put the whole supply drop of stage1 on the port node. The script gives resistance (``extresist include``) only to the nets where it moves a figure: vdd and vss in every sub-cell, and o1, xz and out in stage2_half. The reduction then, on each resistive net:
 
-- moves every terminal that carries no current to the port node: the gates and bodies on a supply, every terminal of a dummy wholly on it, and a resistor's body;
-- joins the two pieces of every resistor under 10 ohm;
-- takes out every piece that no device terminal holds (and on a signal net every piece with a capacitor stays), fewest neighbours first, each by the exact star-to-mesh step, leaving out a fill-in under a millionth of both ends' conductance, so the resistance between the pieces that stay is kept;
-- moves the capacitors of a piece taken out to its best-joined neighbour and adds the capacitors between the same two pieces into one.
+- moves every terminal of a dummy wholly on a supply to the port node;
+- leaves every other terminal on its own piece, a gate's or a body's too, except where that piece hangs from the rest of the net by a single piece with no current-carrying terminal beyond it, in which case the terminal moves to that piece, at the same potential, and the dead end goes;
+- joins no two pieces by their resistance, however small;
+- takes out the pieces that no terminal holds, each by the exact star-to-mesh step, in the order that adds fewest resistors and only as far as the count of resistors is least, leaving out a fill-in under 1e-8 of both ends' conductance, so the resistance between the pieces that stay is kept;
+- leaves out the capacitance to vss that extresist writes a second time over a resistive net's pieces (on stage2_half's xz, o1 and out its sum equals the net's couplings to other nets, 28.5 against 28.7 fF on xz and 89.1 against 89.1 fF on out), moves the capacitors of a piece taken out to its best-joined neighbour, and adds those between the same two pieces into one.
 
-tests/test_view.py holds the reduction exact on a small network, the moves of bodies, gates and dummies, the 10 ohm edge, and a refusal of each garbled card. The view holds 2,649 resistors, 11.0 times fewer than signoff's 29,014, and 685 capacitors against 1,565; stage1 takes 2,305 of the resistors, as meshes among the sources of each trunk. A copy of the sub-cells' configuration with ``extracted = "build/stitched/view/{cell}.spice"`` passed signoff's pex on all five sub-cells (one run outside CI), which holds a view to the schematic and to at least half of Magic's capacitance.
+tests/test_view.py holds the reduction exact on a small network; a chain of ten 0.5 ohm pieces on a supply, which must keep its end-to-end drop; a body on an inner piece of a strap, which must stay there, and one at a dead end, which must sit at its tap's potential; a gate on a supply piece that carries current; a chain of small pieces on xz, which must keep its 30 ohm to the Cc plate; the capacitance written twice; and a refusal of each garbled card. The rest of this subsection and Run times describe the first drawing's sub-cells and the reduction of that time, which joined the two pieces of every resistor under 10 ohm and moved the gates and bodies on a supply to the port (design review, finding 19); On the supply grid gives the figures of the reduction above. On the first drawing the view held 2,649 resistors, 11.0 times fewer than signoff's 29,014, and 685 capacitors against 1,565; stage1 takes 2,305 of the resistors, as meshes among the sources of each trunk. A copy of the sub-cells' configuration with ``extracted = "build/stitched/view/{cell}.spice"`` passed signoff's pex on all five sub-cells (one run outside CI), which holds a view to the schematic and to at least half of Magic's capacitance.
 
 Against signoff's RC netlist, the view lies within the bounds that the plan sets at both corners:
 
@@ -2092,7 +2095,213 @@ The supplies moved most. stage1's families take their sources out of both sides,
 
 Capacitance costs a little more than it did, since each folding node's track now spans its family (Sub-cells, Routing balance): on the capacitance-only netlist every margin lies 0.2 to 0.4 degrees under the first drawing's and the unity-gain frequency 0.1 to 0.2% under it. On the project's view every figure is better than the first drawing's at both corners but one: the stage 2 loop's margin at tt, 61.29 against 61.45 degrees, 0.16 degrees under. Its capacitance-only figure moved by as much (61.25 against 61.43). Stitching the capacitance-only netlists of the two drawings sub-cell by sub-cell (one-off runs outside CI, tt) puts it on stage1 and cmfb1: with the first drawing's stage1 in place of the new one the margin reads 61.38, with its cmfb1 61.39, and with its cmfb2 61.15, since the new cmfb2 gains 0.10 degrees; stage2_half and bias move it by less than 0.01. The new stage1's folding nodes carry more (pfoldp 107 fF against 64, foldp 273 against 243, the tail 634 against 595), because each member's drain track spans its family's rows and lies between source tracks, and cmfb1's o1 1.0 fF more, 0.7 fF of it to vrep, which leaves the PMOS family on both sides. It stays a miss of this drawing, small against the row's 45 degrees.
 
-The view and signoff's RC netlist no longer agree within the view's bounds at tt: the view reads the unity-gain frequency 3.3% and the supply current 1.6% above signoff's RC (53.77 against 52.05 MHz, 0.5809 against 0.5715 mA). The families' source tracks now carry most of the supply current, and their pieces between two column vias are 2 to 3 ohm each, which the view joins into one node, so it hides the drop along them (design review, finding 19). tests/test_view.py keeps that comparison as a listed miss. Two trials of the remedy that finding 19 asks for were run outside the tree and dropped: joining no supply pieces read the frequency 4.2% under signoff's RC, and keeping every body on its own piece as well read it 3.8% under, with 43,044 resistors against signoff's 28,499.
+The view and signoff's RC netlist no longer agree within the view's bounds at tt: the view reads the unity-gain frequency 3.3% and the supply current 1.6% above signoff's RC (53.77 against 52.05 MHz, 0.5809 against 0.5715 mA). The families' source tracks now carry most of the supply current, and their pieces between two column vias are 2 to 3 ohm each, which the view joins into one node, so it hides the drop along them (design review, finding 19). tests/test_view.py kept that comparison as a listed miss until the grid (On the supply grid). Two trials of the remedy that finding 19 asks for were run outside the tree and dropped: joining no supply pieces read the frequency 4.2% under signoff's RC, and keeping every body on its own piece as well read it 3.8% under, with 43,044 resistors against signoff's 28,499.
+
+On the supply grid
+~~~~~~~~~~~~~~~~~~
+
+The same benches ran on the sub-cells routed over their cells on the met4 grid (the build of commit f07e624, with the view that ``make`` writes from it with the reduction of The project's RC view), at three corners: ``scripts/extraction_study.py --variants schematic,c,rc,view --benches ac,supply,cmloop1,cmloop2,offset --corners tt,ff_hot_3v6,fs_cold_3v6``, one run outside CI on six cores, no mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Schematic
+     - C only
+     - Signoff's RC
+     - Project's view
+     - View against RC
+   * - DC gain (dB)
+     - tt
+     - 120.65
+     - 120.65
+     - 120.54
+     - 120.63
+     - +0.09
+   * -
+     - ff_hot_3v6
+     - 115.10
+     - 115.10
+     - 114.97
+     - 115.08
+     - +0.11
+   * -
+     - fs_cold_3v6
+     - 127.60
+     - 127.60
+     - 127.52
+     - 127.58
+     - +0.06
+   * - unity-gain frequency (MHz)
+     - tt
+     - 54.31
+     - 52.15
+     - 54.09
+     - 53.88
+     - -0.39%
+   * -
+     - ff_hot_3v6
+     - 35.16
+     - 34.04
+     - 34.52
+     - 34.46
+     - -0.17%
+   * -
+     - fs_cold_3v6
+     - 123.02
+     - 112.61
+     - 122.18
+     - 120.58
+     - -1.31%
+   * - phase margin (deg)
+     - tt
+     - 74.13
+     - 67.02
+     - 67.97
+     - 67.78
+     - -0.19
+   * -
+     - ff_hot_3v6
+     - 65.81
+     - 59.73
+     - 61.24
+     - 60.97
+     - -0.27
+   * -
+     - fs_cold_3v6
+     - 70.53
+     - 62.02
+     - 57.27
+     - 58.06
+     - +0.80
+   * - stage 1 loop margin (deg)
+     - tt
+     - 61.69
+     - 58.91
+     - 59.31
+     - 59.20
+     - -0.11
+   * -
+     - ff_hot_3v6
+     - 59.90
+     - 57.25
+     - 57.58
+     - 57.48
+     - -0.10
+   * -
+     - fs_cold_3v6
+     - 64.22
+     - 61.42
+     - 61.93
+     - 61.81
+     - -0.12
+   * - stage 2 loop margin (deg)
+     - tt
+     - 65.99
+     - 62.06
+     - 62.35
+     - 62.33
+     - -0.02
+   * -
+     - ff_hot_3v6
+     - 65.89
+     - 61.93
+     - 62.20
+     - 62.16
+     - -0.04
+   * -
+     - fs_cold_3v6
+     - 67.64
+     - 63.82
+     - 64.15
+     - 64.18
+     - +0.02
+   * - supply current (mA)
+     - tt
+     - 0.5845
+     - 0.5845
+     - 0.5823
+     - 0.5830
+     - +0.13%
+   * -
+     - ff_hot_3v6
+     - 0.4757
+     - 0.4757
+     - 0.4743
+     - 0.4748
+     - +0.11%
+   * -
+     - fs_cold_3v6
+     - 0.7134
+     - 0.7134
+     - 0.7100
+     - 0.7110
+     - +0.15%
+   * - offset with no mismatch (mV)
+     - tt
+     - 0.000
+     - 0.000
+     - 0.014
+     - 0.013
+     - -0.001
+   * -
+     - ff_hot_3v6
+     - 0.000
+     - 0.000
+     - 0.012
+     - 0.012
+     - -0.001
+   * -
+     - fs_cold_3v6
+     - 0.000
+     - 0.000
+     - 0.016
+     - 0.016
+     - 0.000
+
+With the grid the stitched forms lose little to their supplies. The supply current on signoff's RC netlist lies 0.38% under the schematic's at tt and 0.30% under it at ff_hot_3v6, against 10.3% on the first drawing and the plan's 2%, and the offset with no mismatch is 0.014 and 0.012 mV, against 2.1 and 1.2 mV and the plan's 0.3 mV (design review, finding 21). The largest drops and the mirror differences are in Sub-cells, Supply grid. The unity-gain frequency, the phase margin and both loop margins on the view are better than the first drawing's and the mirror families' at tt and ff_hot_3v6 (After the mirror families). The margin lost against the schematic is now capacitance, as the C-only column shows, and the sizing with the layout's parasitics takes it up.
+
+The view lies within every bound of its comparison with signoff's RC netlist at all three corners: DC gain within 0.5 dB, unity-gain frequency within 3%, each margin within 1 degree, supply current within 1%, offset within 0.2 mV, and each sub-cell's largest drop within 0.1 mV (0.002 mV at most, Sub-cells, Supply grid). tests/test_view.py holds the four figures of the ac and supply benches and the offset at tt, and each sub-cell's largest drop at tt through scripts/supply_drop.py; the comparison at ff_hot_3v6 and fs_cold_3v6 is this run's.
+
+Two changes of the reduction brought it there. The first is finding 19's: no supply pieces joined by their resistance, and every body kept on its own piece. The second came from the cold corner. With the pieces of o1, xz and out in stage2_half still joined under 10 ohm, the view read the unity-gain frequency 3.8% under signoff's RC at fs_cold_3v6 (117.58 against 122.18 MHz) and the phase margin 2.05 degrees over it. Single-net variants of the study at that corner, one ac run each with every other sub-cell capacitance only, put it on stage2_half's own nets: signoff's RC of stage2_half alone reads 121.22 MHz, of its o1, xz and out alone 123.08, of xz alone 118.63, and the view's stage2_half 117.64. xz runs from Rz's end to the Cc array in pieces that are each under 10 ohm, so the view joined it into one node and lost the wiring resistance that adds to Rz; the same view with no pieces joined on the three nets read 120.99 MHz. The reduction now joins no pieces on any net, which gives the figures above.
+
+Run time
+^^^^^^^^
+
+Keeping every body on its own piece costs run time, though it moves no figure. The stitched view holds 13,079 resistors (stage2_half's counted twice, as the study counts them), against 31,799 on signoff's RC netlist, because each body's piece stays a node and the pieces of the rings between them stay meshed. Five paired runs of each bench at tt under farm-bench, the view and the capacitance-only netlist in turn on one core, with other simulations on other cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - C only (s)
+     - Project's view (s)
+     - View / C
+     - Bodies on the nearest current-carrying piece (s)
+     - That form / C
+   * - ac
+     - 4.47
+     - 16.82
+     - 3.73
+     - 7.24
+     - 1.43
+   * - offset
+     - 4.06
+     - 13.01
+     - 3.17
+     - 6.82
+     - 1.53
+   * - startup (transient)
+     - 9.20
+     - 28.13
+     - 3.06
+     - 13.06
+     - 1.38
+
+The medians are given; the second form's startup was three pairs. Every bench on the view is over the plan's 1.5 times its capacitance-only time, and the startup transient is over the ceiling of 15 s a run at tt. At those ratios the projection of Run times for the amplifier's sign-off on the view comes to about 3.2 times its 3,149 core-s, about 84 minutes on two cores against the 40 that the plan allows every simulation; the stage is saktile:study:view_run_time on signoff/pending.
+
+The second form, one run outside the tree, moves each gate and body on a resistive net to the current-carrying piece nearest its own by path resistance, in place of keeping its piece. It holds 3,374 resistors and read the same figures as the view within 0.001 MHz and 0.01 degrees at tt, 0.01 MHz and 0.01 degrees at fs_cold_3v6 and ff_hot_3v6, the same offset to 1 uV and the same drops to 0.001 mV. A body then sits at most the drop between its piece and that source's piece from its own potential, a small fraction of the 0.5 mV largest drop. Its run times fit the plan. Moving bodies to the port, finding 19's fault, read the same figures as keeping them on the reduction before the second change (53.225 against 53.224 MHz, 67.407 against 67.408 degrees and 0.0132 mV of offset on both at tt, one run each), with 3,122 resistors and 1.44 times the capacitance-only offset time in three paired runs. On this grid the drops are too small for a body's potential to show. Whether the top cell's view keeps each body on its piece, as finding 19 asks, or takes the second form to fit CI is decided with the top cell, where the view's run time is measured on the whole block.
 
 CI timing
 ---------

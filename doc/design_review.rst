@@ -159,11 +159,11 @@ The findings of the review of the first plan, the cases of the second review tha
    * - The margin reserve was held on the wrong view: 58 degrees on a stitched netlist without saying which, while signoff judges the RC view, which moved the unity-gain frequency by 17% and the supply current by 11% at tt.
      - medium
      - The margins are held on the stitched RC view chosen by the extraction study: 59 degrees at the 21 corners, 58 at the crossings with the passive corners, and 23 MHz at both.
-     - The sizing with the layout's parasitics, which runs the 21 corners and the crossings on the view. The extraction study read 57.6 degrees on the view and 58.1 on signoff's RC netlist at ff_hot_3v6, under the 59 that the sizing must reach.
+     - The sizing with the layout's parasitics, which runs the 21 corners and the crossings on the view. The extraction study read 57.6 degrees on the view and 58.1 on signoff's RC netlist at ff_hot_3v6 on the first drawing, and on the supply grid 61.0 and 61.2 there and 58.1 and 57.3 at fs_cold_3v6, under the 59 that the sizing must reach (design notes, Extraction study, On the supply grid).
    * - The RC view merges a supply grid into its port: a met4 grid tapped at every unit column is made of pieces under 10 ohm, which the view joined into one node, so it showed no drop and no offset where signoff's RC netlist shows both, and a body moved to the port gained a back-gate bias equal to the local drop.
      - high
      - The view joins no supply pieces by an absolute resistance and keeps every body on its own piece; the drops and the offset with no mismatch are read on signoff's RC netlist as well, and the view's comparison holds its offset within 0.2 mV and its drops within 0.1 mV of it.
-     - tests/test_view.py: a chain of small resistors on vss that carries a current keeps its end-to-end drop through the reduction, and a body on an inner piece stays there. On the stitched forms of the sub-cells on their grid (design notes, Extraction study, On the supply grid): the view's largest drop in each sub-cell within 0.053 mV of signoff's RC at tt and fs_cold_3v6, and its offset with no mismatch within 0.001 mV of it at tt and ff_hot_3v6. The same comparison on the top cell at three corners is the assembly's.
+     - tests/test_view.py: a chain of small resistors on vss that carries a current keeps its end-to-end drop through the reduction, a body on an inner piece stays there, and at tt the view's four figures, its offset and each sub-cell's largest drop agree with signoff's RC netlist. On the stitched forms of the sub-cells on their grid (design notes, Extraction study, On the supply grid): the view's largest drop in each sub-cell within 0.002 mV of signoff's RC at tt and fs_cold_3v6, its offset with no mismatch within 0.001 mV of it, and every figure of its comparison within bounds at tt, ff_hot_3v6 and fs_cold_3v6. Keeping each body on its own piece triples the view's run time; that stays on signoff/pending (saktile:study:view_run_time). The same comparison on the top cell at three corners is the assembly's.
    * - Drop targets per port do not bound mirrors that cross sub-cells: 2 mV in a sub-cell and 1 mV between ports let a reference's source and an output's differ by 3 mV, at least 1.05% of current per mV on vdd and 1.44% on vss.
      - medium
      - A target per mirror, at most 0.7 mV between its reference's sources and each output's on either supply, at tt and fs_cold_3v6, on the stitched RC netlist and then on the top cell.
@@ -171,7 +171,7 @@ The findings of the review of the first plan, the cases of the second review tha
    * - The plan's systematic offset puts the offset row over its limit: mean plus three sigma read 4.98 mV in CI's 30 samples, so 0.5 mV of systematic offset reads 5.48 mV.
      - medium
      - The systematic offset on the stitched view at most 0.3 mV, and the sizing's 100-sample offset at most 4.5 mV.
-     - The stitched forms' offset with no mismatch: 0.014 mV at tt and 0.012 mV at ff_hot_3v6 on signoff's RC netlist and on the view (design notes, Extraction study, On the supply grid), against 2.1 mV on the first drawing; CI's offset row over its 30 samples runs on the stitched view as well as on the schematic (``make check``). The 100-sample run is the sizing issue's.
+     - The stitched forms' offset with no mismatch: 0.014 mV at tt and 0.012 mV at ff_hot_3v6 on signoff's RC netlist, 0.013 and 0.012 mV on the view (design notes, Extraction study, On the supply grid), against 2.1 mV on the first drawing; CI's offset row over its 30 samples runs on the stitched view as well as on the schematic (``make check``). The 100-sample run is the sizing issue's.
    * - A supply ring at the edge does not fit the top cell's factor of 1.1: a met4 ring outside the cells for 0.3 mA over 200 um within 1 mV needs about 2.8 um a supply, which with a p-tap ring makes about 6.5 um, 20% of the block.
      - low
      - The supply ring runs on met4 over the outer device rows, clear of the MiM arrays, and the p-tap ring is at most 1.5 um wide.

@@ -110,7 +110,7 @@ Cells abut at their rings (``clearance`` in the same module). Two rings of one t
 Stitched netlists and the RC view
 ---------------------------------
 
-``saktile.stitch.stitch(schematic, extracted, title)`` returns a schematic netlist with each subcircuit named in ``extracted`` (name: (text, source)) replaced by that extracted netlist; it refuses a subcircuit that the schematic lacks, ports in another order and a card it cannot read. ``short_nets(text, nets)`` drops the resistors of some nets of an RC netlist and joins their pieces. ``python -m saktile.view`` writes the project's RC view of the amplifier's sub-cells into build/stitched/view: Magic's extraction by scripts/extract_view.tcl, with every net labelled by its schematic name from build/view/NAME.labels, resistance on the nets of ``RESISTIVE``, and each resistive network reduced by ``reduce`` without changing its resistance between the terminals that carry current. ``compare(view, reference)`` lists the figures that differ by more than ``AGREE`` allows. ``make`` builds the three stitched forms (design notes, Extraction study).
+``saktile.stitch.stitch(schematic, extracted, title)`` returns a schematic netlist with each subcircuit named in ``extracted`` (name: (text, source)) replaced by that extracted netlist; it refuses a subcircuit that the schematic lacks, ports in another order and a card it cannot read. ``short_nets(text, nets)`` drops the resistors of some nets of an RC netlist and joins their pieces. ``python -m saktile.view`` writes the project's RC view of the amplifier's sub-cells into build/stitched/view: Magic's extraction by scripts/extract_view.tcl, with every net labelled by its schematic name from build/view/NAME.labels, resistance on the nets of ``RESISTIVE``, and each resistive network reduced by ``reduce`` without changing its resistance between the terminals that carry current, with no pieces joined by their resistance and every gate and body on its own piece. ``compare(view, reference)`` lists the figures that differ by more than ``AGREE`` allows, the offset with no mismatch among them, and scripts/supply_drop.py's ``drop_agreement`` each sub-cell's largest drop that differs by more than 0.1 mV. ``make`` builds the three stitched forms (design notes, Extraction study).
 
 Operating-point look-up
 -----------------------

@@ -135,10 +135,8 @@ def device_area_um2(path):
     return total
 
 
-def placed_area_um2(path, cell):
-    """The area in um2 that the cells placed in a GDS cell cover: the union of their bounding boxes, so that a bar
-    that two rings share counts once."""
-    import klayout.db as db     # here, as for gdstk above
+def gds_cell(path, cell):
+    """The layout of a GDS file and its cell of that name."""
     from saktile.checks.rings import RingCheckError, read_layout
     try:
         layout = read_layout(path)
@@ -147,6 +145,14 @@ def placed_area_um2(path, cell):
     top = layout.cell(cell)
     if top is None:
         raise MeasureError(f"{path}: no cell named {cell!r}")
+    return layout, top
+
+
+def placed_area_um2(path, cell):
+    """The area in um2 that the cells placed in a GDS cell cover: the union of their bounding boxes, so that a bar
+    that two rings share counts once."""
+    import klayout.db as db     # here, as for gdstk above
+    layout, top = gds_cell(path, cell)
     region = db.Region()
     for instance in top.each_inst():
         region.insert(instance.bbox())
@@ -157,14 +163,7 @@ def placed_area_um2(path, cell):
 
 def outline_um(path, cell):
     """The width and height in um of a GDS cell's bounding box."""
-    from saktile.checks.rings import RingCheckError, read_layout
-    try:
-        layout = read_layout(path)
-    except RingCheckError as error:
-        raise MeasureError(str(error)) from None
-    top = layout.cell(cell)
-    if top is None:
-        raise MeasureError(f"{path}: no cell named {cell!r}")
+    layout, top = gds_cell(path, cell)
     box = top.bbox()
     if box.empty():
         raise MeasureError(f"{path}: cell {cell!r} is empty")

@@ -16,8 +16,8 @@ from saktile.stitch import NUMBER, StitchError, blocks, net_of, node_count
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "extract_view.tcl"
 SUPPLIES = ("vdd", "vss")
-DROP = 1e-6         # relative conductance below which a fill-in of the reduction is left out
-MERGE = 10.0        # Ohm: a resistor below this joins its two pieces into one
+SUBSTRATE = "vss"
+DROP = 1e-8         # relative conductance below which a fill-in of the reduction is left out
 
 # RESISTIVE NETS of each sub-cell: the supplies everywhere, whose drop moves every bias current, and in stage2_half
 # the nets of the Rz and Cc path, whose wiring adds to Rz. In the extraction study the other nets' resistance moved
@@ -91,13 +91,57 @@ def rename(text, cell, ports):
     return out
 
 
+def dead_ends(graph, port, active):
+    """The pieces of one net's network that hang from a single piece with no active piece beyond it, each mapped to
+    the piece it hangs from, whose potential it shares since no current flows there."""
+    index, low, parent, order = {port: 0}, {port: 0}, {port: None}, [port]
+    stack = [(port, iter(graph[port]))]
+    while stack:
+        node, rest = stack[-1]
+        for other in rest:
+            if other not in index:
+                parent[other] = node
+                index[other] = low[other] = len(order)
+                order.append(other)
+                stack.append((other, iter(graph[other])))
+                break
+            if other != parent[node]:
+                low[node] = min(low[node], index[other])
+        else:
+            stack.pop()
+            if stack:
+                low[stack[-1][0]] = min(low[stack[-1][0]], low[node])
+
+    # active pieces under each piece of the search tree
+    size = dict.fromkeys(order, 1)
+    live = {node: node in active for node in order}
+    for node in reversed(order[1:]):
+        size[parent[node]] += size[node]
+        live[parent[node]] |= live[node]
+
+    anchor = {}
+    for node in order[1:]:
+        up = parent[node]
+        if node not in anchor and low[node] >= index[up] and not live[node]:
+            for other in order[index[node]:index[node] + size[node]]:
+                anchor[other] = up
+    return anchor
+
+
 def reduce(cards, resistive):
-    """The cards with each resistive net's network reduced. On a supply, gate and body terminals, the terminals of
-    a device wholly on it and a resistor's body carry no current, so they move to the port node. The two pieces of a
-    resistor under MERGE become one. Every piece that no device terminal holds is then taken out, fewest neighbours
-    first, by the exact star-to-mesh step, which keeps the resistance between the pieces that are left, and its
-    capacitors go to its best-joined neighbour; on a signal net a piece with a capacitor stays. Capacitors between
-    the same two pieces are added into one."""
+    """The cards with each resistive net's network reduced, unchanged at DC.
+
+    The terminals of a device whose drain, gate and source share one net carry no current, and those on a supply move
+    to its port node. Every other terminal stays on its piece, a gate or a body too, since it sits at its piece's
+    potential and not at the port's; only where its piece hangs from the rest of the net by a single piece, with no
+    current-carrying terminal beyond, does it move to that piece, at the same potential. No two pieces are joined by
+    their resistance alone: a grid or a wire of many small pieces joined so would lose its drop.
+
+    Pieces that no terminal holds are then taken out by the exact star-to-mesh step, which keeps the resistance
+    between the pieces that are left, and their capacitors go to the best-joined neighbour. They go in the order
+    that makes fewest new resistors, and only as far as the count of resistors is least: past that, each step joins
+    pieces that were far apart and the network grows dense. Capacitors between the same two pieces are added into
+    one, and those that Magic writes twice are left out."""
     resistive = set(resistive)
     head, tail = cards[0], cards[-1]
     devices, resistors, capacitors = [], [], []
@@ -109,49 +153,30 @@ def reduce(cards, resistive):
             if resistors[-1][2] <= 0:
                 raise ViewError(f"{words[0]}: a resistor of {resistors[-1][2]} Ohm")
         elif kind == "C":
+            # extresist writes each coupling of a resistive net a second time, spread over the net's pieces as
+            # capacitance to the substrate; the net's own node holds its true capacitance to it
+            if SUBSTRATE in words[1:3] and any("__" in n and net_of(n) in resistive for n in words[1:3]):
+                continue
             capacitors.append([words[1], words[2], value(words[3])])
         elif kind == "X":
             devices.append(words)
         else:
             raise ViewError(f"{words[0]}: an element that the view does not know")
 
-    # terminals that carry no current
-    moved = []
+    # devices that carry no current, and the gates and bodies of the others
+    supplies = resistive & set(SUPPLIES)
+    quiet, active = [], set()
     for words in devices:
         plain = [i for i, w in enumerate(words[1:], 1) if "=" not in w]
         nodes, model = plain[:-1], words[plain[-1]]
-        quiet = []
-        if "fet" in model:
-            on_one = {net_of(words[i]) for i in nodes[:3]}
-            quiet = nodes if len(on_one) == 1 else [nodes[1], nodes[3]]
-        elif "res" in model:
-            quiet = nodes[2:]
-        for i in quiet:
-            if net_of(words[i]) in resistive & set(SUPPLIES):
-                words[i] = net_of(words[i])
-        moved.append(words)
-
-    # pieces joined by a resistor below MERGE are one piece
-    parent = {}
-
-    def root(node):
-        while parent.get(node, node) != node:
-            node = parent[node]
-        return node
-
-    for a, b, r in resistors:
-        if r < MERGE:
-            ra, rb = root(a), root(b)
-            if ra != rb:
-                keep_name = min((ra, rb), key=lambda n: ("__" in n, n))
-                parent[ra if keep_name == rb else rb] = keep_name
-    resistors = [(root(a), root(b), r) for a, b, r in resistors]
-    for words in moved:
-        for i, w in enumerate(words[1:], 1):
-            if "=" not in w:
-                words[i] = root(w)
-    for cap in capacitors:
-        cap[0], cap[1] = root(cap[0]), root(cap[1])
+        if "fet" in model and len({net_of(words[i]) for i in nodes[:3]}) == 1:
+            for i in nodes:
+                if net_of(words[i]) in supplies:
+                    words[i] = net_of(words[i])
+            continue
+        silent = [nodes[1], nodes[3]] if "fet" in model else nodes[2:] if "res" in model else []
+        quiet += [(words, i) for i in silent if net_of(words[i]) in resistive]
+        active |= {words[i] for i in nodes if i not in silent}
 
     # network of each resistive net
     conductance = collections.defaultdict(lambda: collections.defaultdict(float))
@@ -160,57 +185,96 @@ def reduce(cards, resistive):
             continue
         conductance[a][b] += 1 / r
         conductance[b][a] += 1 / r
-    kept = {w for words in moved for w in words[1:] if "=" not in w} | {net_of(n) for n in conductance}
-    kept |= {n for a, b, _ in capacitors for n in (a, b) if net_of(n) not in SUPPLIES}
     caps_at = collections.defaultdict(list)
     for cap in capacitors:
         caps_at[cap[0]].append((cap, 0))
         caps_at[cap[1]].append((cap, 1))
 
-    def eliminate(node):
-        neighbours = conductance.pop(node)
+    def move_capacitors(node, target):
+        for cap, side in caps_at.pop(node, []):
+            cap[side] = target
+            caps_at[target].append((cap, side))
+
+    # gates and bodies in a dead end move to the piece that it hangs from, and the dead end goes
+    for net in sorted(resistive & set(conductance)):
+        anchor = dead_ends(conductance, net, active | {net})
+        for words, i in quiet:
+            words[i] = anchor.get(words[i], words[i])
+        for node in anchor:
+            for other in conductance.pop(node):
+                conductance[other].pop(node, None)
+            move_capacitors(node, anchor[node])
+    for node in [n for n in conductance if not conductance[n]]:
+        del conductance[node]
+
+    kept = {w for words in devices for w in words[1:] if "=" not in w} | {net_of(n) for n in conductance}
+
+    def eliminate(graph, node, capacitors_too=True):
+        neighbours = graph.pop(node)
         for other in neighbours:
-            del conductance[other][node]
-        if caps_at.get(node):
-            target = max(neighbours, key=neighbours.get) if neighbours else net_of(node)
-            for cap, side in caps_at.pop(node):
-                cap[side] = target
-                caps_at[target].append((cap, side))
+            del graph[other][node]
+        if capacitors_too and caps_at.get(node):
+            move_capacitors(node, max(neighbours, key=neighbours.get) if neighbours else net_of(node))
         total = sum(neighbours.values())
         names = list(neighbours)
+        own = {a: sum(graph[a].values()) for a in names}
         for i, a in enumerate(names):
             for b in names[i + 1:]:
                 g = neighbours[a] * neighbours[b] / total
                 # a fill-in far weaker than both ends' own joins carries no current worth a resistor
-                if g < DROP * min(sum(conductance[a].values()), sum(conductance[b].values())):
+                if g < DROP * min(own[a], own[b]):
                     continue
-                conductance[a][b] += g
-                conductance[b][a] += g
+                graph[a][b] += g
+                graph[b][a] += g
 
-    # fewest neighbours first, so that the network grows least
-    heap = [(len(conductance[n]), n) for n in conductance if n not in kept]
-    heapq.heapify(heap)
-    while heap:
-        degree, node = heapq.heappop(heap)
-        if node not in conductance:
-            continue
-        if degree != len(conductance[node]):
-            heapq.heappush(heap, (len(conductance[node]), node))
-            continue
-        neighbours = list(conductance[node])
-        eliminate(node)
-        for other in neighbours:
-            if other not in kept:
-                heapq.heappush(heap, (len(conductance[other]), other))
+    def growth(graph, node):
+        """The new resistors that taking node out makes, and its neighbours."""
+        names = list(graph[node])
+        return sum(1 for i, a in enumerate(names) for b in names[i + 1:] if b not in graph[a]), len(names)
+
+    def order_of(net):
+        """The pieces of a net to take out: a prefix of the least-growth order, where the resistors are fewest."""
+        graph = collections.defaultdict(lambda: collections.defaultdict(float))
+        for node in conductance:
+            if net_of(node) == net:
+                graph[node] = collections.defaultdict(float, conductance[node])
+        count = sum(len(joins) for joins in graph.values()) // 2
+        heap = [(growth(graph, n), n) for n in graph if n not in kept]
+        heapq.heapify(heap)
+        order, counts = [], [count]
+        # once the count is twice its least, the rest of the order only fills the network in
+        while heap and count <= 2 * min(counts):
+            key, node = heapq.heappop(heap)
+            if node not in graph:
+                continue
+            now = growth(graph, node)
+            if now != key:
+                heapq.heappush(heap, (now, node))
+                continue
+            neighbours = list(graph[node])
+            before = sum(len(graph[a]) for a in neighbours)
+            eliminate(graph, node, capacitors_too=False)
+            count += (sum(len(graph[a]) for a in neighbours) - before + len(neighbours)) // 2 - len(neighbours)
+            order.append(node)
+            counts.append(count)
+            for other in neighbours:
+                if other not in kept:
+                    heapq.heappush(heap, (growth(graph, other), other))
+        best = min(range(len(counts)), key=lambda k: (counts[k], -k))
+        return order[:best]
+
+    for net in sorted({net_of(n) for n in conductance}):
+        for node in order_of(net):
+            eliminate(conductance, node)
 
     out = [head]
-    out += [" ".join(words) for words in moved]
+    out += [" ".join(words) for words in devices]
     count = 0
     for a in sorted(conductance):
         for b in sorted(conductance[a]):
             if a < b:
                 count += 1
-                out.append(f"R{count} {a} {b} {1 / conductance[a][b]:.6g}")
+                out.append(f"R{count} {a} {b} {1 / conductance[a][b]:.9g}")
     # capacitors between the same two pieces, one each
     between = collections.defaultdict(float)
     for a, b, c in capacitors:
@@ -222,8 +286,10 @@ def reduce(cards, resistive):
     return out
 
 
-# COMPARISON with another form, figure by figure: (figure, bound, relative)
-AGREE = [("dc_gain_db", 0.5, False), ("ugb_mhz", 0.03, True), ("pm_deg", 1.0, False), ("idd_ma", 0.01, True)]
+# COMPARISON with another form, figure by figure: (figure, bound, relative); the offset is the offset bench's with no
+# mismatch, in mV
+AGREE = [("dc_gain_db", 0.5, False), ("ugb_mhz", 0.03, True), ("pm_deg", 1.0, False), ("idd_ma", 0.01, True),
+         ("vos_mv", 0.2, False)]
 
 
 def compare(view, reference):

@@ -23,13 +23,11 @@ if {[catch {
     foreach line [split [read $file] "\n"] {
         if {$line eq "" || [string index $line 0] eq "#"} continue
         lassign $line net layer x0 y0 x1 y1
-        # a port's label covers its pin, as it does in the GDS; an inner net's is a point, so that its label does
-        # not join the wire under it into one node
+        # every label is a point at the middle of its box, where the GDS has a port's text: a label over a whole
+        # pin would join the wire under it into one node
         set index [lsearch -exact $env(VIEW_PORTS) $net]
-        if {$index < 0} {
-            set x0 [set x1 [expr {($x0 + $x1) / 2.0}]]
-            set y0 [set y1 [expr {($y0 + $y1) / 2.0}]]
-        }
+        set x0 [set x1 [expr {($x0 + $x1) / 2.0}]]
+        set y0 [set y1 [expr {($y0 + $y1) / 2.0}]]
         box ${x0}um ${y0}um ${x1}um ${y1}um
         label $net c $layer
         incr labels

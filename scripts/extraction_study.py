@@ -1,8 +1,9 @@
 """The extraction study: the amplifier's benches on stitched netlists that differ in which resistance they keep.
 
-Each variant starts from the sub-cells' extracted netlists of make stitched (build/stitched/c, rc, view) and may
-short the resistance of some nets; every run is one signoff sim of one bench at one corner on one core, and the
-figures and wall times land in OUT/results.json (build/study by default), a JSON line a run on standard output."""
+Each variant starts from the sub-cells' extracted netlists of make stitched (build/stitched/c, rc, view, or the
+folder given by --stitched) and may short the resistance of some nets; every run is one signoff sim of one bench at
+one corner on one core, and the figures and wall times land in OUT/results.json (build/study by default), a JSON line
+a run on standard output."""
 
 import argparse
 import concurrent.futures
@@ -46,7 +47,7 @@ def nets_of(text):
             for w in line.split()[1:] if "=" not in w}
 
 
-def variant_netlist(name, spec, out):
+def variant_netlist(name, spec, out, stitched):
     """Writes the stitched netlist of one variant; returns its path and its resistor count."""
     if spec is None:
         return ROOT / "netlists" / "amplifier.spice", 0
@@ -55,7 +56,7 @@ def variant_netlist(name, spec, out):
     extracted, resistors = {}, 0
     for cell in CELLS:
         form = spec["form"] if cell in spec.get("rc_cells", CELLS) else "c"
-        path = ROOT / "build" / "stitched" / form / f"{cell}.spice"
+        path = stitched / form / f"{cell}.spice"
         text = path.read_text()
         if form != "c" and ("keep" in spec or "short" in spec):
             nets = nets_of(text)
@@ -103,11 +104,13 @@ def main(argv=None):
     parser.add_argument("--corners", default="tt")
     parser.add_argument("--cores", default="2,3,4,5,6,7")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "study")
+    parser.add_argument("--stitched", type=pathlib.Path, default=ROOT / "build" / "stitched",
+                        help="the folder of the sub-cells' forms c/, rc/ and view/")
     args = parser.parse_args(argv)
     cores = [int(c) for c in args.cores.split(",")]
     netlists = {}
     for name in args.variants.split(","):
-        netlists[name] = variant_netlist(name, VARIANTS[name], args.out)
+        netlists[name] = variant_netlist(name, VARIANTS[name], args.out, args.stitched.resolve())
         print(f"variant {name}: {netlists[name][1]} resistors", flush=True)
     # signoff's RC netlist last: its transients run longest
     jobs = sorted([(v, str(netlists[v][0]), b, c) for b in args.benches.split(",") for c in args.corners.split(",")

@@ -651,6 +651,19 @@ def mirror_differences(design, op, limit):
     return out
 
 
+DROP_AGREE_MV = 0.1
+
+
+def drop_agreement(figures, reference, bound=DROP_AGREE_MV):
+    """The sub-cells and supplies whose largest drop in figures differs from reference's by more than bound mV, as
+    lines; both lists come from drops() on two forms of one design, and one that lacks a figure of the other fails."""
+    ours, theirs = {f.what: f.millivolts for f in figures}, {f.what: f.millivolts for f in reference}
+    if set(ours) != set(theirs) or not ours:
+        raise DropError(f"the two forms' drops name different sub-cells and supplies: {sorted(set(ours) ^ set(theirs))}")
+    return [f"{what}: {ours[what]:.4f} against {theirs[what]:.4f} mV, {ours[what] - theirs[what]:+.4f} past {bound:g}"
+            for what in sorted(ours) if abs(ours[what] - theirs[what]) > bound]
+
+
 def report(design, op, drop_limit, mirror_limit, title):
     """The printed figures and the misses."""
     drop_figures = drops(design, op, drop_limit)

@@ -237,3 +237,24 @@ def test_the_farthest_stage1_source_drops_its_currents_times_the_net_resistance(
         assert transfer[row[node]] == pytest.approx(to_port[node], rel=1e-9)
         assert own <= figure.millivolts <= 1000 * total * to_port[node]
         assert summed == pytest.approx(figure.millivolts, rel=0.01)
+
+
+# AGREEMENT OF TWO FORMS' DROPS, as the view's comparison with signoff's RC netlist judges it
+
+def drop_figures(**millivolts):
+    return [drop.Figure(what.replace("_", " "), mv, drop.DROP_MV, "") for what, mv in millivolts.items()]
+
+
+@pytest.mark.parametrize("ours, misses", [(0.5999, 0), (0.6001, 1), (0.4001, 0), (0.3999, 1)])
+def test_a_drop_just_past_0p1_mv_of_the_other_forms_misses_either_way(ours, misses):
+    found = drop.drop_agreement(drop_figures(stage1_vdd=ours, stage1_vss=0.2), drop_figures(stage1_vdd=0.5,
+                                                                                             stage1_vss=0.2))
+    assert len(found) == misses
+    assert all(line.startswith("stage1 vdd: ") for line in found)
+
+
+def test_drops_that_name_different_sub_cells_fail_the_agreement():
+    with pytest.raises(drop.DropError, match="bias vss"):
+        drop.drop_agreement(drop_figures(stage1_vdd=0.5), drop_figures(stage1_vdd=0.5, bias_vss=0.1))
+    with pytest.raises(drop.DropError):
+        drop.drop_agreement([], [])
