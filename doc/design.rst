@@ -2299,14 +2299,14 @@ Keeping every body on its own piece costs run time, though it moves no figure. T
      - 13.06
      - 1.38
 
-The medians are given; the second form's startup was three pairs. Every bench on the view is over the plan's 1.5 times its capacitance-only time, and the startup transient is over the ceiling of 15 s a run at tt. At those ratios the projection of Run times for the amplifier's sign-off on the view comes to about 3.2 times its 3,149 core-s, about 84 minutes on two cores against the 40 that the plan allows every simulation; the stage is saktile:study:view_run_time on signoff/pending.
+The medians are given; the second form's startup was three pairs. Every bench on the view is over the plan's 1.5 times its capacitance-only time, and the startup transient is over the ceiling of 15 s a run at tt. At those ratios the projection of Run times for the amplifier's sign-off on the view comes to about 3.2 times its 3,149 core-s, about 84 minutes on two cores against the 40 that the plan allows every simulation. The row saktile:study:view_run_time on signoff/pending carries it.
 
-The second form, one run outside the tree, moves each gate and body on a resistive net to the current-carrying piece nearest its own by path resistance, in place of keeping its piece. It holds 3,374 resistors and read the same figures as the view within 0.001 MHz and 0.01 degrees at tt, 0.01 MHz and 0.01 degrees at fs_cold_3v6 and ff_hot_3v6, the same offset to 1 uV and the same drops to 0.001 mV. A body then sits at most the drop between its piece and that source's piece from its own potential, a small fraction of the 0.5 mV largest drop. Its run times fit the plan. Moving bodies to the port, finding 19's fault, read the same figures as keeping them on the reduction before the second change (53.225 against 53.224 MHz, 67.407 against 67.408 degrees and 0.0132 mV of offset on both at tt, one run each), with 3,122 resistors and 1.44 times the capacitance-only offset time in three paired runs. On this grid the drops are too small for a body's potential to show. Whether the top cell's view keeps each body on its piece, as finding 19 asks, or takes the second form to fit CI is decided with the top cell, where the view's run time is measured on the whole block.
+The table's second form, built once outside the tree, moves each gate and body on a resistive net to the current-carrying piece nearest its own by path resistance, in place of keeping its piece. It holds 3,374 resistors and read the same figures as the view within 0.001 MHz and 0.01 degrees at tt, 0.01 MHz and 0.01 degrees at fs_cold_3v6 and ff_hot_3v6, the same offset to 1 uV and the same drops to 0.001 mV. A body then sits at most the drop between its piece and that source's piece from its own potential, a small fraction of the 0.5 mV largest drop. Its run times fit the plan. Moving bodies to the port, finding 19's fault, read the same figures as keeping them on the reduction before the second change (53.225 against 53.224 MHz, 67.407 against 67.408 degrees and 0.0132 mV of offset on both at tt, one run each), with 3,122 resistors and 1.44 times the capacitance-only offset time in three paired runs. On this grid the drops are too small for a body's potential to show. Whether the top cell's view keeps each body on its piece, as finding 19 asks, or takes the second form to fit CI is decided with the top cell, where the view's run time is measured on the whole block.
 
 CI timing
 ---------
 
-One run of .ci/run on a clean clone of main at commit d6f0de1, with an empty HOME, under ``taskset -c 0,1``, on 2026-12-26.
+One run of .ci/run on a clean clone of main at commit 75e3246, with an empty HOME, under ``taskset -c 0,1``, on 2026-12-26. It took 2,362 s in all, 39.4 minutes of CI's 60.
 
 .. list-table::
    :header-rows: 1
@@ -2314,19 +2314,24 @@ One run of .ci/run on a clean clone of main at commit d6f0de1, with an empty HOM
    * - Part
      - Time (s)
    * - install (venv and Python packages)
-     - 16
-   * - build (kit reference in Magic, 28 signed-off cells, the amplifier's netlist, its five sub-cells placed and routed, 39 ngspice sweeps of the operating-point tables, the sizing, and the stitched netlists: two ``signoff extract`` runs of the sub-cells and the project's RC view)
-     - 50
-   * - make check: pytest (1320 tests and three listed misses; the bench, passive, sizing and amplifier tests run ngspice, the passive, pair and sub-cell tests signoff extract, the offset test 30 samples through signoff sim, the view's tests ac and supply at tt on four stitched netlists, and the fault test a build of the sub-cells in a copy)
-     - 323
+     - 17
+   * - build (kit reference in Magic, 28 signed-off cells, the amplifier's netlist, its five sub-cells placed and routed on their supply grid, 39 ngspice sweeps of the operating-point tables, the sizing, and the stitched netlists: two ``signoff extract`` runs of the sub-cells and the project's RC view)
+     - 92
+   * - make check: pytest (1446 tests and two listed misses; the bench, passive, sizing and amplifier tests run ngspice, the passive, pair and sub-cell tests signoff extract, the offset test 30 samples through signoff sim, the view's tests ac, supply and offset at tt on four stitched netlists and the drop script on two, the drop script's test an operating point of signoff's RC netlist, and the fault test a build of the sub-cells in a copy)
+     - 504
    * - make check: the ring and dummy check, and ``make draws`` (two designs drawn by seed, each sized, built and run through signoff's DRC, LVS and extraction)
-     - 66 for the draws
+     - 74 for the draws
    * - make check: signoff run primitives (drc, lvs, pex, spec with 69 ngspice runs, four faults)
-     - 185
-   * - make check: signoff run amplifier_parts (drc, lvs, pex of the five sub-cells, rebuilt, the three balance benches and the five cells benches, goals, and two faults)
-     - 36
+     - 268
+   * - make check: signoff run amplifier_parts (drc, lvs, pex of the five sub-cells, rebuilt, the three balance benches, the five cells benches and the estimate bench, goals, and two faults)
+     - 34
    * - make check: signoff run amplifier (rebuilt, spec of 21 corners for ac, supply, startup, swing, rejection, noise, settling, cmloop1 and cmloop2, 30 samples for cmloop1, cmloop2, rejection and offset, goals, and three faults)
-     - 1158
+     - 1094
+   * - make check: the offset row's 30 samples on the stitched view (``signoff sim``)
+     - 187
+
+pytest took 181 s more than in the run at d6f0de1. The view's tests now run the offset bench on signoff's RC netlist and on the view, and the drop script takes two operating points of signoff's RC netlist and one of the view in the tests; how the growth splits among the tests was not measured. The primitives' sign-off took 268 s against 185 with the same runs, and no cause was looked for.
+
 Start-up ratio
 --------------
 

@@ -50,7 +50,7 @@ The findings of the review of the first plan, the cases of the second review tha
    * - About 390 ngspice runs of 4 s each, with transients, layout, extraction and faults, do not fit 60 minutes on two cores.
      - high
      - 30 minutes of simulation for both configurations, short transients, a single named row per fault, and fault builds that rebuild only the layout and netlists.
-     - A full CI run under ``taskset -c 0,1`` with times per part in the design notes (CI timing). Last run at commit 0d71294, with every bench of the amplifier on the schematic and the five sub-cells signed off alone: 1712 s in all, of which the simulations of the three configurations took 1353 s (22.6 minutes of the 30 allotted), the three amplifier faults 198 s with fault builds of the amplifier's netlist alone, and pytest 252 s. The top cell's extraction and its faults on the layout are not in it yet.
+     - A full CI run under ``taskset -c 0,1`` with times per part in the design notes (CI timing). Last run at commit 75e3246, with every bench of the amplifier on the schematic and the five sub-cells signed off alone: 2362 s in all, of which the sign-off runs of the three configurations took 1396 s (23.3 minutes of the 30 allotted) with the three amplifier faults' 194 s, the offset row's 30 samples on the stitched view 187 s, and pytest 504 s. The top cell's extraction and its faults on the layout are not in it yet.
    * - The ring and dummy check took a gate tied to either of its own diffusion pieces as a dummy, so a diode-connected reference unit at the end of a mirror row would pass as one.
      - medium
      - A dummy must have its gate and both diffusion pieces beside it on one net, which is how our generators draw it and how LVS drops it.
