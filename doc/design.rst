@@ -1228,7 +1228,7 @@ On the stitched netlists of this build (one run of the script at each corner, ou
      - 0.177, 0.216
      - 0.177, 0.217
 
-Every drop lies within the plan's 2 mV, where the first drawing's stage1 read 5.24 mV on vdd and 3.52 mV on vss at tt (the same script on the build of commit fb5be14). Every mirror's outputs lie within 0.2 mV of its reference on signoff's RC netlist at tt (the largest: stage2_half's loads 0.200 mV under cmfb2's diode on vdd, and its output NMOS 0.187 mV over the replica on vss) and within 0.25 mV at fs_cold_3v6, against the plan's 0.7 mV; the first drawing read stage1's branch sources 3.9 mV under bias's diode. On the view every largest drop lies within 0.002 mV of signoff's RC figure at both corners, and every mirror difference within 0.001 mV, against the 0.1 mV that the view's comparison allows for a drop; the view is the one that ``make`` writes from this build with the reduction of The project's RC view (Extraction study).
+Every drop lies within the plan's 2 mV, where the first drawing's stage1 read 5.24 mV on vdd and 3.52 mV on vss at tt (the same script on the build of commit fb5be14). Every mirror's outputs lie within 0.2 mV of its reference on signoff's RC netlist at tt (the largest: stage2_half's loads 0.200 mV under cmfb2's diode on vdd, and its output NMOS 0.186 mV over the replica on vss) and within 0.25 mV at fs_cold_3v6, against the plan's 0.7 mV; the first drawing read stage1's branch sources 3.9 mV under bias's diode. On the view every largest drop lies within 0.002 mV of signoff's RC figure at both corners, and every mirror difference within 0.001 mV, against the 0.1 mV that the view's comparison allows for a drop; the view is the one that ``make`` writes from this build with the reduction of The project's RC view (Extraction study).
 
 Floorplans
 ~~~~~~~~~~
@@ -1537,16 +1537,18 @@ The block is signed off after extraction, so we measured what extraction does to
      - 0
    * - amplifier_rc.spice
      - ``signoff extract`` with ``parasitics = "rc"``, as signoff signs the sub-cells off
-     - 29,014
+     - 31,799
    * - amplifier_view.spice
      - the project's RC view (saktile/view.py and scripts/extract_view.tcl, below)
-     - 2,649
+     - 13,079
+
+The counts are those of the sub-cells on their supply grid (commit f07e624), stage2_half's counted twice; on the first drawing they were 29,014 and 2,649, with the view's reduction of that time.
 
 saktile/stitch.py does the replacing. It fails when a sub-cell is not in the schematic or has no extracted file, when the extracted subcircuit's ports differ from the schematic's in name or order, and on a card it cannot read (tests/test_stitch.py). Every bench of the amplifier runs on each form through signoff, for example ``signoff sim signoff/amplifier.toml ac --corner ff_hot_3v6 -D netlist=build/stitched/amplifier_rc.spice``, since the schematic path of signoff/amplifier.toml is the entry ``netlist`` of its ``[vars]``. Nothing under build/stitched is committed.
 
 Two benches had to change to run on an extracted netlist. The startup bench read the start-up leg's current by a device's schematic name, which extraction renumbers, so it failed on all three forms; it now prints the leg's sense node. cmloop.py gave a piece of a sub-cell's port net (cm1__t3 inside stage1) the instance's path, so the splice found no finger on the control net; a piece of a port net now stays a piece of the net that the port is on (tests/test_cmloop.py).
 
-The figures of this section are from runs of scripts/extraction_study.py on 2026-12-25, on the build that this change commits. Each run is one ``signoff sim`` of one bench at one corner with no mismatch samples, on one core, and the script writes the figures and times to build/study/results.json.
+The figures of this section up to After the mirror families are from runs of scripts/extraction_study.py on 2026-12-25, on the first drawing's build (commit 0536e54); the later subsections name their own builds. Each run is one ``signoff sim`` of one bench at one corner with no mismatch samples, on one core, and the script writes the figures and times to build/study/results.json.
 
 Figures on the three forms
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2264,7 +2266,7 @@ With the grid the stitched forms lose little to their supplies. The supply curre
 
 The view lies within every bound of its comparison with signoff's RC netlist at all three corners: DC gain within 0.5 dB, unity-gain frequency within 3%, each margin within 1 degree, supply current within 1%, offset within 0.2 mV, and each sub-cell's largest drop within 0.1 mV (0.002 mV at most, Sub-cells, Supply grid). tests/test_view.py holds the four figures of the ac and supply benches and the offset at tt, and each sub-cell's largest drop at tt through scripts/supply_drop.py; the comparison at ff_hot_3v6 and fs_cold_3v6 is this run's.
 
-Two changes of the reduction brought it there. The first is finding 19's: no supply pieces joined by their resistance, and every body kept on its own piece. The second came from the cold corner. With the pieces of o1, xz and out in stage2_half still joined under 10 ohm, the view read the unity-gain frequency 3.8% under signoff's RC at fs_cold_3v6 (117.58 against 122.18 MHz) and the phase margin 2.05 degrees over it. Single-net variants of the study at that corner, one ac run each with every other sub-cell capacitance only, put it on stage2_half's own nets: signoff's RC of stage2_half alone reads 121.22 MHz, of its o1, xz and out alone 123.08, of xz alone 118.63, and the view's stage2_half 117.64. xz runs from Rz's end to the Cc array in pieces that are each under 10 ohm, so the view joined it into one node and lost the wiring resistance that adds to Rz; the same view with no pieces joined on the three nets read 120.99 MHz. The reduction now joins no pieces on any net, which gives the figures above.
+Two changes of the reduction brought it there. The first is finding 19's: no supply pieces joined by their resistance, and every body kept on its own piece. The second came from the cold corner. With the pieces of o1, xz and out in stage2_half still joined under 10 ohm, the view read the unity-gain frequency 3.8% under signoff's RC at fs_cold_3v6 (117.58 against 122.18 MHz) and the phase margin 2.05 degrees over it. Single-net variants of the study at that corner, one ac run each with every other sub-cell capacitance only, put it on stage2_half's own nets: signoff's RC of stage2_half alone reads 121.22 MHz, of its o1, xz and out alone 123.08, of xz alone 118.63, and the view's stage2_half 117.64. xz runs from Rz's end to the Cc array in pieces that are each under 10 ohm, so the view joined it into one node and lost the wiring resistance that adds to Rz; the same view with no pieces joined on the three nets read 120.99 MHz. The reduction now joins no pieces on any net, which gives the figures above. A copy of the sub-cells' configuration with ``extracted = "build/stitched/view/{cell}.spice"`` passes signoff's pex on all five sub-cells with this view (one run, ``--only pex``).
 
 Run time
 ^^^^^^^^
