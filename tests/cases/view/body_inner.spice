@@ -1,4 +1,4 @@
-* Written by hand for tests/test_view.py in the form of the netlist that Magic writes for the view
+* A hand-written case for tests/test_view.py, in the form of the netlist that Magic writes for the view
 * Two sinks on one strap of ten 0.5 Ohm pieces, fed from the port at one end: X0's source at the far end, X1's at
 * the middle. X0's body sits on an inner piece of the strap, which carries X0's current; X1's body hangs from
 * another inner piece by a tap that carries none.

@@ -1,4 +1,4 @@
-* Written by hand for tests/test_view.py in the form of the netlist that Magic writes for the view
+* A hand-written case for tests/test_view.py, in the form of the netlist that Magic writes for the view
 * A sink whose source reaches the port through ten pieces of 0.5 Ohm of one strap, each under the 10 Ohm that the first view joined
 .subckt view d g vss
 X0 d g vss.t1 vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=1
