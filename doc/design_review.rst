@@ -160,6 +160,10 @@ The findings of the review of the first plan, the cases of the second review tha
      - medium
      - The margins are held on the stitched RC view chosen by the extraction study: 59 degrees at the 21 corners, 58 at the crossings with the passive corners, and 23 MHz at both.
      - The sizing with the layout's parasitics, which runs the 21 corners and the crossings on the view. The extraction study read 57.6 degrees on the view and 58.1 on signoff's RC netlist at ff_hot_3v6 on the first drawing, and on the supply grid 61.0 and 61.2 there and 58.1 and 57.3 at fs_cold_3v6, under the 59 that the sizing must reach (design notes, Extraction study, On the supply grid).
+   * - The crossings were listed as not run, while the phase margin with the sub-cells extracted falls under 55 degrees at three crossings with the low passive corners.
+     - medium
+     - signoff/pending lists those three as failing.
+     - Its rows saktile:study:crossings and amplifier:spec:phase_margin.
    * - The RC view merges a supply grid into its port: a met4 grid tapped at every unit column is made of pieces under 10 ohm, which the view joined into one node, so it showed no drop and no offset where signoff's RC netlist shows both, and a body moved to the port gained a back-gate bias equal to the local drop.
      - high
      - The view joins no supply pieces by an absolute resistance and keeps every body on its own piece; the drops and the offset with no mismatch are read on signoff's RC netlist as well, and the view's comparison holds its offset within 0.2 mV and its drops within 0.1 mV of it.
